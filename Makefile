@@ -1,0 +1,70 @@
+# icdualrail
+
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DEFAULT_GOAL := all
+
+BODY ?= vbn
+BUILD ?= build
+PYTHON ?= python3
+VENV ?= .venv
+PY := $(VENV)/bin/python
+STAGE := scripts/stage
+
+# kit and the Python that carries the klayout module for the kit's run_drc.py
+export PDK_ROOT ?= /opt/pdk
+export KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+CONFIGS := signoff/icdualrail.toml
+
+.PHONY: all venv rules build views check test unit-test rule-drc-test signoff pending clean
+
+all: build views
+
+# virtual environment with the package and its test tools
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
+
+venv: $(VENV)/installed
+
+# rule table from the kit's DRC deck
+rules: venv
+	$(PY) rules/generate.py
+
+# every view of the library into the build folder
+build: venv
+	$(PY) -m icdualrail.cli build --body $(BODY) --out $(BUILD)
+
+# committed views, equal to the built ones
+views: build
+	for kind in cdl lef verilog; do \
+	    mkdir -p $$kind/$(BODY); \
+	    rm -f $$kind/$(BODY)/*; \
+	    cp $(BUILD)/$(BODY)/$$kind/* $$kind/$(BODY)/; \
+	done
+
+unit-test: venv
+	$(PY) -m pytest -v -s --ignore=tests/test_rule_drc.py
+
+rule-drc-test: venv
+	$(PY) -m pytest -v -s tests/test_rule_drc.py
+
+test: unit-test rule-drc-test
+
+signoff: build
+	for config in $(CONFIGS); do signoff run $$config; done
+
+check:
+	$(STAGE) install $(MAKE) --no-print-directory venv
+	$(STAGE) build $(MAKE) --no-print-directory build
+	$(STAGE) unit-tests $(MAKE) --no-print-directory unit-test
+	$(STAGE) rule-table-drc $(MAKE) --no-print-directory rule-drc-test
+	$(STAGE) signoff-library $(MAKE) --no-print-directory signoff
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

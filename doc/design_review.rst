@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan of the library was reviewed before the first cell was drawn, and a second review
+read the plan and the specification again. This page keeps one row for each finding, with
+the fix and the test or run that covers it. Where the part is not built yet, the row names
+the pending entry that holds it open. A second table lists what the first cells showed while
+they were drawn and signed off.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - The VBN and VREF tracks are mirror images in a 14-track row, so in a flipped row a
+       bias_tap's VBN stack sits under the VREF stripe of a one-row stripe pattern and shorts
+       the two nets.
+     - serious
+     - The stripes follow the row orientation at a two-row pitch of 11.76 um. The template
+       gives both heights for R0 and MX rows.
+     - ``tests/test_cells.py::test_bias_tap_vias_on_own_stripes`` (the cell in both
+       orientations). The block test comes with the routed block (``plan:block:routed``).
+   * - 2
+     - A ``vbn`` and a ``tied`` cell on one site would abut, with N+ activ 0.105 um from the
+       nBuLay (NBL.e needs 1.0 um), shorting VBN to VSS.
+     - serious
+     - Each body mode is its own library with its own site (``icdr_vbn_site``), build folder
+       and views.
+     - signoff abutment of the ``vbn`` configuration passes. The test that the two sites
+       differ comes with the ``tied`` library (``plan:library:tied``).
+   * - 3
+     - Magic grows p-well from diffusion and closes gaps up to 0.84 um, so three empty fill
+       sites were expected to split the row's body into two nets.
+     - serious
+     - Every cell but the endcap has p-well diffusion within 0.40 um of both side edges.
+       Note that the failing case did not show: with the fills' diffusion removed, the body
+       stays one net, because Magic counts unwelled space over nBuLay as part of the isolated
+       p-well. The rule is kept, because it costs no area and does not depend on that.
+     - ``tests/test_body_net.py``: ``signoff extract`` of tie, three fills, tie and bias_tap
+       finds one body net, with bare fills too, and a cut in the nBuLay splits it.
+       ``tests/test_cells.py::test_sides`` checks the reach of every cell.
+   * - 4
+     - The deck adds nBuLay under every NWell taller than 2.99 um, inset by 1.0 um, which left
+       a notch under NBL.b to a drawn nBuLay that stopped at 3.48 um, and the stack left one
+       Metal1 track between the device zones.
+     - serious
+     - The drawn nBuLay covers the whole cell height (from 0.23 um below the cell), and
+       tracks 6, 7 and 8 are free between the NMOS and PMOS zones.
+     - signoff drc and abutment pass for every cell. NBL.a and NBL.b are in the rule table
+       and its DRC test.
+   * - 5
+     - A 95 % pin-access target over the library cannot catch one shifted pin.
+     - serious
+     - Access points are crossings of Metal1 and Metal2 tracks, and the report fails on any
+       pin below two points that is not listed.
+     - Comes with the router (``plan:router:pin_access``, ``plan:fault:pin_half_track``).
+   * - 6
+     - The stage budgets added up to more than the whole CI budget.
+     - serious
+     - Each stage has a budget for 2 cores, and the work of each stage is cut to fit it.
+     - ``.ci/run`` prints each stage's time and a table of them.
+   * - 7
+     - SDSL outputs swing to about VDD/2, so the 20 % slew point and the logic check's 10 %
+       of a rail are never reached.
+     - serious
+     - The SDSL levels are measured per corner and given to signoff as ``levels``.
+     - Comes with the SDSL cell (``plan:cell:sdsl_fa_x1``).
+   * - 8
+     - ``icdualrail check`` returned signoff's exit code, so a failing own check gave exit 0.
+     - moderate
+     - It exits non-zero when any own check fails or cannot run.
+     - Comes with the command (``plan:cli:check``).
+   * - 9
+     - The paper's errors at N = 200 need 300 to 400 samples for a 5 % criterion.
+     - moderate
+     - The criterion uses 7 %, with samples in runs of 50 up to 400.
+     - Comes with the power bench (``plan:study:power``).
+   * - 10
+     - ``build()`` was to return a ``specify`` block whose delays exist only after
+       characterisation.
+     - moderate
+     - Delays come from the typical Liberty, and the object says when it has none.
+     - Comes with the Python API (``plan:api:build``).
+   * - 11
+     - VREF was to be both a stripe net and a routed net, which OpenROAD does not route.
+     - moderate
+     - The block tries it first, and falls back to a signal net with stripes added after
+       routing, listed as pending.
+     - Comes with the routed block (``plan:block:routed``).
+   * - 12
+     - A gap in the ring's NWell with the nBuLay whole is not seen by Magic, which isolates
+       every p-well over nBuLay.
+     - serious
+     - A geometric ring check stands in, with a ``tool:`` row.
+     - Comes with the routed block and ``icdualrail check`` (``plan:cli:check``).
+
+Found while drawing the first cells
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - What was seen
+     - Fix
+     - Test or run
+   * - Magic read the PMOS of the tie as a vertical pnp (``pnpmpa``), because it treats PSD
+       diffusion in an NWell over nBuLay narrower than 2.28 um as one. signoff lvs failed.
+     - The NWell reaches 0.665 um past each side edge, so the NWell over nBuLay of a two-site
+       cell is 2.29 um wide.
+     - signoff lvs of the tie passes. ``tests/test_template.py`` holds the reach to its
+       limit.
+   * - Rail contacts of a cell and of the flipped cell that shares its rail overlapped into
+       contact bars (CntB.a1, CntB.b, CntB.b2) in signoff's abutment check.
+     - Contacts under a rail sit at site centres only.
+     - signoff abutment passes. ``tests/test_cells.py::test_rail_contacts_at_site_centres``.
+   * - Single-contact taps broke Act.d (0.122 um²) and pSD.k (0.25 um²).
+     - A tap is as long as Act.d and pSD.k need.
+     - signoff drc passes.
+   * - A PMOS activ 0.105 um from a side edge broke pSD.c, because the pSD band ends at the
+       edge.
+     - PMOS activ stays 0.18 um inside the side edges.
+     - signoff drc passes. ``tests/test_cells.py::test_side_check_limits``.

@@ -1,0 +1,3 @@
+"""icdualrail"""
+
+__version__ = "0.1.0"

@@ -1,0 +1,163 @@
+"""Tie, bias tap and endcap"""
+
+from icdualrail.circuit import Circuit, Port
+from icdualrail.devices import GATE_LENGTH, Device
+from icdualrail.layout import frame, rail_taps
+
+POWER = [Port("VDD", "INOUT", "POWER"), Port("VSS", "INOUT", "GROUND")]
+
+
+def tie(template, primitives):
+    """HI and LO from one cross-coupled NMOS and PMOS pair."""
+    t, p, r = template, primitives, primitives.rules
+    d = frame("tie", t, p, 3, ntap=True, pmos=True)
+    width = d.width
+
+    # columns: LO drain and VDD source left, gates centre, VSS source and HI drain right
+    gate_x = width / 2
+    pad_reach = p.contact / 2 + p.m1_contact_end
+    column_gap = r.up(pad_reach + r["M1.b"] + p.contact / 2)
+    left_x, right_x = gate_x - column_gap, gate_x + column_gap
+
+    # VBN ptap under the NMOS, at the left edge
+    tap_low = t.y_nmos_low
+    tap_high = tap_low + p.contact + 2 * r["Cnt.c"]
+    tap_left = t.side_psd + r["pSD.c1"]
+    tap_right = tap_left + p.tap_length("ptap", tap_high - tap_low)
+    p.tap(d, "ptap", tap_left, tap_low, tap_right, tap_high, contacts=False)
+    tap_x, tap_y = r.down((tap_left + tap_right) / 2), (tap_low + tap_high) / 2
+    p.cont(d, tap_x, tap_y)
+    d.rect("Metal1", tap_left, tap_low, tap_right, tap_high, net="VBN")
+    d.label("Metal1", tap_x, tap_y, "VBN")
+
+    # NMOS: pSD.j keeps its gate clear of the ptap's pSD
+    nmos_low = tap_high + r["pSD.c1"] + r["pSD.j"]
+    nmos_high = t.y_nmos_high
+    x_low, x_high = t.side_activ, width - t.side_activ
+    p.mos(d, x_low, x_high, nmos_low, nmos_high, [gate_x], nmos_low - r["Gat.c"], t.y_channel_low)
+    p.gate_contact(d, gate_x, t.y_channel_low, "HI")
+
+    # NMOS contacts stop one M1.b short of the channel track that HI takes
+    top = t.y_channel_low - p.contact / 2 - r["M1.b"] - p.m1_contact_end
+    drain = p.contact_column(d, left_x, nmos_low + r["Cnt.c"], min(top, nmos_high - r["Cnt.c"]))
+    source = p.contact_column(d, right_x, nmos_low + r["Cnt.c"], min(top, nmos_high - r["Cnt.c"]))
+    p.m1_over_column(d, right_x, source, "VSS", reach_low=0)
+
+    # PMOS
+    pmos_low = t.y_pmos_low
+    pmos_high = r.up(pmos_low + 1.0)
+    x_low, x_high = t.side_pmos, width - t.side_pmos
+    p.mos(d, x_low, x_high, pmos_low, pmos_high, [gate_x], t.y_channel_high, pmos_high + r["Gat.c"])
+    p.gate_contact(d, gate_x, t.y_channel_high, "LO")
+
+    # PMOS contacts start one M1.b above the channel track that LO takes
+    bottom = t.y_channel_high + p.contact / 2 + r["M1.b"] + p.m1_contact_end
+    vdd = p.contact_column(d, left_x, max(bottom, pmos_low + r["Cnt.c"]), pmos_high - r["Cnt.c"])
+    hi = p.contact_column(d, right_x, max(bottom, pmos_low + r["Cnt.c"]), pmos_high - r["Cnt.c"])
+    p.m1_over_column(d, left_x, vdd, "VDD", reach_high=t.height)
+
+    # LO: NMOS drain up the left column to the PMOS gate contact
+    half = p.contact / 2
+    p.m1_over_column(d, left_x, drain, "LO", reach_high=t.y_channel_high + half)
+    d.rect("Metal1", left_x - half, t.y_channel_high - half, gate_x, t.y_channel_high + half, net="LO")
+
+    # HI: PMOS drain down the right column to the NMOS gate contact
+    p.m1_over_column(d, right_x, hi, "HI", reach_low=t.y_channel_low - half)
+    d.rect("Metal1", gate_x, t.y_channel_low - half, right_x + half, t.y_channel_low + half, net="HI")
+
+    d.label("Metal1", left_x, (t.y_channel_low + t.y_channel_high) / 2, "LO")
+    d.label("Metal1", right_x, (t.y_channel_high + pmos_low) / 2, "HI")
+
+    circuit = Circuit(
+        "tie",
+        [Port("HI", "OUTPUT"), Port("LO", "OUTPUT"), Port("VBN", "INOUT", "GROUND")] + POWER,
+        [
+            Device("MN0", "sg13_lv_nmos", "LO", "HI", "VSS", "VBN", round(nmos_high - nmos_low, 6), GATE_LENGTH),
+            Device("MP0", "sg13_lv_pmos", "HI", "LO", "VDD", "VDD", round(pmos_high - pmos_low, 6), GATE_LENGTH),
+        ],
+        function={"HI": "1'b1", "LO": "1'b0"},
+        about="constant one and zero",
+    )
+    return circuit, d
+
+
+def bias_tap(template, primitives):
+    """VBN and VREF brought down from their Metal3 stripes; VBN ptap and ntap."""
+    t, p, r = template, primitives, primitives.rules
+    d = frame("bias_tap", t, p, 3, ntap=True)
+    width = d.width
+    x = width / 2
+
+    # VBN: ptap across the cell so that the body reaches both side edges
+    y = t.stripe_y("VBN")
+    tap_half = p.contact / 2 + r["Cnt.c"]
+    tap_left, tap_right = t.side_psd + r["pSD.c1"], width - t.side_psd - r["pSD.c1"]
+    d.rect("Activ", tap_left, y - tap_half, tap_right, y + tap_half)
+    d.rect("pSD", tap_left - r["pSD.c1"], y - tap_half - r["pSD.c1"],
+           tap_right + r["pSD.c1"], y + tap_half + r["pSD.c1"])
+    p.cont(d, x, y)
+    p.m1_via_pad(d, x, y, "VBN")
+    p.via1(d, x, y)
+    p.metal_pad(d, "Metal2", x, y, "VBN", horizontal=False)
+    p.via2(d, x, y)
+    p.metal_pad(d, "Metal3", x, y, "VBN", horizontal=True)
+    d.label("Metal1", x, y, "VBN")
+
+    # VREF: Metal3 stripe down to a Metal2 pin for the block router
+    y = t.stripe_y("VREF")
+    p.metal_pad(d, "Metal2", x, y, "VREF", horizontal=False)
+    p.via2(d, x, y)
+    p.metal_pad(d, "Metal3", x, y, "VREF", horizontal=True)
+    d.label("Metal2", x, y, "VREF")
+
+    circuit = Circuit(
+        "bias_tap",
+        [Port("VBN", "INOUT", "GROUND"), Port("VREF", "INOUT", "SIGNAL")] + POWER,
+        lef_class="CORE WELLTAP",
+        about="body and reference feed from the Metal3 stripes",
+    )
+    return circuit, d
+
+
+def endcap(template, primitives):
+    """NWell column that closes the isolation ring, and the row's substrate tie to VSS.
+
+    Drawn as the left end of a row; the placer mirrors it for the right end.
+    """
+    t, p, r = template, primitives, primitives.rules
+    d = frame("endcap", t, p, 5, wells=False)
+    width = d.width
+
+    # ring: the nBuLay ends inside an NWell column that joins the strip and the PMOS NWell
+    nbulay_left = width - t.nbulay_side
+    column_right = width + t.side_activ - r["nmosi.c"]
+    column_left = r.down(nbulay_left - r["NW.f"])
+    if column_right - nbulay_left < r["nmosi.d"]:
+        raise ValueError("endcap ring column is narrower than nmosi.d over nBuLay")
+    overhang = t.nwell_side
+    d.rect("nBuLay", nbulay_left, t.y_nbulay_low, width + t.nbulay_side, t.y_nbulay_high)
+    d.rect("NWell", column_left, 0, width + overhang, t.y_strip_high)
+    d.rect("NWell", column_left, 0, column_right, t.y_nwell_high)
+    d.rect("NWell", column_left, t.y_nwell_low, width + overhang, t.y_nwell_high)
+
+    # ntap in the column ties the ring to VDD
+    rail_taps(d, t, p, column_left + r["NW.e"], column_right - r["NW.e"])
+
+    # substrate tie outside the ring, clear of the rail that a flipped row shares
+    tap_right = r.down(min(column_left - r["NW.f"], nbulay_left - r["NBL.f"]))
+    tap_width = p.contact + 2 * r["Cnt.c"]
+    tap_left = tap_right - tap_width
+    if tap_left < t.side_psd + r["pSD.c1"] - 1e-9:
+        raise ValueError("endcap is too narrow for its substrate tie")
+    tap_low = t.y_nmos_low
+    tap_high = tap_low + p.tap_length("ptap", tap_width)
+    contacts = p.tap(d, "ptap", tap_left, tap_low, tap_right, tap_high)
+    p.m1_over_column(d, contacts[0][0], [y for _, y in contacts], "VSS", reach_low=0)
+
+    circuit = Circuit(
+        "endcap",
+        list(POWER),
+        lef_class="ENDCAP PRE",
+        about="isolation ring closure and substrate tie at a row end",
+    )
+    return circuit, d

@@ -1,0 +1,73 @@
+"""Library builder"""
+
+import os
+import shutil
+import tempfile
+from pathlib import Path
+
+from icdualrail import template as templates
+from icdualrail.circuits.bias import bias_tap, endcap, tie
+from icdualrail.circuits.fill import fill
+from icdualrail.devices import Primitives
+from icdualrail.drawing import DrawingError
+from icdualrail.views import cdl, lef, verilog
+
+
+class BuildError(Exception):
+    """A cell or body that cannot be built."""
+
+
+# cells of each library, by name, with the function that draws them
+CELLS = {
+    "tie": tie,
+    "bias_tap": bias_tap,
+    "endcap": endcap,
+    "fill_1": lambda t, p: fill(t, p, 1),
+    "fill_2": lambda t, p: fill(t, p, 2),
+}
+
+VIEWS = {"gds": "gds", "cdl": "cdl", "lef": "lef", "verilog": "v"}
+
+
+def make_cell(name, body="vbn", rules=None):
+    """Return (circuit, drawing, template) of one cell."""
+    if name not in CELLS:
+        raise BuildError(f"unknown cell '{name}' (known: {', '.join(CELLS)})")
+    try:
+        template = templates.build(body, rules)
+    except templates.TemplateError as error:
+        raise BuildError(str(error)) from None
+    try:
+        circuit, drawing = CELLS[name](template, Primitives(rules))
+    except (ValueError, DrawingError) as error:
+        raise BuildError(f"{name}: {error}") from None
+    return circuit, drawing, template
+
+
+def write_views(names, body, out):
+    """Write every view of the named cells into out/BODY, replacing old files only once all are drawn."""
+    cells = [make_cell(name, body) for name in names]
+    template = cells[0][2]
+    target = Path(out) / body
+    target.mkdir(parents=True, exist_ok=True)
+
+    # draw into a scratch folder beside the target so that a failure leaves the old views
+    with tempfile.TemporaryDirectory(dir=target, prefix=".new-") as scratch:
+        scratch = Path(scratch)
+        for kind in VIEWS:
+            (scratch / kind).mkdir()
+        for circuit, drawing, _ in cells:
+            drawing.write(scratch / "gds" / f"{circuit.name}.gds")
+            (scratch / "cdl" / f"{circuit.name}.cdl").write_text(cdl.cdl(circuit))
+            (scratch / "lef" / f"{circuit.name}.lef").write_text(lef.macro(circuit, drawing, template))
+            (scratch / "verilog" / f"{circuit.name}.v").write_text(verilog.model(circuit))
+        (scratch / "lef" / f"{template.site}.lef").write_text(lef.site(template))
+
+        # move the finished files into place
+        written = []
+        for kind in VIEWS:
+            (target / kind).mkdir(exist_ok=True)
+            for path in sorted((scratch / kind).iterdir()):
+                os.replace(path, target / kind / path.name)
+                written.append(target / kind / path.name)
+    return written

@@ -1,0 +1,77 @@
+# icdualrail
+
+icdualrail generates a dual-rail differential standard-cell library for the IHP SG13G2 process
+(static DCVSL, SDSL and CPL cells and their helpers), with an isolated p-well for body bias.
+Every view of a cell comes from one circuit object: the CDL schematic, the layout (drawn with
+gdstk), the LEF abstract and a Verilog model. The same generator will place the cells into
+four-bit ripple-carry adders for a study of logic styles on SG13G2.
+
+In the `vbn` library every NMOS device sits in a p-well that nBuLay, a bottom NWell strip and
+the PMOS NWell isolate from the substrate. The body net VBN reaches each cell through the well
+and is fed from Metal3 stripes by `bias_tap` cells. An `endcap` closes the isolation ring at
+each row end and ties the substrate to VSS. The row template, with every value and the rule
+that sets it, is in [doc/template.rst](doc/template.rst).
+
+The library holds these cells so far:
+
+| Cell | Ports | Function |
+|---|---|---|
+| `tie` | HI, LO, VBN, VDD, VSS | constant one and zero |
+| `bias_tap` | VBN, VREF, VDD, VSS | VBN and VREF from their Metal3 stripes, VBN ptap, ntap |
+| `endcap` | VDD, VSS | NWell column that closes the ring, substrate tie to VSS |
+| `fill_1`, `fill_2` | VDD, VSS | wells, rails and p-well diffusion, one and two sites |
+
+What is not built or not met yet is listed, with its reason, in `signoff/pending`.
+
+## Set-up
+
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout with its Python
+module (`$PYTHON_EXE` or `python3`), Magic, Netgen and ngspice, and the sign-off command
+`signoff`. The project needs `signoff` as a tool: it judges DRC, LVS, extraction, LEF,
+abutment, originality, logic and the other checks, and only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
+list.
+
+Two commands cover the work:
+
+    make          # builds the library into build/ and refreshes the committed views
+    make check    # builds, runs the tests, then signoff run on every configuration
+
+Both create a virtual environment in `.venv` first and install the package into it. The
+registry packages are gdstk, networkx and numpy, which the generator imports, and pytest for
+the tests, all from PyPI. Every package named here was served. The continuous-integration
+script `.ci/run` installs the system packages it uses (make, python3, python3-venv), calls
+`make check`, prints `signoff/pending` and ends with a table of stage times.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `icdualrail template show [--body vbn] [--orientation R0\|MX\|both]` | prints the template for each row orientation |
+| `icdualrail build [CELL ...] [--body vbn] [--out build]` | builds the library, or the named cells, into `build/BODY/` |
+| `icdualrail cell CELL [--body vbn] [--out build]` | builds one cell |
+| `make rules` | rewrites `rules/sg13g2.toml` from the kit's DRC deck |
+| `make unit-test`, `make rule-drc-test` | the fast tests, and the rule-table DRC run |
+| `make pending` | prints the pending list |
+
+A build writes `gds/`, `cdl/`, `lef/` and `verilog/` under `build/vbn/`. An unknown cell or
+body stops the command with a one-line error and exit code 2, and leaves every file of an
+earlier build in place. The committed views in `cdl/vbn/`, `lef/vbn/` and `verilog/vbn/` are
+written by `make` from the build, and `signoff run` checks that they equal a fresh build.
+
+## Sign-off
+
+`signoff/icdualrail.toml` lists the cells and includes the locked limits
+`signoff/icdualrail.limits.toml`. Run it from the project's root:
+
+    signoff run signoff/icdualrail.toml
+
+The locked files under `signoff/` are copies of the specification and are never edited.
+Reports land in `build/signoff/icdualrail/`.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| [doc/template.rst](doc/template.rst) | site, tracks, rails, wells, side conventions and bias stripes |
+| [doc/design_review.rst](doc/design_review.rst) | the design review findings and how each is covered |

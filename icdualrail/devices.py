@@ -96,6 +96,25 @@ class Primitives:
             drawing.rect("GatPoly", x - half, min(poly_low, y_low - r["Gat.c"]),
                          x + half, max(poly_high, y_high + r["Gat.c"]))
 
+    def fingers(self, drawing, x_low, y_low, y_high, count, poly_low, poly_high):
+        """Draw a MOS of `count` straight fingers with a contacted region beside each.
+
+        Returns the gate centres, the contact column centres (count + 1) and the right Activ edge.
+        """
+        r = self.rules
+        if count < 1:
+            raise ValueError(f"a MOS needs at least one finger, not {count}")
+        end = r["Cnt.c"] + self.contact + r["Cnt.f"]
+        inner = r["Cnt.f"] + self.contact + r["Cnt.f"]
+        gates = [round(x_low + end + GATE_LENGTH / 2 + i * (GATE_LENGTH + inner), 6) for i in range(count)]
+        x_high = round(gates[-1] + GATE_LENGTH / 2 + end, 6)
+        columns = [round(x_low + r["Cnt.c"] + self.contact / 2, 6)]
+        columns += [round(x + GATE_LENGTH / 2 + r["Cnt.f"] + self.contact / 2, 6) for x in gates]
+        self.mos(drawing, x_low, x_high, y_low, y_high, gates, poly_low, poly_high)
+        for x in columns:
+            self.contact_column(drawing, x, y_low + r["Cnt.c"], y_high - r["Cnt.c"])
+        return gates, columns, x_high
+
     def tap_length(self, kind, width):
         """Return the least length of a tap of a given width that meets Act.d (and pSD.k for a ptap)."""
         r = self.rules
@@ -140,6 +159,22 @@ class Primitives:
             drawing.rect(layer, x - length / 2, y - width / 2, x + length / 2, y + width / 2, net=net)
         else:
             drawing.rect(layer, x - width / 2, y - length / 2, x + width / 2, y + length / 2, net=net)
+
+    def via_stack(self, drawing, x, y, net, bottom="Cont", top="Metal3"):
+        """Draw a stack of pads and vias from a contact, Metal1 or Metal2 up to Metal2 or Metal3."""
+        order = ["Cont", "Metal1", "Metal2", "Metal3"]
+        low, high = order.index(bottom), order.index(top)
+        if not 0 <= low < high:
+            raise ValueError(f"no via stack from {bottom} to {top}")
+        if low == 0:
+            self.cont(drawing, x, y)
+        if low <= 1:
+            self.m1_via_pad(drawing, x, y, net)
+            self.via1(drawing, x, y)
+        self.metal_pad(drawing, "Metal2", x, y, net, horizontal=False)
+        if high == 3:
+            self.via2(drawing, x, y)
+            self.metal_pad(drawing, "Metal3", x, y, net, horizontal=True)
 
     def m1_via_pad(self, drawing, x, y, net):
         """Draw a square Metal1 pad over a contact and Via1 that meets M1.d."""

@@ -1,5 +1,6 @@
 """Layout drawing"""
 
+import datetime
 from collections import defaultdict
 
 import gdstk
@@ -7,6 +8,9 @@ import gdstk
 from icdualrail.layers import LAYERS, METALS
 
 GRID_NM = 5
+
+# a fixed GDS time stamp, so that a rebuild writes the same bytes
+STAMP = datetime.datetime(1970, 1, 1)
 
 
 class DrawingError(Exception):
@@ -84,4 +88,4 @@ class Drawing:
         """Write the cell alone into a GDS file."""
         library = gdstk.Library("icdualrail", unit=1e-6, precision=1e-9)
         library.add(self.cell())
-        library.write_gds(str(path))
+        library.write_gds(str(path), timestamp=STAMP)

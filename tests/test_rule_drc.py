@@ -1,6 +1,5 @@
 """Rule table against the kit's DRC run"""
 
-import importlib.util
 import os
 import re
 import shutil
@@ -14,7 +13,10 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from icdualrail.devices import Primitives
+from icdualrail.drawing import Drawing
 from icdualrail.rules import RuleTable
+from rules import structures
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "rules" / "structures.py"
@@ -26,16 +28,6 @@ DRC_SUBDIR = "ihp-sg13g2/libs.tech/klayout/tech/drc"
 DRC_TIMEOUT = 200
 
 POINT = re.compile(r"(-?\d+(?:\.\d*)?(?:[eE]-?\d+)?),(-?\d+(?:\.\d*)?(?:[eE]-?\d+)?)")
-
-
-def load_structures():
-    spec = importlib.util.spec_from_file_location("rules_structures", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-structures = load_structures()
 
 
 def drc_dir():
@@ -128,6 +120,45 @@ def listed_misses():
     return {row[0][len(MISS):] for row in rows}
 
 
+def primitives_sample():
+    """Return a structure drawn by the generator's primitives, which must come out clean."""
+    primitives = Primitives()
+    drawing = Drawing("primitives", 12, 8)
+
+    # three-finger NMOS with gate contacts above and a substrate tie beside it
+    gates, columns, right = primitives.fingers(drawing, 1.0, 1.0, 1.8, 3, 0.8, 2.6)
+    # pads get a Metal1 stub each, as a wire would join them in a cell
+    for number, x in enumerate(gates):
+        primitives.gate_contact(drawing, x, 2.6, f"G{number}")
+        drawing.rect("Metal1", x - 0.08, 2.6, x + 0.08, 3.2, net=f"G{number}")
+    for number, x in enumerate(columns):
+        primitives.m1_over_column(drawing, x, [1.15, 1.49], f"N{number}")
+    contacts = primitives.tap(drawing, "ptap", right + 0.5, 1.0, right + 0.8, 1.0 + primitives.tap_length("ptap", 0.3))
+    primitives.m1_over_column(drawing, contacts[0][0], [y for _, y in contacts], "VSS", reach_low=0.4)
+
+    # two-finger PMOS in an NWell with its pSD, gate contacts below and an ntap above
+    drawing.rect("NWell", 4.2, 3.8, 8.2, 6.6)
+    gates, columns, right = primitives.fingers(drawing, 5.0, 4.4, 5.4, 2, 3.6, 5.6)
+    drawing.rect("pSD", 4.8, 4.1, right + 0.3, 5.7)
+    for number, x in enumerate(gates):
+        primitives.gate_contact(drawing, x, 3.5, f"P{number}")
+        drawing.rect("Metal1", x - 0.08, 2.9, x + 0.08, 3.5, net=f"P{number}")
+    for number, x in enumerate(columns):
+        primitives.m1_over_column(drawing, x, [4.55, 5.25], f"D{number}")
+    primitives.tap(drawing, "ntap", 5.0, 6.0, 7.0, 6.3)
+    drawing.rect("Metal1", 5.0, 6.05, 7.0, 6.25, net="VDD")
+
+    # via stacks from Metal1 and from Metal2 up to Metal3
+    primitives.via_stack(drawing, 9.0, 2.0, "A", bottom="Metal1")
+    primitives.via_stack(drawing, 11.0, 2.0, "B", bottom="Metal2")
+
+    sample = structures.Structure("primitives", False)
+    for layer, boxes in drawing.shapes.items():
+        for box, _ in boxes:
+            sample.box(layer, *box)
+    return sample
+
+
 def test_layers_match_deck():
     text = (drc_dir() / "rule_decks" / "layers_def.drc").read_text()
     deck = {name: (int(layer), int(datatype))
@@ -160,6 +191,10 @@ def test_structure_script(tmp_path):
 def test_every_rule_fires_one_step_past_its_value(tmp_path):
     table = RuleTable()
     placed = structures.build(table)
+    sample = primitives_sample()
+    top = max(structure.bounds()[3] for structure in placed)
+    sample.offset = (0, round(top * 1000) + structures.GAP - sample.extent()[1])
+    placed.append(sample)
     gds = tmp_path / "rules.gds"
     structures.write_gds(placed, gds)
     print(f"drc: drew {len(placed)} structures for {len(table.values)} rules into {gds.name}")
@@ -202,6 +237,11 @@ def test_every_rule_fires_one_step_past_its_value(tmp_path):
         for line in own:
             print(f"drc:   {line}")
         problems += own
+
+    # the primitives must come out clean
+    for rule, text in by_place[sample.name]:
+        problems.append(f"primitives: {rule} in the sample drawn by icdualrail/devices.py: {text}")
+        print(f"drc: {problems[-1]}")
 
     # flag markers outside every structure
     for rule, text in by_place["nowhere"]:

@@ -1,6 +1,5 @@
 """Rule table against the deck"""
 
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -8,19 +7,10 @@ from pathlib import Path
 import pytest
 
 from icdualrail.rules import TABLE, RuleError, RuleTable
+from rules import generate
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "rules" / "generate.py"
-
-
-def load_generator():
-    spec = importlib.util.spec_from_file_location("rules_generate", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-generate = load_generator()
 
 
 @pytest.fixture(scope="module")

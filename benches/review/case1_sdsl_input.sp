@@ -104,7 +104,7 @@ tran 1p 3n
 foreach case rise_true rise_both
   meas tran final find v(y_$case) at=3e-9
   let switched = abs(final - v(y_$case)[0]) gt half
-  echo switched_strong_$case = $&switched
+  echo strong_switched_$case = $&switched
 end
 
 * find the lowest A level that flips the nominal buffer, in 50 mV steps

@@ -95,19 +95,12 @@ def bias_tap(template, primitives):
     d.rect("Activ", tap_left, y - tap_half, tap_right, y + tap_half)
     d.rect("pSD", tap_left - r["pSD.c1"], y - tap_half - r["pSD.c1"],
            tap_right + r["pSD.c1"], y + tap_half + r["pSD.c1"])
-    p.cont(d, x, y)
-    p.m1_via_pad(d, x, y, "VBN")
-    p.via1(d, x, y)
-    p.metal_pad(d, "Metal2", x, y, "VBN", horizontal=False)
-    p.via2(d, x, y)
-    p.metal_pad(d, "Metal3", x, y, "VBN", horizontal=True)
+    p.via_stack(d, x, y, "VBN")
     d.label("Metal1", x, y, "VBN")
 
     # VREF: Metal3 stripe down to a Metal2 pin for the block router
     y = t.stripe_y("VREF")
-    p.metal_pad(d, "Metal2", x, y, "VREF", horizontal=False)
-    p.via2(d, x, y)
-    p.metal_pad(d, "Metal3", x, y, "VREF", horizontal=True)
+    p.via_stack(d, x, y, "VREF", bottom="Metal2")
     d.label("Metal2", x, y, "VREF")
 
     circuit = Circuit(

@@ -102,6 +102,68 @@ First review
      - A geometric ring check stands in, with a ``tool:`` row.
      - Comes with the routed block and ``icdualrail check`` (``plan:cli:check``).
 
+Second review
+-------------
+
+The second review sent five cases. Each case that needed a circuit was run as a
+schematic-level bench with the kit's models (``benches/review/run.sh``, ngspice 45, one run
+of each deck at the corners named). The figures below are from that run. The sizes are those
+of an x1 cell: DCVSL tree NMOS 0.8 um, cross-coupled PMOS loads 0.4 um, output inverters
+0.7 um and 1.1 um, 5 fF on every output and 100 ps input ramps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - An SDSL output holds its high at VDD/2 plus a threshold. A DCVSL input driven from it
+       never switches: with A at 0.60 V (typ) or 0.54 V (slow) and A_N falling at full
+       swing, the buffer stays put at both corners, and it needs 0.80 V (typ) or 0.75 V
+       (slow) on A to flip. Liberty, made with full-swing ramps, shows nothing of this.
+     - serious
+     - ``sdsl_fa_x1`` must restore full-swing outputs, so that every input of the library
+       sees full swing.
+     - ``benches/review/case1_sdsl_input.sp``. Held open by ``plan:cell:sdsl_fa_x1``.
+   * - 2
+     - Timing is made at VBN = 0 V only. At -0.4 V the DCVSL buffer is 7.8 % to 7.9 %
+       slower at typ and 9.0 % to 9.8 % slower at slow, more than the 5 % that the arcs
+       check allows, so a path with slack at 0 V can fail at -0.4 V.
+     - serious
+     - The supported VBN range is -0.4 V to 0 V. Liberty is made, and the logic and arcs
+       checks run, at both ends, at both corners. Forward bias is outside the range: at
+       +0.4 V the body already draws 15.8 nA per buffer at the slow corner.
+     - ``benches/review/case2_body_bias.sp``. Held open by ``plan:char:typ`` and
+       ``plan:char:slow``.
+   * - 4
+     - In a CPL stage the charge of a node fed through a pass device comes from the input's
+       driver. Metering only the cell's supply misses 5.5 fJ of 26.4 fJ (21 %) when A rises
+       and the pass device charges X_N from B, so CPL and DPL would rank too well.
+     - serious
+     - The study meters the supply of the last input inverters too, for every style, less
+       the same inverters' unloaded energy, and uses the total for power and the
+       power-delay product.
+     - ``benches/review/case4_cpl_energy.sp``. Held open by ``plan:study:power``.
+   * - 5
+     - The geometric ring check that stands in for the NWell gap Magic cannot see was to
+       run in ``icdualrail check`` only, which CI does not call, so a broken endcap ring
+       would pass.
+     - serious
+     - ``make check`` runs the project's own checks on the built library and the ring check
+       on the merged GDS of the routed block, and an endcap NWell-gap fault must fail it.
+     - Held open by ``plan:block:routed`` and ``plan:cli:check``.
+
+Case 3 did not hold. A CPL XOR whose source-connected input B is held high by a DCVSL
+buffer through 50 um of wire (1 kOhm, 25 fF) is 8.3 ps (2.3 %) slower than with an ideal
+source, and the buffer keeps its state (``benches/review/case3_cpl_source.sp``). The same
+bench shows a larger effect that the CPL cell must answer: the node charged through the
+pass device settles at 0.75 V, so its output inverter's arc takes 364 ps against 61 ps for
+the other edge. ``plan:cell:cpl_fa_x1`` carries it.
+
 Found while drawing the first cells
 -----------------------------------
 

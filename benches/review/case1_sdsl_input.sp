@@ -1,13 +1,13 @@
 DCVSL buffer driven by SDSL levels
-* Note that corner.inc is written by run.sh into the run folder. It selects
-* the model section and sets temp, vdd and vsdsl (the SDSL output high).
+* Read the corner from corner.inc, which run.sh writes into the run folder
+* with the model section, temp, vdd and vsdsl (the SDSL output high level).
 .include corner.inc
 .csparam vsupply={vdd}
 .csparam vlevel={vsdsl}
 .param ramp=100p start=200p
 .param wtree=0.8u wload=0.4u
 
-* DCVSL buffer
+* define the DCVSL buffer
 .subckt dcvsl_buf a an y yn vdd vss vbn
 xtrue qn a vss vbn sg13_lv_nmos w={wtree} l=0.13u ng=1
 xcomp q an vss vbn sg13_lv_nmos w={wtree} l=0.13u ng=1
@@ -19,11 +19,11 @@ xinyn_p yn q vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1
 xinyn_n yn q vss vbn sg13_lv_nmos w=0.7u l=0.13u ng=1
 .ends
 
-* supplies
+* set the supplies
 vdd vdd 0 {vdd}
 vvbn vbn 0 0
 
-* A rising: full swing, SDSL level on A only, SDSL level on both rails
+* ramp A up at full swing, at SDSL level on A, at SDSL level on both rails
 va_rise_full a_rise_full 0 pwl(0 0 {start} 0 {start+ramp} {vdd})
 van_rise_full an_rise_full 0 pwl(0 {vdd} {start} {vdd} {start+ramp} 0)
 va_rise_true a_rise_true 0 pwl(0 0 {start} 0 {start+ramp} {vsdsl})
@@ -31,7 +31,7 @@ van_rise_true an_rise_true 0 pwl(0 {vdd} {start} {vdd} {start+ramp} 0)
 va_rise_both a_rise_both 0 pwl(0 0 {start} 0 {start+ramp} {vsdsl})
 van_rise_both an_rise_both 0 pwl(0 {vsdsl} {start} {vsdsl} {start+ramp} 0)
 
-* A falling, same three cases
+* ramp A down in the same three ways
 va_fall_full a_fall_full 0 pwl(0 {vdd} {start} {vdd} {start+ramp} 0)
 van_fall_full an_fall_full 0 pwl(0 0 {start} 0 {start+ramp} {vdd})
 va_fall_true a_fall_true 0 pwl(0 {vsdsl} {start} {vsdsl} {start+ramp} 0)
@@ -39,7 +39,7 @@ van_fall_true an_fall_true 0 pwl(0 0 {start} 0 {start+ramp} {vdd})
 va_fall_both a_fall_both 0 pwl(0 {vsdsl} {start} {vsdsl} {start+ramp} 0)
 van_fall_both an_fall_both 0 pwl(0 0 {start} 0 {start+ramp} {vsdsl})
 
-* buffers under test
+* place the buffers
 xrise_full a_rise_full an_rise_full y_rise_full yn_rise_full vdd 0 vbn dcvsl_buf
 xrise_true a_rise_true an_rise_true y_rise_true yn_rise_true vdd 0 vbn dcvsl_buf
 xrise_both a_rise_both an_rise_both y_rise_both yn_rise_both vdd 0 vbn dcvsl_buf
@@ -47,7 +47,7 @@ xfall_full a_fall_full an_fall_full y_fall_full yn_fall_full vdd 0 vbn dcvsl_buf
 xfall_true a_fall_true an_fall_true y_fall_true yn_fall_true vdd 0 vbn dcvsl_buf
 xfall_both a_fall_both an_fall_both y_fall_both yn_fall_both vdd 0 vbn dcvsl_buf
 
-* output loads
+* load each output
 cy_rise_full y_rise_full 0 5f
 cyn_rise_full yn_rise_full 0 5f
 cy_rise_true y_rise_true 0 5f
@@ -79,7 +79,7 @@ echo vsdsl_v = $&vlevel
 * simulate the six edges
 tran 1p 3n
 
-* report switching and the delay from the ramp midpoint to each output's 50 % point
+* report switching and the delay from ramp midpoint to 50 % of vdd
 foreach case rise_full rise_true rise_both fall_full fall_true fall_both
   meas tran final find v(y_$case) at=3e-9
   let switched = abs(final - v(y_$case)[0]) gt half
@@ -96,7 +96,7 @@ foreach case rise_full rise_true rise_both fall_full fall_true fall_both
   end
 end
 
-* repeat the SDSL rising cases with the strongest tree and weakest load of the x1 range
+* repeat with the strongest tree and weakest load of the x1 range
 alterparam wtree=1.0u
 alterparam wload=0.3u
 reset
@@ -107,7 +107,7 @@ foreach case rise_true rise_both
   echo strong_switched_$case = $&switched
 end
 
-* find the lowest A level that flips the nominal buffer, in 50 mV steps
+* find the lowest A level that flips the buffer
 alterparam wtree=0.8u
 alterparam wload=0.4u
 set flip = 0

@@ -1,11 +1,11 @@
 DCVSL buffer delay against body bias
-* Note that corner.inc is written by run.sh into the run folder. It selects
-* the model section and sets temp, vdd and vsdsl (unused here).
+* Read the corner from corner.inc, which run.sh writes into the run folder
+* with the model section, temp, vdd and vsdsl (unused here).
 .include corner.inc
 .csparam vsupply={vdd}
 .param ramp=100p rise=200p fall=1700p
 
-* DCVSL buffer with every NMOS body on vbn
+* define the DCVSL buffer, every NMOS body on vbn
 .subckt dcvsl_buf a an y yn vdd vss vbn
 xtrue qn a vss vbn sg13_lv_nmos w=0.8u l=0.13u ng=1
 xcomp q an vss vbn sg13_lv_nmos w=0.8u l=0.13u ng=1
@@ -17,17 +17,17 @@ xinyn_p yn q vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1
 xinyn_n yn q vss vbn sg13_lv_nmos w=0.7u l=0.13u ng=1
 .ends
 
-* supply and one body net per bias point
+* set the supply and one body net per bias point
 vdd vdd 0 {vdd}
 vvbn_zero vbn_zero 0 0
 vvbn_reverse vbn_reverse 0 -0.4
 vvbn_forward vbn_forward 0 0.4
 
-* full-swing inputs, A rising then falling
+* ramp A up then down at full swing
 va a 0 pwl(0 0 {rise} 0 {rise+ramp} {vdd} {fall} {vdd} {fall+ramp} 0)
 van an 0 pwl(0 {vdd} {rise} {vdd} {rise+ramp} 0 {fall} 0 {fall+ramp} {vdd})
 
-* buffers with 5 fF on each output
+* place the buffers and load each output
 xzero a an y_zero yn_zero vdd 0 vbn_zero dcvsl_buf
 xreverse a an y_reverse yn_reverse vdd 0 vbn_reverse dcvsl_buf
 xforward a an y_forward yn_forward vdd 0 vbn_forward dcvsl_buf
@@ -46,7 +46,7 @@ set half = "$&half"
 * simulate both edges
 tran 1p 3.2n
 
-* measure A to Y on both edges and the body current, from the ramp midpoints
+* measure A to Y on both edges and the body current
 foreach bias zero reverse forward
   meas tran delay_rise trig at=250e-12 targ v(y_$bias) val=$half rise=1
   meas tran delay_fall trig at=1750e-12 targ v(y_$bias) val=$half fall=1
@@ -63,7 +63,7 @@ foreach bias zero reverse forward
   let delay_fall_$bias = delay_fall_ps
 end
 
-* express each bias point as a change against VBN = 0 V
+* compare against VBN = 0 V
 foreach bias reverse forward
   let change_rise = 100*(delay_rise_$bias/delay_rise_zero - 1)
   let change_fall = 100*(delay_fall_$bias/delay_fall_zero - 1)

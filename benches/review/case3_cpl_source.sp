@@ -1,11 +1,11 @@
 CPL XOR select delay with a weak data source
-* Note that corner.inc is written by run.sh into the run folder. It selects
-* the model section and sets temp, vdd and vsdsl (unused here).
+* Read the corner from corner.inc, which run.sh writes into the run folder
+* with the model section, temp, vdd and vsdsl (unused here).
 .include corner.inc
 .csparam vsupply={vdd}
 .param ramp=100p rise=200p fall=1700p
 
-* CPL XOR stage, x = a ? bn : b and xn = a ? b : bn
+* define the CPL XOR stage, x = a ? bn : b and xn = a ? b : bn
 .subckt cpl_xor a an b bn y yn vdd vss vbn
 xpass1 x a bn vbn sg13_lv_nmos w=0.8u l=0.13u ng=1
 xpass2 x an b vbn sg13_lv_nmos w=0.8u l=0.13u ng=1
@@ -17,7 +17,7 @@ xinyn_p yn x vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1
 xinyn_n yn x vss vbn sg13_lv_nmos w=0.7u l=0.13u ng=1
 .ends
 
-* DCVSL buffer with its latch nodes brought out
+* define the DCVSL buffer with its latch nodes as ports
 .subckt dcvsl_buf a an q qn y yn vdd vss vbn
 xtrue qn a vss vbn sg13_lv_nmos w=0.8u l=0.13u ng=1
 xcomp q an vss vbn sg13_lv_nmos w=0.8u l=0.13u ng=1
@@ -29,7 +29,7 @@ xinyn_p yn q vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1
 xinyn_n yn q vss vbn sg13_lv_nmos w=0.7u l=0.13u ng=1
 .ends
 
-* Metal wire of 50 um, 200 ohm and 5 fF per 10 um, as five pi sections
+* model 50 um of wire at 200 ohm and 5 fF per 10 um
 .subckt wire near far
 r1 near n1 200
 r2 n1 n2 200
@@ -44,23 +44,23 @@ c4 n4 0 5f
 c5 far 0 2.5f
 .ends
 
-* supplies and static data inputs
+* set the supplies and the ideal data inputs
 vdd vdd 0 {vdd}
 vvbn vbn 0 0
-vb b_ideal 0 {vdd}
-vbn bn 0 0
+vsource_b b_ideal 0 {vdd}
+vsource_bn bn 0 0
 
-* full-swing select, A rising then falling
+* ramp the select up then down at full swing
 va a 0 pwl(0 0 {rise} 0 {rise+ramp} {vdd} {fall} {vdd} {fall+ramp} 0)
 van an 0 pwl(0 {vdd} {rise} {vdd} {rise+ramp} 0 {fall} 0 {fall+ramp} {vdd})
 
-* B held high by a DCVSL buffer, once from its latch node and once from its output inverter
+* hold B high from a DCVSL latch node and from a DCVSL output
 xsource vdd 0 latch latch_n source_y source_yn vdd 0 vbn dcvsl_buf
 xwire_latch latch b_latch wire
 xwire_output source_y b_output wire
 csource_yn source_yn 0 5f
 
-* XOR stages with 5 fF on each output
+* place the XOR stages and load each output
 xideal a an b_ideal bn y_ideal yn_ideal vdd 0 vbn cpl_xor
 xlatch a an b_latch bn y_latch yn_latch vdd 0 vbn cpl_xor
 xoutput a an b_output bn y_output yn_output vdd 0 vbn cpl_xor
@@ -79,7 +79,7 @@ set half = "$&half"
 * simulate both select edges
 tran 1p 3.2n
 
-* measure select to output from the ramp midpoints, and the dip on B
+* measure select to output and the dip on B
 foreach source ideal latch output
   meas tran rise_y trig at=250e-12 targ v(y_$source) val=$half td=200e-12 cross=1
   meas tran rise_yn trig at=250e-12 targ v(yn_$source) val=$half td=200e-12 cross=1

@@ -12,7 +12,7 @@ kit="$PDK_ROOT/$PDK/libs.tech/ngspice"
 number='^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$'
 failures=0
 
-# corner settings
+# write the corner settings
 write_corner() {
     case $1 in
         typ)  printf '%s\n' '.lib cornerMOSlv.lib mos_tt' '.param vdd=1.2 vsdsl=0.60' '.temp 25' ;;
@@ -20,7 +20,7 @@ write_corner() {
     esac
 }
 
-# figures each deck must print
+# list the figures each deck must print
 required() {
     case $1 in
         case1_sdsl_input)
@@ -43,10 +43,13 @@ run() {
     local folder="$out/${deck}_$corner"
     echo "running $deck at $corner in build/review/${deck}_$corner"
     rm -rf "$folder"
-    mkdir -p "$folder"
-    cp "$here/$deck.sp" "$folder/deck.sp"
-    cp "$kit/.spiceinit" "$folder/.spiceinit"
-    write_corner "$corner" > "$folder/corner.inc"
+    if ! { mkdir -p "$folder" && cp "$here/$deck.sp" "$folder/deck.sp" \
+            && cp "$kit/.spiceinit" "$folder/.spiceinit" \
+            && write_corner "$corner" > "$folder/corner.inc"; }; then
+        echo "FAIL $deck $corner: could not set up the run folder"
+        failures=$((failures + 1))
+        return
+    fi
 
     if ! (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1); then
         echo "FAIL $deck $corner: ngspice exited non-zero, see $folder/ngspice.log"
@@ -54,8 +57,8 @@ run() {
         return
     fi
 
-    # keep the echoed figures, never the raw measure lines
-    grep -E '^[a-z][a-z0-9_]* = ' "$folder/ngspice.log" | grep -v '=.*=' > "$folder/figures.txt"
+    # keep the echoed figures and drop the raw measure lines
+    grep -E '^[a-z][a-z0-9_]* =' "$folder/ngspice.log" | grep -v '=.*=' > "$folder/figures.txt"
     local problems=()
     if grep -qE 'failed!|^Error' "$folder/ngspice.log"; then
         problems+=("errors in the log")
@@ -65,7 +68,7 @@ run() {
     done < "$folder/figures.txt"
 
     # Require the delays of every output that switched, because only those are measured.
-    local names
+    local names problem
     names="$(required "$deck") $(awk '/^switched_/ && $3 == 1 {
         sub(/^switched_/, "", $1); printf "delay_y_%s_ps delay_yn_%s_ps ", $1, $1 }' "$folder/figures.txt")"
     for name in $names; do
@@ -74,10 +77,10 @@ run() {
 
     echo "== $deck $corner"
     sed 's/^/  /' "$folder/figures.txt"
-    if [ ${#problems[@]} -gt 0 ]; then
-        printf 'FAIL %s %s: %s\n' "$deck" "$corner" "${problems[@]}"
-        failures=$((failures + 1))
-    fi
+    for problem in "${problems[@]}"; do
+        echo "FAIL $deck $corner: $problem"
+    done
+    [ ${#problems[@]} -eq 0 ] || failures=$((failures + 1))
 }
 
 # run every case, one ngspice at a time
@@ -88,7 +91,7 @@ done
 run case3_cpl_source typ
 run case4_cpl_energy typ
 
-# verdict
+# report the verdict
 if [ $failures -gt 0 ]; then
     echo "review benches: $failures run(s) failed"
     exit 1

@@ -21,7 +21,9 @@ The library holds these cells so far:
 | `endcap` | VDD, VSS | NWell column that closes the ring, substrate tie to VSS |
 | `fill_1`, `fill_2` | VDD, VSS | wells, rails and p-well diffusion, one and two sites |
 
-What is not built or not met yet is listed, with its reason, in `signoff/pending`.
+The supported body bias is VBN from -0.4 V to 0 V. So far the cells are signed off at 0 V
+only, and the characterisation at -0.4 V is pending. What is not built or not met yet is
+listed, with its reason, in `signoff/pending`.
 
 ## Set-up
 
@@ -75,3 +77,4 @@ Reports land in `build/signoff/icdualrail/`.
 |---|---|
 | [doc/template.rst](doc/template.rst) | site, tracks, rails, wells, side conventions and bias stripes |
 | [doc/design_review.rst](doc/design_review.rst) | the design review findings and how each is covered |
+| `benches/review/` | schematic benches of the second review; run them with `bash benches/review/run.sh` |

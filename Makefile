@@ -8,8 +8,10 @@ BODY ?= vbn
 BUILD ?= build
 PYTHON ?= python3
 VENV ?= .venv
-PY := $(VENV)/bin/python
 STAGE := scripts/stage
+
+# run the package from this tree, also in signoff's copies of it
+PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 
 # kit and the Python that carries the klayout module for the kit's run_drc.py
 export PDK_ROOT ?= /opt/pdk
@@ -17,7 +19,7 @@ export KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 CONFIGS := signoff/icdualrail.toml
 
-.PHONY: all venv rules build views check test unit-test rule-drc-test signoff pending clean
+.PHONY: all venv rules build views check test unit-test rule-drc-test pin-access signoff pending clean
 
 all: build views
 
@@ -53,8 +55,13 @@ rule-drc-test: venv
 
 test: unit-test rule-drc-test
 
+# pin access of every signal pin of the built library
+pin-access: build
+	$(PY) -m icdualrail.pinaccess --build $(BUILD) --body $(BODY)
+
+# own checks on the build, then signoff on every configuration, whose verdict line comes last
 signoff: build
-	for config in $(CONFIGS); do signoff run $$config; done
+	for config in $(CONFIGS); do $(PY) -m icdualrail.cli check $(BUILD) --body $(BODY) --config $$config; done
 
 check:
 	$(STAGE) install $(MAKE) --no-print-directory venv

@@ -44,8 +44,9 @@ First review
        Note that the failing case did not show: with the fills' diffusion removed, the body
        stays one net, because Magic counts unwelled space over nBuLay as part of the isolated
        p-well. The rule is kept, because it costs no area and does not depend on that.
-     - ``tests/test_body_net.py``: ``signoff extract`` of tie, three fills, tie and bias_tap
-       finds one body net, with bare fills too, and a cut in the nBuLay splits it.
+     - ``tests/test_body_net.py``: ``signoff extract`` of dcvsl_buf_x1, three fills,
+       dcvsl_buf_x1 and bias_tap (and the same row with ties) finds one body net, with bare
+       fills too, and a cut in the nBuLay under the middle fill splits it.
        ``tests/test_cells.py::test_sides`` checks the reach of every cell.
    * - 4
      - The deck adds nBuLay under every NWell taller than 2.99 um, inset by 1.0 um, which left
@@ -61,7 +62,10 @@ First review
      - serious
      - Access points are crossings of Metal1 and Metal2 tracks, and the report fails on any
        pin below two points that is not listed.
-     - Comes with the router (``plan:router:pin_access``, ``plan:fault:pin_half_track``).
+     - ``make pin-access`` and ``icdualrail check``. The ``[[fault]]`` ``pin_half_track``
+       moves the Y pin of ``dcvsl_xor2_x1`` (two points) by 0.21 um in y and must fail the
+       report. ``tests/test_dcvsl.py::test_pin_moved_half_a_track_loses_its_points`` and
+       ``tests/test_pinaccess.py``.
    * - 6
      - The stage budgets added up to more than the whole CI budget.
      - serious
@@ -77,7 +81,9 @@ First review
      - ``icdualrail check`` returned signoff's exit code, so a failing own check gave exit 0.
      - moderate
      - It exits non-zero when any own check fails or cannot run.
-     - Comes with the command (``plan:cli:check``).
+     - ``icdualrail check`` runs the rule-table and pin-access checks and signoff, and ``make
+       check`` calls it. The isolation-ring check comes with the routed block
+       (``plan:cli:check``).
    * - 9
      - The paper's errors at N = 200 need 300 to 400 samples for a 5 % criterion.
      - moderate
@@ -88,7 +94,8 @@ First review
        characterisation.
      - moderate
      - Delays come from the typical Liberty, and the object says when it has none.
-     - Comes with the Python API (``plan:api:build``).
+     - ``tests/test_dcvsl.py::test_buffer_circuit`` checks that ``verilog_delays`` says so.
+       ``build(characterise=True)`` comes with the characteriser (``plan:api:build``).
    * - 11
      - VREF was to be both a stripe net and a routed net, which OpenROAD does not route.
      - moderate
@@ -191,3 +198,14 @@ Found while drawing the first cells
        edge.
      - PMOS activ stays 0.18 um inside the side edges.
      - signoff drc passes. ``tests/test_cells.py::test_side_check_limits``.
+   * - The router gave different wires from run to run, because it walked Python sets, whose
+       order changes with the string hash seed. A fault copy built other wires than the
+       reference build.
+     - The ends of every search are sorted, so A* breaks its ties the same way every time.
+     - ``tests/test_dcvsl.py::test_same_input_same_wires`` builds each DCVSL cell under another
+       hash seed and compares every shape.
+   * - The pin-half-track fault first moved a pin onto the pin of another net, and the
+       pin-access report counted the other net's points as its own.
+     - A pin that shares metal with another port's label counts no point and is reported as
+       shorted.
+     - ``tests/test_pinaccess.py::test_shorted_pin_has_no_point``.

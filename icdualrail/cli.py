@@ -2,10 +2,16 @@
 
 import argparse
 import sys
+from pathlib import Path
 
+from icdualrail import check as own_checks
 from icdualrail import library
 from icdualrail import template as templates
+from icdualrail.circuits.dcvsl import Dcvsl, DcvslError
+from icdualrail.logic import LogicError
 from icdualrail.rules import RuleError
+
+STYLES = ("dcvsl",)
 
 
 class CommandError(Exception):
@@ -30,16 +36,44 @@ def show_template(args):
 
 def build_cells(args):
     """Build the named cells, or the whole library, into the build folder."""
-    names = args.cells or list(library.CELLS)
-    unknown = [name for name in names if name not in library.CELLS]
-    if unknown:
-        raise CommandError(f"unknown cell '{unknown[0]}' (known: {', '.join(library.CELLS)})")
     try:
-        written = library.write_views(names, args.body, args.out)
-    except (library.BuildError, templates.TemplateError) as error:
+        cells = library.make_cells(args.cells or list(library.CELLS), args.body)
+        written = library.write_views(cells, args.out)
+    except library.BuildError as error:
         raise CommandError(str(error)) from None
     for path in written:
         print(f"wrote {path}")
+
+
+def build_one(args):
+    """Build one cell of the library by name, or a new cell of a style."""
+    if args.style not in STYLES:
+        if any(value is not None for value in (args.pdn, args.drive, args.trees, args.complement, args.name)):
+            if args.style in library.CELLS:
+                raise CommandError(f"{args.style} is a cell of the library and takes no style options")
+            raise CommandError(f"unknown style '{args.style}' (known: {', '.join(STYLES)})")
+        args.cells = [args.style]
+        return build_cells(args)
+    if args.pdn is None:
+        raise CommandError(f"style {args.style} needs --pdn")
+    try:
+        built = Dcvsl(args.pdn, drive=args.drive or 1, body=args.body, trees=args.trees or "dual",
+                      complement=args.complement, name=args.name).build()
+        template = templates.build(args.body)
+        written = library.write_views([(built.circuit, built.drawing, template)], args.out)
+    except (LogicError, DcvslError, templates.TemplateError, library.BuildError) as error:
+        raise CommandError(str(error)) from None
+    for path in written:
+        print(f"wrote {path}")
+
+
+def check(args):
+    """Run the own checks on a build, then signoff, whose verdict line comes last."""
+    if not Path(args.build).is_dir():
+        raise CommandError(f"build folder {args.build} is missing")
+    if not Path(args.config).is_file():
+        raise CommandError(f"configuration {args.config} is missing")
+    raise SystemExit(own_checks.run(args.build, args.body, args.config, args.pending))
 
 
 class Parser(argparse.ArgumentParser):
@@ -61,12 +95,29 @@ def parser():
     show.add_argument("--orientation", choices=["R0", "MX", "both"], default="both")
     show.set_defaults(run=show_template)
 
-    for name, about in (("build", "build the library or some of its cells"), ("cell", "build one cell")):
-        command = commands.add_parser(name, help=about)
-        command.add_argument("cells", nargs="*" if name == "build" else 1, metavar="CELL")
-        command.add_argument("--body", default="vbn")
-        command.add_argument("--out", default="build")
-        command.set_defaults(run=build_cells)
+    build = commands.add_parser("build", help="build the library or some of its cells")
+    build.add_argument("cells", nargs="*", metavar="CELL")
+    build.add_argument("--body", default="vbn")
+    build.add_argument("--out", default="build")
+    build.set_defaults(run=build_cells)
+
+    cell = commands.add_parser("cell", help="build one cell of the library, or a new cell of a style")
+    cell.add_argument("style", metavar="CELL_OR_STYLE")
+    cell.add_argument("--pdn", help="pull-down expression, such as 'A&B|C'")
+    cell.add_argument("--drive", type=int)
+    cell.add_argument("--trees", choices=["dual", "shared"])
+    cell.add_argument("--complement", help="complement tree expression, instead of the dual")
+    cell.add_argument("--name")
+    cell.add_argument("--body", default="vbn")
+    cell.add_argument("--out", default="build")
+    cell.set_defaults(run=build_one)
+
+    checks = commands.add_parser("check", help="run the own checks on a build, then signoff")
+    checks.add_argument("build", nargs="?", default="build")
+    checks.add_argument("--body", default="vbn")
+    checks.add_argument("--config", default="signoff/icdualrail.toml")
+    checks.add_argument("--pending", default="signoff/pending")
+    checks.set_defaults(run=check)
     return top
 
 

@@ -1,5 +1,7 @@
 """Cell frame"""
 
+from collections import defaultdict
+
 from icdualrail.drawing import Drawing
 from icdualrail.template import SITE_WIDTH
 
@@ -96,3 +98,316 @@ def side_problems(drawing, template, body_reach=True):
                 if gap > t.side_well_reach + 1e-9:
                     problems.append(f"p-well diffusion is {gap} um from the {side} edge, more than {t.side_well_reach} um")
     return problems
+
+
+# Metal1 and GatPoly shapes that the router draws, by half size (um)
+M1_HALF = 0.08
+M1_PAD_HALF = 0.13
+PIN_HALF = 0.105
+POLY_HALF = 0.065
+POLY_PAD_HALF = 0.15
+
+
+class GenerateError(Exception):
+    """A circuit whose layout cannot be placed or routed."""
+
+
+def overlaps_with_gap(box, other, gap):
+    """Tell whether two boxes (x0, y0, x1, y1) come closer than gap."""
+    return not (box[2] + gap <= other[0] or other[2] + gap <= box[0]
+                or box[3] + gap <= other[1] or other[3] + gap <= box[1])
+
+
+def generate(circuit, template, primitives, spare_sites=0):
+    """Place, route and draw a logic cell of the vbn library from its circuit."""
+    from icdualrail import place as placer
+    from icdualrail import route as router
+
+    t, p, r = template, primitives, primitives.rules
+    nmos = [device for device in circuit.devices if device.model.endswith("nmos")]
+    pmos = [device for device in circuit.devices if device.model.endswith("pmos")]
+    pitch = placer.gate_pitch(r)
+    reach = r["Cnt.c"] + p.contact / 2
+    m1_margin = r["M1.b"] / 2
+
+    # VBN ptap at the left edge of the NMOS zone, its contact on track 3
+    tap_left = t.side_psd + r["pSD.c1"]
+    tap_right = tap_left + p.contact + 2 * r["Cnt.c"]
+    tap_low = t.y_nmos_low
+    tap_high = tap_low + p.tap_length("ptap", tap_right - tap_left)
+    tap_x, tap_y = round((tap_left + tap_right) / 2, 6), t.track_y(3)
+    pad_half = r.up(max(r["M1.d"] ** 0.5, p.contact + 2 * r["M1.c1"]) / 2)
+    vbn_pad = (tap_left, tap_y - pad_half, tap_right, tap_y + pad_half)
+
+    # column grid: NMOS strips start one pSD.d past the ptap's pSD
+    origin = round(tap_right + r["pSD.c1"] + r["pSD.d"] + reach, 6)
+    low = -int((origin - M1_PAD_HALF - m1_margin) // pitch)
+    pmos_low = -int((origin - reach - t.side_pmos) // pitch)
+    placement = placer.place(nmos, pmos, origin, pitch, low, pmos_low)
+
+    # device zones: NMOS under the channel, PMOS over it
+    zone = {}
+    for strip in placement.strips:
+        if strip.kind == "nmos":
+            zone[id(strip)] = (round(t.y_nmos_high - strip.width, 6), t.y_nmos_high)
+        else:
+            zone[id(strip)] = (t.y_pmos_low, round(t.y_pmos_low + strip.width, 6))
+        y_low, y_high = zone[id(strip)]
+        if (strip.kind == "nmos" and y_low < t.y_nmos_low) or (strip.kind == "pmos" and y_high > t.y_pmos_high):
+            raise GenerateError(f"{circuit.name}: a {strip.width} um {strip.kind} device does not fit its zone")
+
+    # cell width from the rightmost Activ and the spare sites
+    right = max(placement.x(strip.end) + reach + (t.side_activ if strip.kind == "nmos" else t.side_pmos)
+                for strip in placement.strips)
+    width = placer.width_in_sites(right, t.site_width) + spare_sites * t.site_width
+    high = int((width - M1_PAD_HALF - m1_margin - origin) // pitch)
+    columns = range(low, high + 1)
+
+    def x_of(column):
+        return placement.x(column)
+
+    def y_of(track):
+        return t.track_y(track)
+
+    def node_ok(column, track):
+        x, y = x_of(column), y_of(track)
+        box = (x - M1_PAD_HALF, y - M1_HALF, x + M1_PAD_HALF, y + M1_HALF)
+        return not overlaps_with_gap(box, vbn_pad, r["M1.b"])
+
+    # GatPoly may sit where its contact pad keeps Gat.d from every Activ
+    activ = [(x_of(strip.start) - reach, x_of(strip.end) + reach) + zone[id(strip)] for strip in placement.strips]
+    activ.append((tap_left, tap_right, tap_low, tap_high))
+    clear = POLY_PAD_HALF + r["Gat.d"]
+
+    def poly_ok(column, track):
+        x, y = x_of(column), y_of(track)
+        if x - POLY_PAD_HALF < r["Gat.b"] / 2 or x + POLY_PAD_HALF > width - r["Gat.b"] / 2:
+            return False
+        return not any(x0 - clear < x < x1 + clear and y0 - clear < y < y1 + clear for x0, x1, y0, y1 in activ)
+
+    # device gates reach the nearest GatPoly tracks above and below their Activ
+    gates, reserved, sd_nodes = [], {}, defaultdict(set)
+    for strip in placement.strips:
+        y_low, y_high = zone[id(strip)]
+        for index, device in enumerate(strip.devices):
+            column = strip.column_of_gate(index)
+            reserved[("gate", device.name)] = device.gate
+            above = [j for j in range(3, 13) if y_of(j) > y_high and poly_ok(column, j)]
+            below = [j for j in range(12, 1, -1) if y_of(j) < y_low and poly_ok(column, j)]
+            reach_tracks = []
+            for tracks, end in ((above, y_high + r["Gat.c"]), (below, y_low - r["Gat.c"])):
+                if not tracks:
+                    continue
+                j = tracks[0]
+                reach_tracks.append(j)
+                reserved[("poly", column, j)] = device.gate
+            gates.append((device.name, column, tuple(reach_tracks)))
+
+        # contacts of each S/D column on the tracks that fit inside the Activ
+        for index, net in enumerate(strip.nets):
+            column = strip.column_of_net(index)
+            for track in range(3, 13):
+                y = y_of(track)
+                if y - p.contact / 2 - r["Cnt.c"] >= y_low - 1e-9 and y + p.contact / 2 + r["Cnt.c"] <= y_high + 1e-9:
+                    sd_nodes[(strip.kind, id(strip), index)].add(("m1", column, track))
+
+    grid = router.Grid(columns, x_of, y_of, gates, node_ok, poly_ok)
+    reserved[("rail", "VSS")] = "VSS"
+    reserved[("rail", "VDD")] = "VDD"
+
+    # nets and their terminals
+    terminals = defaultdict(list)
+    for strip in placement.strips:
+        for index, net in enumerate(strip.nets):
+            nodes = frozenset(node for node in sd_nodes[(strip.kind, id(strip), index)] if node in grid.graph)
+            if not nodes:
+                raise GenerateError(f"{circuit.name}: no contact fits on net {net}")
+            terminals[net].append(router.Terminal(f"{net}@{strip.column_of_net(index)}", nodes))
+        for device in strip.devices:
+            terminals[device.gate].append(router.Terminal(f"gate {device.name}", frozenset({("gate", device.name)})))
+    for rail in ("VSS", "VDD"):
+        if rail in terminals:
+            terminals[rail].append(router.Terminal(rail, frozenset({("rail", rail)})))
+    signal = {port.name for port in circuit.ports if port.use == "SIGNAL"}
+    nets = []
+    for name in ["VSS", "VDD"] + sorted(set(terminals) - {"VSS", "VDD"}, key=lambda n: (-len(terminals[n]), n)):
+        if name not in terminals:
+            continue
+        if len(terminals[name]) < 2 and name not in signal:
+            continue
+        nets.append(router.Net(name, terminals[name], pin=name in signal))
+    missing = signal - {net.name for net in nets}
+    if missing:
+        raise GenerateError(f"{circuit.name}: port {sorted(missing)[0]} reaches no device")
+
+    def pin_candidates(net, engine, tree):
+        return pin_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree)
+
+    engine = router.Router(grid, nets, reserved, pin_candidates)
+    try:
+        routes = engine.route()
+    except router.RouteError as error:
+        raise GenerateError(f"{circuit.name}: {error}") from None
+
+    # draw
+    drawing = frame(circuit.name, t, p, sites(width), ntap=True, pmos=bool(pmos))
+    p.tap(drawing, "ptap", tap_left, tap_low, tap_right, tap_high, contacts=False)
+    p.cont(drawing, tap_x, tap_y)
+    drawing.rect("Metal1", *vbn_pad, net="VBN")
+    drawing.label("Metal1", tap_x, tap_y, "VBN")
+    rightmost = max((strip for strip in placement.strips if strip.kind == "nmos"), key=lambda s: s.end)
+    for strip in placement.strips:
+        y_low, y_high = zone[id(strip)]
+        x_low, x_high = x_of(strip.start) - reach, x_of(strip.end) + reach
+        if strip is rightmost and width - x_high > t.side_well_reach:
+            x_high = width - t.side_activ
+        gate_xs = [x_of(strip.column_of_gate(index)) for index in range(len(strip.devices))]
+        p.mos(drawing, x_low, x_high, y_low, y_high, gate_xs, y_low, y_high)
+    draw_routes(drawing, routes, grid, x_of, y_of, t, p, zone, placement, sd_nodes)
+    return drawing, routes, placement
+
+
+def access_count(x_low, x_high, rules, template):
+    """Return how many Metal2 tracks cross a horizontal pin between two x positions."""
+    half_box = rules["V1.a"] / 2 + rules["V1.c1"]
+    first = x_low + half_box
+    last = x_high - half_box
+    site = template.site_width
+    count = 0
+    k = 0
+    while site / 2 + k * site <= last + 1e-9:
+        if site / 2 + k * site >= first - 1e-9:
+            count += 1
+        k += 1
+    return count
+
+
+def pin_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree):
+    """Return horizontal Metal1 runs that can hold a pin with two access points, nearest first.
+
+    A run off the channel tracks is preferred, because the channel carries the joins between the
+    NMOS and PMOS zones.
+    """
+    points = []
+    for node in tree:
+        if node[0] in ("m1", "poly"):
+            points.append((x_of(node[1]), y_of(node[2])))
+        elif node[0] == "gate":
+            points += [(x_of(c), y_of(j)) for _, c, j in grid.graph.neighbors(node)]
+
+    runs = []
+    for track in range(2, 13):
+        y = y_of(track)
+        for first in grid.columns:
+            for steps in (3, 4):
+                nodes = [("m1", c, track) for c in range(first, first + steps + 1)]
+                if not all(node in grid.graph and engine.fixed_ok(net.name, node) for node in nodes):
+                    continue
+                x_low, x_high = x_of(first) - M1_PAD_HALF, x_of(first + steps) + M1_PAD_HALF
+                if access_count(x_low, x_high, r, t) < 2:
+                    continue
+                if overlaps_with_gap((x_low, y - PIN_HALF, x_high, y + PIN_HALF), vbn_pad, r["M1.b"]):
+                    continue
+                distance = min(max(0.0, x_low - x, x - x_high) + abs(y - py) for x, py in points)
+                cost = distance / 0.255 + (2.0 if track in (6, 7, 8) else 0.0) + engine.run_cost(net.name, nodes)
+                runs.append((round(cost, 6), track, first, steps, nodes))
+                break
+    runs.sort(key=lambda run: run[:4])
+    return [run[4] for run in runs]
+
+
+def draw_routes(drawing, routes, grid, x_of, y_of, t, p, zone, placement, sd_nodes):
+    """Draw the routed Metal1, GatPoly and contacts of every net."""
+    r = p.rules
+    gate_zone = {}
+    for strip in placement.strips:
+        for device in strip.devices:
+            gate_zone[device.name] = (strip.kind, zone[id(strip)])
+    contact_nodes = {}
+    for key, nodes in sd_nodes.items():
+        kind, strip_id, index = key
+        strip = next(s for s in placement.strips if id(s) == strip_id)
+        for node in nodes:
+            contact_nodes[node] = strip.nets[index]
+
+    def m1(x0, y0, x1, y1, net):
+        drawing.rect("Metal1", x0, y0, x1, y1, net=net)
+
+    def poly(x0, y0, x1, y1):
+        drawing.rect("GatPoly", x0, y0, x1, y1)
+
+    for net, edges in sorted(routes.edges.items()):
+        for u, v in sorted(edges):
+            kind = grid.graph.edges[u, v]["kind"]
+            if kind == "m1_h" or kind == "m1_v":
+                (_, c0, j0), (_, c1, j1) = sorted([u, v])
+                m1(x_of(c0) - M1_HALF, y_of(j0) - M1_HALF, x_of(c1) + M1_HALF, y_of(j1) + M1_HALF, net)
+            elif kind in ("poly_h", "poly_v"):
+                (_, c0, j0), (_, c1, j1) = sorted([u, v])
+                poly(x_of(c0) - POLY_HALF, y_of(j0) - POLY_HALF, x_of(c1) + POLY_HALF, y_of(j1) + POLY_HALF)
+            elif kind == "contact":
+                _, c, j = u
+                x, y = x_of(c), y_of(j)
+                poly(x - POLY_PAD_HALF, y - POLY_PAD_HALF, x + POLY_PAD_HALF, y + POLY_PAD_HALF)
+                p.cont(drawing, x, y)
+                m1(x - M1_PAD_HALF, y - M1_HALF, x + M1_PAD_HALF, y + M1_HALF, net)
+            elif kind == "gate":
+                device, node = (u, v) if u[0] == "gate" else (v, u)
+                _, c, j = node
+                x, y = x_of(c), y_of(j)
+                strip_kind, (y_low, y_high) = gate_zone[device[1]]
+                if y > y_high:
+                    poly(x - POLY_HALF, y_high, x + POLY_HALF, y + POLY_HALF)
+                else:
+                    poly(x - POLY_HALF, y - POLY_HALF, x + POLY_HALF, y_low)
+            elif kind == "rail":
+                node = u if u[0] == "m1" else v
+                _, c, j = node
+                x, y = x_of(c), y_of(j)
+                if net == "VSS":
+                    m1(x - M1_HALF, 0, x + M1_HALF, y + M1_HALF, net)
+                else:
+                    m1(x - M1_HALF, y - M1_HALF, x + M1_HALF, t.height, net)
+
+    # diffusion contacts wherever a net's Metal1 crosses its own S/D column
+    for node, holder in sorted(routes.owner.items()):
+        if node[0] == "m1" and contact_nodes.get(node) == holder:
+            x, y = x_of(node[1]), y_of(node[2])
+            p.cont(drawing, x, y)
+            m1(x - M1_PAD_HALF, y - M1_HALF, x + M1_PAD_HALF, y + M1_HALF, holder)
+
+    # fill between close shapes of one net, which would otherwise leave a notch
+    padded = {node for node, holder in routes.owner.items() if node[0] == "m1" and contact_nodes.get(node) == holder}
+    padded |= {node for node in routes.pads if node[0] == "m1"}
+    def shape(layer, x0, y0, x1, y1, net):
+        if layer == "m1":
+            m1(x0, y0, x1, y1, net)
+        else:
+            poly(x0, y0, x1, y1)
+
+    for node, holder in sorted(routes.owner.items()):
+        layer, c, j = node
+        half = M1_HALF if layer == "m1" else POLY_HALF
+        right, above, corner = (layer, c + 1, j), (layer, c, j + 1), (layer, c + 1, j + 1)
+        if routes.owner.get(right) == holder:
+            shape(layer, x_of(c), y_of(j) - half, x_of(c + 1), y_of(j) + half, holder)
+        if all(routes.owner.get(other) == holder for other in (right, above, corner)):
+            shape(layer, x_of(c), y_of(j), x_of(c + 1), y_of(j + 1), holder)
+        if routes.owner.get(above) == holder:
+            if layer == "m1" and node in padded and above in padded:
+                m1(x_of(c) - M1_PAD_HALF, y_of(j), x_of(c) + M1_PAD_HALF, y_of(j + 1), holder)
+            if layer == "poly" and routes.pads.get(node) == holder and routes.pads.get(above) == holder:
+                poly(x_of(c) - POLY_PAD_HALF, y_of(j), x_of(c) + POLY_PAD_HALF, y_of(j + 1))
+
+    # pins: wider Metal1 over the run, labelled at its centre
+    for net, nodes in sorted(routes.pins.items()):
+        (_, first, track), (_, last, _) = nodes[0], nodes[-1]
+        y = y_of(track)
+
+        # take in the net's own Metal1 that continues the run, so that no notch is left at its ends
+        while routes.owner.get(("m1", first - 1, track)) == net:
+            first -= 1
+        while routes.owner.get(("m1", last + 1, track)) == net:
+            last += 1
+        m1(x_of(first) - M1_PAD_HALF, y - PIN_HALF, x_of(last) + M1_PAD_HALF, y + PIN_HALF, net)
+        drawing.label("Metal1", (x_of(nodes[0][1]) + x_of(nodes[-1][1])) / 2, y, net)

@@ -1,12 +1,12 @@
 """Library builder"""
 
 import os
-import shutil
 import tempfile
 from pathlib import Path
 
 from icdualrail import template as templates
 from icdualrail.circuits.bias import bias_tap, endcap, tie
+from icdualrail.circuits.dcvsl import Dcvsl, DcvslError
 from icdualrail.circuits.fill import fill
 from icdualrail.devices import Primitives
 from icdualrail.drawing import DrawingError
@@ -17,6 +17,24 @@ class BuildError(Exception):
     """A cell or body that cannot be built."""
 
 
+# DCVSL cells of the library: name and the arguments of Dcvsl
+DCVSL = {
+    "dcvsl_buf_x1": dict(pdn="A"),
+    "dcvsl_xor2_x1": dict(pdn="A&!B|!A&B", trees="shared"),
+    "dcvsl_maj3_x1": dict(pdn="A&(B|C)|B&C", complement="!A&(!B|!C)|!B&!C"),
+}
+
+
+def dcvsl_cell(name):
+    """Return the drawing function of a DCVSL cell of the library."""
+
+    def draw(template, primitives):
+        built = Dcvsl(name=name, body=template.body, **DCVSL[name]).build(primitives.rules)
+        return built.circuit, built.drawing
+
+    return draw
+
+
 # cells of each library, by name, with the function that draws them
 CELLS = {
     "tie": tie,
@@ -24,6 +42,7 @@ CELLS = {
     "endcap": endcap,
     "fill_1": lambda t, p: fill(t, p, 1),
     "fill_2": lambda t, p: fill(t, p, 2),
+    **{name: dcvsl_cell(name) for name in DCVSL},
 }
 
 VIEWS = {"gds": "gds", "cdl": "cdl", "lef": "lef", "verilog": "v"}
@@ -39,19 +58,26 @@ def make_cell(name, body="vbn", rules=None):
         raise BuildError(str(error)) from None
     try:
         circuit, drawing = CELLS[name](template, Primitives(rules))
-    except (ValueError, DrawingError) as error:
+    except (ValueError, DrawingError, DcvslError) as error:
         raise BuildError(f"{name}: {error}") from None
     return circuit, drawing, template
 
 
-def write_views(names, body, out):
-    """Write every view of the named cells into out/BODY, replacing old files only once all are drawn."""
-    cells = [make_cell(name, body) for name in names]
+def make_cells(names, body="vbn"):
+    """Return (circuit, drawing, template) of every named cell of the library."""
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        raise BuildError(f"unknown cell '{unknown[0]}' (known: {', '.join(CELLS)})")
+    return [make_cell(name, body) for name in names]
+
+
+def write_views(cells, out):
+    """Write every view of drawn cells into out/BODY, replacing old files only once all are written."""
     template = cells[0][2]
-    target = Path(out) / body
+    target = Path(out) / template.body
     target.mkdir(parents=True, exist_ok=True)
 
-    # draw into a scratch folder beside the target so that a failure leaves the old views
+    # write into a scratch folder beside the target so that a failure leaves the old views
     with tempfile.TemporaryDirectory(dir=target, prefix=".new-") as scratch:
         scratch = Path(scratch)
         for kind in VIEWS:

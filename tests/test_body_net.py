@@ -12,20 +12,23 @@ from icdualrail.views.cdl import cdl
 
 CASE = Path(__file__).resolve().parent / "cases" / "body_array.toml"
 
-# two ties with three one-site fills between them, then a bias tap
-ROW = ["tie", "fill_1", "fill_1", "fill_1", "tie", "bias_tap"]
+# two logic cells with three one-site fills between them, then a bias tap
+LOGIC = ["dcvsl_buf_x1", "tie"]
+SHARED = {"VBN", "VDD", "VSS"}
 
 
-def write_array(folder, bare_fill=False, cut=None):
+def write_array(folder, logic="dcvsl_buf_x1", bare_fill=False, cut=False):
     """Write the flattened row and its schematic, with only VDD, VSS and one VBN labelled.
 
-    bare_fill draws the fills without their p-well diffusion; cut removes the nBuLay over an x range.
+    bare_fill draws the fills without their p-well diffusion; cut removes the nBuLay under the
+    middle fill.
     """
+    row = [logic, "fill_1", "fill_1", "fill_1", logic, "bias_tap"]
     gds = gdstk.Library("body_array", unit=1e-6, precision=1e-9)
-    cells, subcircuits = {}, []
+    cells, subcircuits, instances = {}, [], []
     top = gdstk.Cell("body_array")
     x = 0.0
-    for name in ROW:
+    for number, name in enumerate(row):
         circuit, drawing, template = library.make_cell(name)
         if name not in cells:
             if bare_fill and name.startswith("fill"):
@@ -33,7 +36,12 @@ def write_array(folder, bare_fill=False, cut=None):
             cells[name] = drawing.cell()
             gds.add(cells[name])
             subcircuits.append(cdl(circuit))
+        if circuit.devices or name == "bias_tap":
+            nets = [port if port in SHARED else f"{port}_{number}" for port in circuit.port_names]
+            instances.append(f"X{number} {' '.join(nets)} {name}")
         top.add(gdstk.Reference(cells[name], (x, 0)))
+        if number == 2:
+            middle = (x, x + drawing.width)
         x += drawing.width
 
     # label the first tie's VBN pad only; the second tie reaches VBN through the well alone
@@ -42,11 +50,11 @@ def write_array(folder, bare_fill=False, cut=None):
         nbulay = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == (32, 0)]
         for polygon in nbulay:
             top.remove(polygon)
-        gap = gdstk.rectangle((cut[0], -10), (cut[1], 10))
+        gap = gdstk.rectangle((middle[0], -10), (middle[1], 10))
         top.add(*gdstk.boolean(nbulay, gap, "not", layer=32, datatype=0))
     for label in list(top.labels):
         top.remove(label)
-    first = library.make_cell("tie")[1]
+    first = library.make_cell(logic)[1]
     vbn = [(x, y) for layer, x, y, net in first.labels if net == "VBN"][0]
     top.add(gdstk.Label("VBN", (vbn[0] / 1000, vbn[1] / 1000), layer=8, texttype=25))
     top.add(gdstk.Label("VSS", (x / 2, 0), layer=8, texttype=25))
@@ -54,14 +62,8 @@ def write_array(folder, bare_fill=False, cut=None):
     gds.add(top)
     gds.write_gds(str(folder / "body_array.gds"))
 
-    (folder / "body_array.cdl").write_text("".join(subcircuits) + "\n".join([
-        ".SUBCKT body_array VDD VSS VBN",
-        "X0 HI0 LO0 VBN VDD VSS tie",
-        "X1 HI1 LO1 VBN VDD VSS tie",
-        "X2 VBN VREF VDD VSS bias_tap",
-        ".ENDS",
-        "",
-    ]))
+    (folder / "body_array.cdl").write_text(
+        "".join(subcircuits) + "\n".join([".SUBCKT body_array VDD VSS VBN", *instances, ".ENDS", ""]))
     shutil.copy(CASE, folder / "body_array.toml")
 
 
@@ -79,14 +81,15 @@ def signoff_command():
         pytest.fail("signoff is not on PATH")
 
 
-def test_one_body_net(tmp_path, signoff_command):
-    print("body: tie, three fills, tie, bias tap give one body net")
-    write_array(tmp_path)
+@pytest.mark.parametrize("logic", LOGIC)
+def test_one_body_net(tmp_path, signoff_command, logic):
+    print(f"body: {logic}, three fills, {logic}, bias tap give one body net")
+    write_array(tmp_path, logic)
     result = extract(tmp_path)
     assert result.returncode == 0
     netlist = (tmp_path / "build" / "extracted" / "body_array.spice").read_text()
     bodies = [line.split()[4] for line in netlist.splitlines() if "sg13_lv_nmos" in line]
-    assert bodies == ["VBN", "VBN"]
+    assert bodies and set(bodies) == {"VBN"}
 
 
 def test_bare_fills_keep_one_body(tmp_path, signoff_command):
@@ -97,12 +100,13 @@ def test_bare_fills_keep_one_body(tmp_path, signoff_command):
     result = extract(tmp_path)
     assert result.returncode == 0
     netlist = (tmp_path / "build" / "extracted" / "body_array.spice").read_text()
-    assert [line.split()[4] for line in netlist.splitlines() if "sg13_lv_nmos" in line] == ["VBN", "VBN"]
+    bodies = [line.split()[4] for line in netlist.splitlines() if "sg13_lv_nmos" in line]
+    assert bodies and set(bodies) == {"VBN"}
 
 
 def test_cut_nbulay_splits_the_body(tmp_path, signoff_command):
     print("body: an nBuLay cut under the middle fill splits the body, and the match fails")
-    write_array(tmp_path, cut=(1.92, 2.40))
+    write_array(tmp_path, cut=True)
     result = extract(tmp_path)
     assert result.returncode != 0
     assert "does not match" in result.stdout + result.stderr

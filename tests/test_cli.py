@@ -24,6 +24,15 @@ def test_template_show_both_orientations():
 
 
 @pytest.mark.parametrize("args", [
+    ("cell", "dcvsl", "--pdn", "A&B", "--drive", "3"),
+    ("cell", "dcvsl", "--pdn", "A&B", "--drive", "two"),
+    ("cell", "dcvsl", "--pdn", "A_N"),
+    ("cell", "dcvsl", "--pdn", "A&!A"),
+    ("cell", "dcvsl", "--pdn", "A^B"),
+    ("cell", "dcvsl"),
+    ("cell", "dcvsl", "--pdn", "A", "--body", "nokit"),
+    ("cell", "tie", "--pdn", "A"),
+    ("check", "nokit-build"),
     ("template", "show", "--body", "nokit"),
     ("template", "show", "--body", "tied"),
     ("template", "show", "--orientation", "R90"),
@@ -71,3 +80,22 @@ def test_cell_builds_one(tmp_path):
     assert result.returncode == 0, result.stderr
     names = sorted(path.name for path in (tmp_path / "vbn").rglob("*") if path.is_file())
     assert names == ["icdr_vbn_site.lef", "tie.cdl", "tie.gds", "tie.lef", "tie.v"]
+
+
+def test_new_dcvsl_cell(tmp_path):
+    print("cli: a new DCVSL cell of drive 2 is built into the build folder")
+    result = run("cell", "dcvsl", "--pdn", "A&B", "--drive", "2", "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "vbn" / "gds" / "dcvsl_a_and_b_x2.gds").is_file()
+    assert "MN" in (tmp_path / "vbn" / "cdl" / "dcvsl_a_and_b_x2.cdl").read_text()
+
+
+def test_bad_dcvsl_leaves_build_alone(tmp_path):
+    print("cli: a refused DCVSL cell overwrites nothing")
+    old = tmp_path / "vbn" / "gds" / "dcvsl_a_and_b_x1.gds"
+    old.parent.mkdir(parents=True)
+    old.write_bytes(b"earlier build")
+    for pdn in ("A&!A", "A_N&B", "A&(B"):
+        assert run("cell", "dcvsl", "--pdn", pdn, "--out", str(tmp_path)).returncode == 2
+    assert run("cell", "dcvsl", "--pdn", "A&B", "--drive", "3", "--out", str(tmp_path)).returncode == 2
+    assert old.read_bytes() == b"earlier build"

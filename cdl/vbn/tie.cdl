@@ -2,6 +2,6 @@
 * Written by icdualrail from the cell's circuit.
 .SUBCKT tie HI LO VBN VDD VSS
 *.PININFO HI:O LO:O VBN:B VDD:B VSS:B
-MN0 LO HI VSS VBN sg13_lv_nmos m=1 w=0.66u l=0.13u ng=1
-MP0 HI LO VDD VDD sg13_lv_pmos m=1 w=1u l=0.13u ng=1
+MN0 LO HI VSS VBN sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
+MP0 HI LO VDD VDD sg13_lv_pmos m=1 w=0.8u l=0.13u ng=1
 .ENDS

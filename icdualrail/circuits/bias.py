@@ -2,83 +2,32 @@
 
 from icdualrail.circuit import Circuit, Port
 from icdualrail.devices import GATE_LENGTH, Device
-from icdualrail.layout import frame, rail_taps
+from icdualrail.layout import GenerateError, frame, generate, rail_taps
 
 POWER = [Port("VDD", "INOUT", "POWER"), Port("VSS", "INOUT", "GROUND")]
+
+# tie device widths (um)
+TIE_NMOS = 0.60
+TIE_PMOS = 0.80
 
 
 def tie(template, primitives):
     """HI and LO from one cross-coupled NMOS and PMOS pair."""
-    t, p, r = template, primitives, primitives.rules
-    d = frame("tie", t, p, 3, ntap=True, pmos=True)
-    width = d.width
-
-    # columns: LO drain and VDD source left, gates centre, VSS source and HI drain right
-    gate_x = width / 2
-    pad_reach = p.contact / 2 + p.m1_contact_end
-    column_gap = r.up(pad_reach + r["M1.b"] + p.contact / 2)
-    left_x, right_x = gate_x - column_gap, gate_x + column_gap
-
-    # VBN ptap under the NMOS, at the left edge
-    tap_low = t.y_nmos_low
-    tap_high = tap_low + p.contact + 2 * r["Cnt.c"]
-    tap_left = t.side_psd + r["pSD.c1"]
-    tap_right = tap_left + p.tap_length("ptap", tap_high - tap_low)
-    p.tap(d, "ptap", tap_left, tap_low, tap_right, tap_high, contacts=False)
-    tap_x, tap_y = r.down((tap_left + tap_right) / 2), (tap_low + tap_high) / 2
-    p.cont(d, tap_x, tap_y)
-    d.rect("Metal1", tap_left, tap_low, tap_right, tap_high, net="VBN")
-    d.label("Metal1", tap_x, tap_y, "VBN")
-
-    # NMOS: pSD.j keeps its gate clear of the ptap's pSD
-    nmos_low = tap_high + r["pSD.c1"] + r["pSD.j"]
-    nmos_high = t.y_nmos_high
-    x_low, x_high = t.side_activ, width - t.side_activ
-    p.mos(d, x_low, x_high, nmos_low, nmos_high, [gate_x], nmos_low - r["Gat.c"], t.y_channel_low)
-    p.gate_contact(d, gate_x, t.y_channel_low, "HI")
-
-    # NMOS contacts stop one M1.b short of the channel track that HI takes
-    top = t.y_channel_low - p.contact / 2 - r["M1.b"] - p.m1_contact_end
-    drain = p.contact_column(d, left_x, nmos_low + r["Cnt.c"], min(top, nmos_high - r["Cnt.c"]))
-    source = p.contact_column(d, right_x, nmos_low + r["Cnt.c"], min(top, nmos_high - r["Cnt.c"]))
-    p.m1_over_column(d, right_x, source, "VSS", reach_low=0)
-
-    # PMOS
-    pmos_low = t.y_pmos_low
-    pmos_high = r.up(pmos_low + 1.0)
-    x_low, x_high = t.side_pmos, width - t.side_pmos
-    p.mos(d, x_low, x_high, pmos_low, pmos_high, [gate_x], t.y_channel_high, pmos_high + r["Gat.c"])
-    p.gate_contact(d, gate_x, t.y_channel_high, "LO")
-
-    # PMOS contacts start one M1.b above the channel track that LO takes
-    bottom = t.y_channel_high + p.contact / 2 + r["M1.b"] + p.m1_contact_end
-    vdd = p.contact_column(d, left_x, max(bottom, pmos_low + r["Cnt.c"]), pmos_high - r["Cnt.c"])
-    hi = p.contact_column(d, right_x, max(bottom, pmos_low + r["Cnt.c"]), pmos_high - r["Cnt.c"])
-    p.m1_over_column(d, left_x, vdd, "VDD", reach_high=t.height)
-
-    # LO: NMOS drain up the left column to the PMOS gate contact
-    half = p.contact / 2
-    p.m1_over_column(d, left_x, drain, "LO", reach_high=t.y_channel_high + half)
-    d.rect("Metal1", left_x - half, t.y_channel_high - half, gate_x, t.y_channel_high + half, net="LO")
-
-    # HI: PMOS drain down the right column to the NMOS gate contact
-    p.m1_over_column(d, right_x, hi, "HI", reach_low=t.y_channel_low - half)
-    d.rect("Metal1", gate_x, t.y_channel_low - half, right_x + half, t.y_channel_low + half, net="HI")
-
-    d.label("Metal1", left_x, (t.y_channel_low + t.y_channel_high) / 2, "LO")
-    d.label("Metal1", right_x, (t.y_channel_high + pmos_low) / 2, "HI")
-
     circuit = Circuit(
         "tie",
         [Port("HI", "OUTPUT"), Port("LO", "OUTPUT"), Port("VBN", "INOUT", "GROUND")] + POWER,
         [
-            Device("MN0", "sg13_lv_nmos", "LO", "HI", "VSS", "VBN", round(nmos_high - nmos_low, 6), GATE_LENGTH),
-            Device("MP0", "sg13_lv_pmos", "HI", "LO", "VDD", "VDD", round(pmos_high - pmos_low, 6), GATE_LENGTH),
+            Device("MN0", "sg13_lv_nmos", "LO", "HI", "VSS", "VBN", TIE_NMOS, GATE_LENGTH),
+            Device("MP0", "sg13_lv_pmos", "HI", "LO", "VDD", "VDD", TIE_PMOS, GATE_LENGTH),
         ],
         function={"HI": "1'b1", "LO": "1'b0"},
         about="constant one and zero",
     )
-    return circuit, d
+    try:
+        drawing, _, _ = generate(circuit, template, primitives)
+    except GenerateError as error:
+        raise ValueError(str(error)) from None
+    return circuit, drawing
 
 
 def bias_tap(template, primitives):

@@ -6,7 +6,7 @@ MACRO tie
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN tie 0 0 ;
-  SIZE 1.440 BY 5.880 ;
+  SIZE 1.920 BY 5.880 ;
   SYMMETRY X Y ;
   SITE icdr_vbn_site ;
   PIN HI
@@ -14,9 +14,18 @@ MACRO tie
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.590 2.440 0.850 2.600 ;
-        RECT 1.030 2.440 1.190 4.560 ;
-        RECT 0.720 2.440 1.190 2.600 ;
+        RECT 0.510 3.700 0.925 3.860 ;
+        RECT 0.765 3.700 1.180 3.860 ;
+        RECT 1.020 3.700 1.435 3.860 ;
+        RECT 1.275 3.700 1.690 3.860 ;
+        RECT 1.480 3.280 1.740 3.440 ;
+        RECT 1.530 3.280 1.690 3.860 ;
+        RECT 0.715 3.700 0.975 3.860 ;
+        RECT 0.590 3.700 0.845 3.860 ;
+        RECT 0.845 3.700 1.100 3.860 ;
+        RECT 1.100 3.700 1.355 3.860 ;
+        RECT 1.355 3.700 1.610 3.860 ;
+        RECT 0.460 3.675 1.740 3.885 ;
     END
   END HI
   PIN LO
@@ -24,9 +33,22 @@ MACRO tie
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.590 3.280 0.850 3.440 ;
-        RECT 0.250 1.660 0.410 3.440 ;
-        RECT 0.250 3.280 0.720 3.440 ;
+        RECT 0.255 2.440 0.670 2.600 ;
+        RECT 0.510 2.440 0.925 2.600 ;
+        RECT 0.765 2.020 0.925 2.600 ;
+        RECT 0.765 2.440 1.180 2.600 ;
+        RECT 0.765 2.440 0.925 3.020 ;
+        RECT 0.765 2.860 0.925 3.440 ;
+        RECT 1.020 2.440 1.435 2.600 ;
+        RECT 0.765 3.280 1.180 3.440 ;
+        RECT 0.970 3.280 1.230 3.440 ;
+        RECT 0.715 2.020 0.975 2.180 ;
+        RECT 0.335 2.440 0.590 2.600 ;
+        RECT 0.590 2.440 0.845 2.600 ;
+        RECT 0.845 2.440 1.100 2.600 ;
+        RECT 0.845 3.280 1.100 3.440 ;
+        RECT 1.100 2.440 1.355 2.600 ;
+        RECT 0.205 2.415 1.485 2.625 ;
     END
   END LO
   PIN VBN
@@ -34,7 +56,7 @@ MACRO tie
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.185 1.010 0.820 1.310 ;
+        RECT 0.185 1.110 0.485 1.410 ;
     END
   END VBN
   PIN VDD
@@ -43,8 +65,13 @@ MACRO tie
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 5.660 1.440 6.100 ;
-        RECT 0.250 3.620 0.410 5.880 ;
+        RECT 0.000 5.660 1.920 6.100 ;
+        RECT 1.275 4.120 1.435 4.700 ;
+        RECT 1.275 4.540 1.690 4.700 ;
+        RECT 1.530 4.540 1.690 5.120 ;
+        RECT 1.530 4.960 1.690 5.880 ;
+        RECT 1.225 4.120 1.485 4.280 ;
+        RECT 1.355 4.540 1.610 4.700 ;
     END
   END VDD
   PIN VSS
@@ -53,8 +80,12 @@ MACRO tie
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 1.440 0.220 ;
-        RECT 1.030 0.000 1.190 2.260 ;
+        RECT 0.000 -0.220 1.920 0.220 ;
+        RECT 1.275 0.760 1.435 1.340 ;
+        RECT 1.275 1.180 1.435 1.760 ;
+        RECT 1.275 1.600 1.435 2.180 ;
+        RECT 1.275 0.000 1.435 0.920 ;
+        RECT 1.225 2.020 1.485 2.180 ;
     END
   END VSS
 END tie

@@ -1,0 +1,93 @@
+Cell generator
+==============
+
+A logic cell starts as a pull-down (PDN) expression and ends as a layout that is clean in the
+kit's DRC and matches its schematic. You can build one from the command line::
+
+    icdualrail cell dcvsl --pdn 'A&B' --drive 2 --body vbn
+
+which writes ``dcvsl_a_and_b_x2`` with its GDS, CDL, LEF and Verilog into ``build/vbn/``, or
+from Python::
+
+    from icdualrail.circuits.dcvsl import Dcvsl
+    built = Dcvsl(pdn="A&B|C", drive=1, body="vbn").build()
+    built.cdl, built.layout, built.lef, built.verilog
+
+``built.verilog_delays`` says that the model has no ``specify`` delays, because they come from
+the typical Liberty once the cell is characterised.
+
+Expressions
+-----------
+
+An expression is written over the true rails of its inputs with ``&``, ``|``, ``!`` and
+parentheses. ``!A`` means the device gated by the complement rail ``A_N``. Input names are upper
+case and never end in ``_N``. Constant expressions, more than six inputs and any other operator
+are refused with a one-line error. The Verilog ``assign`` lines are written from the expression
+itself, never from the transistors, so a wrong tree shows up in signoff's logic check.
+
+Static DCVSL
+------------
+
+The true tree pulls ``Y_N`` low when the expression holds, and the complement tree pulls ``Y``
+low otherwise. Two cross-coupled PMOS loads (0.40 um) restore the high side. At drive 1 the
+outputs are these two nodes, and at drive 2 inverters (0.80 um and 1.20 um) drive them. Tree
+devices are 0.60 um wide, which leaves Metal1 tracks 2 to 4 free under the NMOS zone.
+
+The complement tree is one of:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``trees``
+     - Complement tree
+     - Used by
+   * - ``dual``
+     - the De Morgan dual of the expression, or the ``complement`` expression you give, which is
+       checked to be the complement
+     - ``dcvsl_buf_x1``, ``dcvsl_maj3_x1`` (given as ``!A&(!B|!C)|!B&!C``, so both trees are
+       two devices deep)
+   * - ``shared``
+     - both trees as one decision network rooted at VSS, which shares the devices near VSS
+     - ``dcvsl_xor2_x1`` (six devices instead of eight)
+
+Before anything is drawn, a switch-level check runs every input vector and requires that
+exactly the right tree reaches VSS and that no path joins ``Y`` and ``Y_N``.
+
+Placement
+---------
+
+The NMOS devices of each width are split into the fewest Euler trails, so that devices in
+series share their diffusion and a break appears only where the network has no trail through
+it. Each trail becomes one strip with a contacted region between every two gates (0.255 um from
+a contact column to the next gate). NMOS strips sit side by side, after the VBN ptap at the
+left edge. The PMOS strips take the orientation and offset that put each net over the same net
+of the NMOS strips.
+
+Routing
+-------
+
+The channel router searches a networkx graph whose nodes are the placement columns on Metal1
+tracks 2 to 12 and GatPoly wherever its contact pad keeps Gat.d from Activ. Metal1 runs both
+ways, GatPoly runs vertically at gate columns only, and the two meet at gate columns. Two nets
+may never hold neighbouring columns on one track, and two GatPoly pads of different nets may
+never sit on neighbouring tracks. Each net is routed with A* from its terminals, in a fixed
+order, and then reaches its pin. Each round routes all nets again, and a node that two nets
+shared costs more in every later round. After 20 rounds the cell fails, and the generator tries
+again with up to four more sites. The router draws only Metal1 and GatPoly, and the same input
+always gives the same wires.
+
+Pins and pin access
+-------------------
+
+Every signal pin is a Metal1 bar 0.21 um wide along one track, long enough to hold a Via1 with
+its end enclosures at two Metal2 tracks. The pin-access report counts, for every signal pin of
+the built library, the crossings of Metal2 tracks (x = 0.24 + 0.48 k) and Metal1 tracks
+(y = 0.42 k) at which a Via1 fits with its enclosures and no conflict with another net. A pin
+that shares metal with another port counts no point. Run it alone with::
+
+    make pin-access
+
+It fails on any pin below two points that is not listed in ``signoff/pending`` as
+``miss:pin_access:CELL/PIN`` with a reason, and when less than 95 % of the pins have two or more.
+``icdualrail check`` runs it after the rule-table check, then runs ``signoff run`` and prints its
+verdict line last. It exits non-zero when an own check fails, whatever signoff says.

@@ -1,0 +1,306 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO dcvsl_maj3_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dcvsl_maj3_x1 0 0 ;
+  SIZE 6.240 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE icdr_vbn_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.765 0.760 1.180 0.920 ;
+        RECT 1.020 0.760 1.435 0.920 ;
+        RECT 0.970 0.760 1.230 0.920 ;
+        RECT 1.275 0.760 1.690 0.920 ;
+        RECT 1.530 0.760 1.945 0.920 ;
+        RECT 0.845 0.760 1.100 0.920 ;
+        RECT 1.100 0.760 1.355 0.920 ;
+        RECT 1.355 0.760 1.610 0.920 ;
+        RECT 1.610 0.760 1.865 0.920 ;
+        RECT 0.715 0.735 1.995 0.945 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.590 0.760 5.005 0.920 ;
+        RECT 4.845 0.760 5.260 0.920 ;
+        RECT 5.100 0.760 5.515 0.920 ;
+        RECT 5.355 0.760 5.770 0.920 ;
+        RECT 5.560 0.760 5.820 0.920 ;
+        RECT 4.670 0.760 4.925 0.920 ;
+        RECT 4.925 0.760 5.180 0.920 ;
+        RECT 5.180 0.760 5.435 0.920 ;
+        RECT 5.435 0.760 5.690 0.920 ;
+        RECT 4.540 0.735 5.820 0.945 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.295 2.860 2.710 3.020 ;
+        RECT 2.550 2.860 2.965 3.020 ;
+        RECT 2.500 2.860 2.760 3.020 ;
+        RECT 2.805 2.860 3.220 3.020 ;
+        RECT 2.375 2.860 2.630 3.020 ;
+        RECT 2.630 2.860 2.885 3.020 ;
+        RECT 2.885 2.860 3.140 3.020 ;
+        RECT 2.245 2.835 3.270 3.045 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.570 2.860 3.985 3.020 ;
+        RECT 3.520 2.860 3.780 3.020 ;
+        RECT 3.570 2.860 3.985 3.020 ;
+        RECT 3.825 2.860 4.240 3.020 ;
+        RECT 3.825 2.860 4.240 3.020 ;
+        RECT 4.080 2.860 4.495 3.020 ;
+        RECT 4.080 2.860 4.495 3.020 ;
+        RECT 4.335 2.860 4.750 3.020 ;
+        RECT 4.335 2.860 4.750 3.020 ;
+        RECT 4.590 2.860 5.005 3.020 ;
+        RECT 4.845 2.860 5.260 3.020 ;
+        RECT 5.050 2.860 5.310 3.020 ;
+        RECT 3.650 2.860 3.905 3.020 ;
+        RECT 3.905 2.860 4.160 3.020 ;
+        RECT 4.160 2.860 4.415 3.020 ;
+        RECT 4.415 2.860 4.670 3.020 ;
+        RECT 4.670 2.860 4.925 3.020 ;
+        RECT 4.925 2.860 5.180 3.020 ;
+        RECT 3.520 2.835 5.310 3.045 ;
+    END
+  END B_N
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.530 1.180 1.945 1.340 ;
+        RECT 1.785 1.180 2.200 1.340 ;
+        RECT 2.040 1.180 2.455 1.340 ;
+        RECT 1.990 1.180 2.250 1.340 ;
+        RECT 1.610 1.180 1.865 1.340 ;
+        RECT 1.865 1.180 2.120 1.340 ;
+        RECT 2.120 1.180 2.375 1.340 ;
+        RECT 1.480 1.155 2.505 1.365 ;
+    END
+  END C
+  PIN C_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.570 3.700 3.985 3.860 ;
+        RECT 3.825 3.700 4.240 3.860 ;
+        RECT 4.080 3.700 4.495 3.860 ;
+        RECT 4.030 3.700 4.290 3.860 ;
+        RECT 4.335 3.700 4.750 3.860 ;
+        RECT 3.650 3.700 3.905 3.860 ;
+        RECT 3.905 3.700 4.160 3.860 ;
+        RECT 4.160 3.700 4.415 3.860 ;
+        RECT 4.415 3.700 4.670 3.860 ;
+        RECT 3.520 3.675 4.800 3.885 ;
+    END
+  END C_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.040 4.540 2.455 4.700 ;
+        RECT 2.295 3.700 2.710 3.860 ;
+        RECT 2.295 3.700 2.455 4.280 ;
+        RECT 2.295 4.120 2.455 4.700 ;
+        RECT 2.550 3.700 2.965 3.860 ;
+        RECT 2.805 3.700 3.220 3.860 ;
+        RECT 3.060 3.280 3.475 3.440 ;
+        RECT 3.060 3.280 3.220 3.860 ;
+        RECT 3.315 3.280 3.730 3.440 ;
+        RECT 3.570 3.280 3.985 3.440 ;
+        RECT 3.825 3.280 4.240 3.440 ;
+        RECT 4.080 3.280 4.495 3.440 ;
+        RECT 4.335 3.280 4.750 3.440 ;
+        RECT 4.590 3.280 5.005 3.440 ;
+        RECT 4.845 3.280 5.260 3.440 ;
+        RECT 5.100 3.280 5.515 3.440 ;
+        RECT 5.355 2.020 5.515 2.600 ;
+        RECT 5.355 3.280 5.770 3.440 ;
+        RECT 5.355 2.440 5.770 2.600 ;
+        RECT 5.610 2.440 5.770 3.020 ;
+        RECT 5.610 2.860 5.770 3.440 ;
+        RECT 1.990 4.540 2.250 4.700 ;
+        RECT 2.245 3.700 2.505 3.860 ;
+        RECT 5.305 2.020 5.565 2.180 ;
+        RECT 2.120 4.540 2.375 4.700 ;
+        RECT 2.375 3.700 2.630 3.860 ;
+        RECT 2.630 3.700 2.885 3.860 ;
+        RECT 2.885 3.700 3.140 3.860 ;
+        RECT 3.140 3.280 3.395 3.440 ;
+        RECT 3.395 3.280 3.650 3.440 ;
+        RECT 3.650 3.280 3.905 3.440 ;
+        RECT 3.905 3.280 4.160 3.440 ;
+        RECT 4.160 3.280 4.415 3.440 ;
+        RECT 4.415 3.280 4.670 3.440 ;
+        RECT 4.670 3.280 4.925 3.440 ;
+        RECT 4.925 3.280 5.180 3.440 ;
+        RECT 5.180 3.280 5.435 3.440 ;
+        RECT 5.435 2.440 5.690 2.600 ;
+        RECT 5.435 3.280 5.690 3.440 ;
+        RECT 2.245 3.675 3.270 3.885 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.255 2.860 0.670 3.020 ;
+        RECT 0.510 2.860 0.925 3.020 ;
+        RECT 0.765 2.860 1.180 3.020 ;
+        RECT 1.020 2.440 1.435 2.600 ;
+        RECT 1.020 2.440 1.180 3.020 ;
+        RECT 1.020 2.860 1.435 3.020 ;
+        RECT 1.020 2.860 1.180 3.440 ;
+        RECT 1.020 3.280 1.180 3.860 ;
+        RECT 1.275 2.020 1.435 2.600 ;
+        RECT 1.020 2.860 1.435 3.020 ;
+        RECT 1.020 3.700 1.435 3.860 ;
+        RECT 1.275 2.860 1.690 3.020 ;
+        RECT 1.530 2.860 1.945 3.020 ;
+        RECT 1.785 2.860 1.945 3.440 ;
+        RECT 1.785 3.280 2.200 3.440 ;
+        RECT 1.990 3.280 2.250 3.440 ;
+        RECT 1.225 2.020 1.485 2.180 ;
+        RECT 1.225 3.700 1.485 3.860 ;
+        RECT 0.335 2.860 0.590 3.020 ;
+        RECT 0.590 2.860 0.845 3.020 ;
+        RECT 0.845 2.860 1.100 3.020 ;
+        RECT 1.100 2.440 1.355 2.600 ;
+        RECT 1.100 2.520 1.355 2.940 ;
+        RECT 1.100 2.860 1.355 3.020 ;
+        RECT 1.100 3.700 1.355 3.860 ;
+        RECT 1.355 2.860 1.610 3.020 ;
+        RECT 1.610 2.860 1.865 3.020 ;
+        RECT 1.865 3.280 2.120 3.440 ;
+        RECT 0.205 2.835 1.995 3.045 ;
+    END
+  END Y_N
+  PIN VBN
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.185 1.110 0.485 1.410 ;
+    END
+  END VBN
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.660 6.240 6.100 ;
+        RECT 1.530 4.120 1.945 4.280 ;
+        RECT 1.530 4.120 1.690 4.700 ;
+        RECT 1.530 4.540 1.690 5.120 ;
+        RECT 1.785 3.700 1.945 4.280 ;
+        RECT 1.530 4.960 1.690 5.880 ;
+        RECT 1.735 3.700 1.995 3.860 ;
+        RECT 1.610 4.120 1.865 4.280 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 6.240 0.220 ;
+        RECT 2.295 2.020 2.455 2.600 ;
+        RECT 2.295 2.440 2.710 2.600 ;
+        RECT 2.550 2.440 2.965 2.600 ;
+        RECT 2.805 2.440 3.220 2.600 ;
+        RECT 3.315 0.760 3.475 1.340 ;
+        RECT 3.315 1.180 3.475 1.760 ;
+        RECT 3.315 1.600 3.475 2.180 ;
+        RECT 3.315 2.020 3.475 2.600 ;
+        RECT 3.060 2.440 3.475 2.600 ;
+        RECT 3.315 2.440 3.730 2.600 ;
+        RECT 3.570 2.440 3.985 2.600 ;
+        RECT 3.825 2.440 4.240 2.600 ;
+        RECT 4.335 2.020 4.495 2.600 ;
+        RECT 4.080 2.440 4.495 2.600 ;
+        RECT 3.315 0.000 3.475 0.920 ;
+        RECT 2.245 2.020 2.505 2.180 ;
+        RECT 3.265 2.020 3.525 2.180 ;
+        RECT 4.285 2.020 4.545 2.180 ;
+        RECT 2.375 2.440 2.630 2.600 ;
+        RECT 2.630 2.440 2.885 2.600 ;
+        RECT 2.885 2.440 3.140 2.600 ;
+        RECT 3.140 2.440 3.395 2.600 ;
+        RECT 3.395 2.440 3.650 2.600 ;
+        RECT 3.650 2.440 3.905 2.600 ;
+        RECT 3.905 2.440 4.160 2.600 ;
+        RECT 4.160 2.440 4.415 2.600 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.765 1.600 0.925 2.180 ;
+      RECT 0.765 1.600 1.180 1.760 ;
+      RECT 1.020 1.600 1.435 1.760 ;
+      RECT 1.275 1.600 1.690 1.760 ;
+      RECT 1.530 1.600 1.945 1.760 ;
+      RECT 1.785 1.600 2.200 1.760 ;
+      RECT 2.040 1.600 2.455 1.760 ;
+      RECT 2.295 1.600 2.710 1.760 ;
+      RECT 2.550 1.600 2.965 1.760 ;
+      RECT 2.805 1.600 2.965 2.180 ;
+      RECT 3.825 1.600 3.985 2.180 ;
+      RECT 3.825 1.600 4.240 1.760 ;
+      RECT 4.080 1.600 4.495 1.760 ;
+      RECT 4.335 1.600 4.750 1.760 ;
+      RECT 4.590 1.600 5.005 1.760 ;
+      RECT 4.845 1.600 5.260 1.760 ;
+      RECT 5.100 1.600 5.515 1.760 ;
+      RECT 5.355 1.600 5.770 1.760 ;
+      RECT 5.610 1.600 6.025 1.760 ;
+      RECT 5.865 1.600 6.025 2.180 ;
+      RECT 0.715 2.020 0.975 2.180 ;
+      RECT 2.755 2.020 3.015 2.180 ;
+      RECT 3.775 2.020 4.035 2.180 ;
+      RECT 5.815 2.020 6.075 2.180 ;
+      RECT 0.845 1.600 1.100 1.760 ;
+      RECT 1.100 1.600 1.355 1.760 ;
+      RECT 1.355 1.600 1.610 1.760 ;
+      RECT 1.610 1.600 1.865 1.760 ;
+      RECT 1.865 1.600 2.120 1.760 ;
+      RECT 2.120 1.600 2.375 1.760 ;
+      RECT 2.375 1.600 2.630 1.760 ;
+      RECT 2.630 1.600 2.885 1.760 ;
+      RECT 3.905 1.600 4.160 1.760 ;
+      RECT 4.160 1.600 4.415 1.760 ;
+      RECT 4.415 1.600 4.670 1.760 ;
+      RECT 4.670 1.600 4.925 1.760 ;
+      RECT 4.925 1.600 5.180 1.760 ;
+      RECT 5.180 1.600 5.435 1.760 ;
+      RECT 5.435 1.600 5.690 1.760 ;
+      RECT 5.690 1.600 5.945 1.760 ;
+  END
+END dcvsl_maj3_x1
+
+END LIBRARY

@@ -16,6 +16,9 @@ The library holds these cells so far:
 
 | Cell | Ports | Function |
 |---|---|---|
+| `dcvsl_buf_x1` | A, A_N, Y, Y_N, VBN, VDD, VSS | static DCVSL buffer, Y = A |
+| `dcvsl_xor2_x1` | A, A_N, B, B_N, Y, Y_N, VBN, VDD, VSS | static DCVSL XOR with shared trees, Y = A ^ B |
+| `dcvsl_maj3_x1` | A, A_N, B, B_N, C, C_N, Y, Y_N, VBN, VDD, VSS | static DCVSL carry, Y = AB + AC + BC |
 | `tie` | HI, LO, VBN, VDD, VSS | constant one and zero |
 | `bias_tap` | VBN, VREF, VDD, VSS | VBN and VREF from their Metal3 stripes, VBN ptap, ntap |
 | `endcap` | VDD, VSS | NWell column that closes the ring, substrate tie to VSS |
@@ -37,7 +40,7 @@ list.
 Two commands cover the work:
 
     make          # builds the library into build/ and refreshes the committed views
-    make check    # builds, runs the tests, then signoff run on every configuration
+    make check    # builds, runs the tests, then the own checks and signoff run on every configuration
 
 Both create a virtual environment in `.venv` first and install the package into it. The
 registry packages are gdstk, networkx and numpy, which the generator imports, and pytest for
@@ -51,7 +54,10 @@ script `.ci/run` installs the system packages it uses (make, python3, python3-ve
 |---|---|
 | `icdualrail template show [--body vbn] [--orientation R0\|MX\|both]` | prints the template for each row orientation |
 | `icdualrail build [CELL ...] [--body vbn] [--out build]` | builds the library, or the named cells, into `build/BODY/` |
-| `icdualrail cell CELL [--body vbn] [--out build]` | builds one cell |
+| `icdualrail cell CELL [--body vbn] [--out build]` | builds one cell of the library |
+| `icdualrail cell dcvsl --pdn EXPR [--drive 1\|2] [--trees dual\|shared] [--complement EXPR] [--name NAME]` | builds a new static DCVSL cell |
+| `icdualrail check [build] [--config signoff/icdualrail.toml]` | runs the rule-table and pin-access checks on a build, then `signoff run`, whose verdict line comes last |
+| `make pin-access` | the pin-access report of the built library |
 | `make rules` | rewrites `rules/sg13g2.toml` from the kit's DRC deck |
 | `make unit-test`, `make rule-drc-test` | the fast tests, and the rule-table DRC run |
 | `make pending` | prints the pending list |
@@ -76,5 +82,6 @@ Reports land in `build/signoff/icdualrail/`.
 | Document | Contents |
 |---|---|
 | [doc/template.rst](doc/template.rst) | site, tracks, rails, wells, side conventions and bias stripes |
+| [doc/generator.rst](doc/generator.rst) | expressions, DCVSL trees, placement, routing and pin access |
 | [doc/design_review.rst](doc/design_review.rst) | the design review findings and how each is covered |
 | `benches/review/` | schematic benches of the second review; run them with `bash benches/review/run.sh` |

@@ -240,8 +240,10 @@ def generate(circuit, template, primitives, spare_sites=0):
     if missing:
         raise GenerateError(f"{circuit.name}: port {sorted(missing)[0]} reaches no device")
 
+    pin_cache = {}
+
     def pin_candidates(net, engine, tree):
-        return pin_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree)
+        return pin_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree, pin_cache)
 
     engine = router.Router(grid, nets, reserved, pin_candidates)
     try:
@@ -282,12 +284,31 @@ def access_count(x_low, x_high, rules, template):
     return count
 
 
-def pin_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree):
+def pin_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree, cache=None):
     """Return horizontal Metal1 runs that can hold a pin with two access points, nearest first.
 
     A run off the channel tracks is preferred, because the channel carries the joins between the
-    NMOS and PMOS zones.
+    NMOS and PMOS zones. The runs that fit at all are found once per net and kept in cache.
     """
+    cache = {} if cache is None else cache
+    if net.name not in cache:
+        fitting = []
+        for track in range(2, 13):
+            y = y_of(track)
+            for first in grid.columns:
+                for steps in (3, 4):
+                    nodes = [("m1", c, track) for c in range(first, first + steps + 1)]
+                    if not all(node in grid.graph and engine.fixed_ok(net.name, node) for node in nodes):
+                        continue
+                    x_low, x_high = x_of(first) - M1_PAD_HALF, x_of(first + steps) + M1_PAD_HALF
+                    if access_count(x_low, x_high, r, t) < 2:
+                        continue
+                    if overlaps_with_gap((x_low, y - PIN_HALF, x_high, y + PIN_HALF), vbn_pad, r["M1.b"]):
+                        continue
+                    fitting.append((track, first, steps, x_low, x_high, y, nodes))
+                    break
+        cache[net.name] = fitting
+
     points = []
     for node in tree:
         if node[0] in ("m1", "poly"):
@@ -296,22 +317,10 @@ def pin_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree):
             points += [(x_of(c), y_of(j)) for _, c, j in grid.graph.neighbors(node)]
 
     runs = []
-    for track in range(2, 13):
-        y = y_of(track)
-        for first in grid.columns:
-            for steps in (3, 4):
-                nodes = [("m1", c, track) for c in range(first, first + steps + 1)]
-                if not all(node in grid.graph and engine.fixed_ok(net.name, node) for node in nodes):
-                    continue
-                x_low, x_high = x_of(first) - M1_PAD_HALF, x_of(first + steps) + M1_PAD_HALF
-                if access_count(x_low, x_high, r, t) < 2:
-                    continue
-                if overlaps_with_gap((x_low, y - PIN_HALF, x_high, y + PIN_HALF), vbn_pad, r["M1.b"]):
-                    continue
-                distance = min(max(0.0, x_low - x, x - x_high) + abs(y - py) for x, py in points)
-                cost = distance / 0.255 + (2.0 if track in (6, 7, 8) else 0.0) + engine.run_cost(net.name, nodes)
-                runs.append((round(cost, 6), track, first, steps, nodes))
-                break
+    for track, first, steps, x_low, x_high, y, nodes in cache[net.name]:
+        distance = min(max(0.0, x_low - x, x - x_high) + abs(y - py) for x, py in points)
+        cost = distance / 0.255 + (2.0 if track in (6, 7, 8) else 0.0) + engine.run_cost(net.name, nodes)
+        runs.append((round(cost, 6), track, first, steps, nodes))
     runs.sort(key=lambda run: run[:4])
     return [run[4] for run in runs]
 

@@ -125,13 +125,17 @@ class Router:
         self.usage = defaultdict(set)
         self.pad_usage = defaultdict(set)
         self.present = 1.0
+        self.allowed = {}
 
     # occupancy
 
     def fixed_ok(self, net, node):
         """Tell whether reservations (device gates, rails) leave a node to a net."""
-        return self.reserved.get(node) in (None, net) and all(
-            self.reserved.get(other) in (None, net) for other in neighbours(node))
+        key = (net, node)
+        if key not in self.allowed:
+            self.allowed[key] = self.reserved.get(node) in (None, net) and all(
+                self.reserved.get(other) in (None, net) for other in neighbours(node))
+        return self.allowed[key]
 
     def others(self, net, node):
         """Return the other nets on a node or too close beside it."""

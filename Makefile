@@ -19,9 +19,12 @@ export KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 CONFIGS := signoff/icdualrail.toml
 
-.PHONY: all venv rules build views check test unit-test rule-drc-test pin-access signoff pending clean
+CORNERS := typ slow
+LIBS := $(foreach corner,$(CORNERS),$(BUILD)/$(BODY)/lib/icdr_$(BODY)_$(corner).lib)
 
-all: build views
+.PHONY: all venv rules build lib specify views check test unit-test rule-drc-test pin-access signoff pending clean
+
+all: build lib specify views
 
 # virtual environment with the package and its test tools
 $(VENV)/installed: pyproject.toml
@@ -39,9 +42,21 @@ rules: venv
 build: venv
 	$(PY) -m icdualrail.cli build --body $(BODY) --out $(BUILD)
 
+# Liberty at each corner from ngspice runs on the netlists that signoff extracts
+lib:
+	mkdir -p $(BUILD)/$(BODY)/lib
+	for corner in $(CORNERS); do \
+	    $(PY) -m icdualrail.cli lib $(BUILD) --corner $$corner --body $(BODY) > $(BUILD)/$(BODY)/lib/icdr_$(BODY)_$$corner.lib.new; \
+	    mv $(BUILD)/$(BODY)/lib/icdr_$(BODY)_$$corner.lib.new $(BUILD)/$(BODY)/lib/icdr_$(BODY)_$$corner.lib; \
+	done
+
+# Verilog models with specify delays from the typical Liberty
+specify:
+	$(PY) -m icdualrail.cli specify $(BUILD) --body $(BODY) --lib $(BUILD)/$(BODY)/lib/icdr_$(BODY)_typ.lib
+
 # committed views, equal to the built ones
-views: build
-	for kind in cdl lef verilog; do \
+views:
+	for kind in cdl lef verilog lib; do \
 	    mkdir -p $$kind/$(BODY); \
 	    rm -f $$kind/$(BODY)/*; \
 	    cp $(BUILD)/$(BODY)/$$kind/* $$kind/$(BODY)/; \
@@ -60,12 +75,13 @@ pin-access: build
 	$(PY) -m icdualrail.pinaccess --build $(BUILD) --body $(BODY)
 
 # own checks on the build, then signoff on every configuration, whose verdict line comes last
-signoff: build
+signoff:
 	for config in $(CONFIGS); do $(PY) -m icdualrail.cli check $(BUILD) --body $(BODY) --config $$config; done
 
 check:
 	$(STAGE) install $(MAKE) --no-print-directory venv
 	$(STAGE) build $(MAKE) --no-print-directory build
+	$(STAGE) characterisation $(MAKE) --no-print-directory specify
 	$(STAGE) unit-tests $(MAKE) --no-print-directory unit-test
 	$(STAGE) rule-table-drc $(MAKE) --no-print-directory rule-drc-test
 	$(STAGE) signoff-library $(MAKE) --no-print-directory signoff

@@ -94,8 +94,10 @@ First review
        characterisation.
      - moderate
      - Delays come from the typical Liberty, and the object says when it has none.
-     - ``tests/test_dcvsl.py::test_buffer_circuit`` checks that ``verilog_delays`` says so.
-       ``build(characterise=True)`` comes with the characteriser (``plan:api:build``).
+     - ``tests/test_dcvsl.py::test_buffer_circuit`` checks that ``verilog_delays`` says so. The
+       library's models get their delays from the typical Liberty (``icdualrail specify``), and
+       signoff's liberty check holds them to the tables. ``build(characterise=True)`` is not
+       built yet (``plan:api:build``).
    * - 11
      - VREF was to be both a stripe net and a routed net, which OpenROAD does not route.
      - moderate
@@ -209,3 +211,9 @@ Found while drawing the first cells
      - A pin that shares metal with another port's label counts no point and is reported as
        shorted.
      - ``tests/test_pinaccess.py::test_shorted_pin_has_no_point``.
+   * - The first router added the cost of a shared node to its base cost, and the DCVSL XOR with
+       A and A_N swapped (the fault of the logic check) never routed, so the fault could not even
+       be planted.
+     - Shared nodes multiply the base cost, and reserved GatPoly ends block only the tracks that
+       come within Gat.b of them.
+     - The fault ``xor2_rails_swapped`` builds and is caught by the logic check.

@@ -67,6 +67,50 @@ def build_one(args):
         print(f"wrote {path}")
 
 
+def lib(args):
+    """Characterise every cell of a build at one corner and print its Liberty."""
+    from icdualrail.char import liberty
+    from icdualrail.char.library import characterise_library
+    from icdualrail.char.run import CORNERS, CharError
+
+    try:
+        cells = characterise_library(args.build, args.body, args.corner, args.config, args.jobs,
+                                     log=lambda line: print(line, file=sys.stderr, flush=True))
+        text = liberty.write(f"icdr_{args.body}_{args.corner}", CORNERS[args.corner], cells)
+    except (CharError, liberty.LibertyError) as error:
+        raise CommandError(str(error)) from None
+    sys.stdout.write(text)
+
+
+def specify(args):
+    """Rewrite the Verilog models of a build with specify delays from the typical Liberty."""
+    from icdualrail.char import liberty
+    from icdualrail.char.run import CharError
+    from icdualrail.char.views import read_cell
+    from icdualrail.views import verilog
+
+    try:
+        text = Path(args.lib).read_text()
+    except OSError as error:
+        raise CommandError(f"cannot read {args.lib}: {error.strerror}") from None
+    try:
+        cells = liberty.read(text).cells
+        folder = Path(args.build) / args.body / "verilog"
+        models = {}
+        for path in sorted(folder.glob("*.v")):
+            circuit, _ = read_cell(args.build, args.body, path.stem)
+            if path.stem not in cells:
+                raise CommandError(f"{path.stem} is not in {args.lib}")
+            models[path] = verilog.model(circuit, cells[path.stem])
+    except (liberty.LibertyError, CharError, verilog.VerilogError) as error:
+        raise CommandError(str(error)) from None
+    if not models:
+        raise CommandError(f"no Verilog model in {folder}")
+    for path, text in models.items():
+        path.write_text(text)
+        print(f"wrote {path}")
+
+
 def check(args):
     """Run the own checks on a build, then signoff, whose verdict line comes last."""
     if not Path(args.build).is_dir():
@@ -111,6 +155,20 @@ def parser():
     cell.add_argument("--body", default="vbn")
     cell.add_argument("--out", default="build")
     cell.set_defaults(run=build_one)
+
+    characterise = commands.add_parser("lib", help="characterise a build at one corner and print its Liberty")
+    characterise.add_argument("build", nargs="?", default="build")
+    characterise.add_argument("--corner", required=True)
+    characterise.add_argument("--body", default="vbn")
+    characterise.add_argument("--config", default="signoff/icdualrail.toml")
+    characterise.add_argument("--jobs", type=int)
+    characterise.set_defaults(run=lib)
+
+    delays = commands.add_parser("specify", help="add specify delays from the typical Liberty to a build's models")
+    delays.add_argument("build", nargs="?", default="build")
+    delays.add_argument("--lib", required=True)
+    delays.add_argument("--body", default="vbn")
+    delays.set_defaults(run=specify)
 
     checks = commands.add_parser("check", help="run the own checks on a build, then signoff")
     checks.add_argument("build", nargs="?", default="build")

@@ -186,7 +186,7 @@ def generate(circuit, template, primitives, spare_sites=0):
         return not any(x0 - clear < x < x1 + clear and y0 - clear < y < y1 + clear for x0, x1, y0, y1 in activ)
 
     # device gates reach the nearest GatPoly tracks above and below their Activ
-    gates, reserved, sd_nodes = [], {}, defaultdict(set)
+    gates, reserved, no_pad, sd_nodes = [], {}, {}, defaultdict(set)
     for strip in placement.strips:
         y_low, y_high = zone[id(strip)]
         for index, device in enumerate(strip.devices):
@@ -200,7 +200,14 @@ def generate(circuit, template, primitives, spare_sites=0):
                     continue
                 j = tracks[0]
                 reach_tracks.append(j)
-                reserved[("poly", column, j)] = device.gate
+
+                # keep other nets' GatPoly, and their pads, Gat.b from the end of this gate
+                gap = abs(end - y_of(j))
+                if gap - POLY_HALF < r["Gat.b"]:
+                    reserved[("poly", column, j)] = device.gate
+                if gap - POLY_PAD_HALF < r["Gat.b"]:
+                    for near in (column - 1, column, column + 1):
+                        no_pad[("poly", near, j)] = device.gate
             gates.append((device.name, column, tuple(reach_tracks)))
 
         # contacts of each S/D column on the tracks that fit inside the Activ
@@ -245,7 +252,7 @@ def generate(circuit, template, primitives, spare_sites=0):
     def pin_candidates(net, engine, tree):
         return pin_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree, pin_cache)
 
-    engine = router.Router(grid, nets, reserved, pin_candidates)
+    engine = router.Router(grid, nets, reserved, pin_candidates, no_pad)
     try:
         routes = engine.route()
     except router.RouteError as error:

@@ -17,7 +17,11 @@ ROUNDS = 20
 PIN_TRIES = 8
 
 # a contested node costs this much more each time a net is ripped up over it
-HISTORY = 4.0
+HISTORY = 2.0
+
+# cost of sharing a node in the first round, and its growth from round to round
+PRESENT = 0.5
+PRESENT_GROWTH = 1.5
 
 
 class RouteError(Exception):
@@ -115,16 +119,17 @@ class Router:
     rounds is fixed, so the same input always gives the same wires.
     """
 
-    def __init__(self, grid, nets, reserved=None, pin_candidates=None):
+    def __init__(self, grid, nets, reserved=None, pin_candidates=None, no_pad=None):
         self.grid = grid
         self.nets = {net.name: net for net in nets}
         self.order = [net.name for net in nets]
         self.reserved = dict(reserved or {})
+        self.no_pad = dict(no_pad or {})
         self.pin_candidates = pin_candidates or (lambda net, router, tree: [])
         self.history = defaultdict(float)
         self.usage = defaultdict(set)
         self.pad_usage = defaultdict(set)
-        self.present = 1.0
+        self.present = PRESENT
         self.allowed = {}
 
     # occupancy
@@ -154,12 +159,12 @@ class Router:
         return found - {net}
 
     def node_cost(self, net, node):
-        """Return the extra cost of a node for a net, or None where reservations forbid it."""
+        """Return (history, sharing) of a node for a net, or None where reservations forbid it."""
         if node[0] not in ("m1", "poly"):
-            return 0.0 if self.fixed_ok(net, node) else None
+            return (0.0, 0) if self.fixed_ok(net, node) else None
         if not self.fixed_ok(net, node):
             return None
-        return self.history[node] + self.present * len(self.others(net, node))
+        return self.history[node], len(self.others(net, node))
 
     # search
 
@@ -180,14 +185,18 @@ class Router:
         def weight(u, v, data):
             if u == "source" or v == "target":
                 return 0.0
-            extra = self.node_cost(net, v)
-            if extra is None or (u != "source" and self.node_cost(net, u) is None):
+            found = self.node_cost(net, v)
+            if found is None or (u != "source" and self.node_cost(net, u) is None):
                 return None
-            cost = COST[data["kind"]] + extra
+
+            # a shared node costs more the longer nets keep sharing it
+            history, sharing = found
             if data["kind"] == "contact":
                 poly = u if u[0] == "poly" else v
-                cost += self.present * len(self.pad_others(net, poly))
-            return cost
+                if self.no_pad.get(poly) not in (None, net):
+                    return None
+                sharing += len(self.pad_others(net, poly))
+            return (COST[data["kind"]] + history) * (1.0 + self.present * sharing)
 
         graph.add_node("source")
         graph.add_node("target")
@@ -208,7 +217,14 @@ class Router:
         return (found[1:-1], cost) if found else (None, None)
 
     def run_cost(self, net, run):
-        return sum(self.node_cost(net, node) or 0.0 for node in run)
+        """Return the cost of holding a pin run, as a path along it would cost."""
+        total = 0.0
+        for node in run:
+            found = self.node_cost(net, node)
+            if found is not None:
+                history, sharing = found
+                total += (COST["m1_h"] + history) * (1.0 + self.present * sharing) - COST["m1_h"]
+        return total
 
     def route_net(self, name):
         """Return the paths of one net and its pin run; raise RouteError where none exists."""
@@ -286,7 +302,7 @@ class Router:
                 return self.result(routed, number)
             for node in collisions:
                 self.history[node] += HISTORY
-            self.present *= 1.5
+            self.present *= PRESENT_GROWTH
         nets = sorted({net for node in collisions for net in self.usage.get(node, ())})
         raise RouteError(f"nets {', '.join(nets)} still collide after {ROUNDS} rounds")
 

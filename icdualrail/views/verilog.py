@@ -1,20 +1,64 @@
 """Verilog view"""
 
+from icdualrail.char.liberty import number
 
-def model(circuit):
-    """Return the functional Verilog model of a cell, with its signal ports only as the kit's models have."""
+# table entry of every specify delay: second-smallest input slew (row), second-smallest load (column)
+SLEW_ROW = 1
+LOAD_COLUMN = 1
+
+
+class VerilogError(Exception):
+    """A Liberty cell whose arcs do not fit the circuit's model."""
+
+
+def delay(table, where):
+    """Return the entry of a delay table that the specify block takes."""
+    if len(table.index_1) <= SLEW_ROW or len(table.index_2) <= LOAD_COLUMN:
+        raise VerilogError(f"{where}: the table has no second slew or second load to take the delay from")
+    return table.values[SLEW_ROW][LOAD_COLUMN]
+
+
+def specify(circuit, cell, ports):
+    """Return the specify lines of a cell: one path per Liberty arc, in port order."""
+    if cell.name != circuit.name:
+        raise VerilogError(f"{circuit.name}: the Liberty cell is {cell.name}")
+    inputs = [port.name for port in ports if port.direction != "OUTPUT"]
+    outputs = [port.name for port in ports if port.direction != "INPUT"]
+    paths = []
+    for arc in cell.arcs:
+        where = f"{circuit.name}: arc {arc.related} -> {arc.output}"
+        if arc.related not in inputs or arc.output not in outputs:
+            raise VerilogError(f"{where} does not join an input port to an output port")
+        rise, fall = delay(arc.cell_rise, f"{where} cell_rise"), delay(arc.cell_fall, f"{where} cell_fall")
+        order = (outputs.index(arc.output), inputs.index(arc.related))
+        paths.append((order, f"    ({arc.related} => {arc.output}) = ({number(rise)}, {number(fall)});"))
+    return ["  specify", *[line for _, line in sorted(paths)], "  endspecify"]
+
+
+def model(circuit, liberty=None):
+    """Return the functional Verilog model of a cell, with its signal ports only as the kit's models have.
+
+    Given the cell as read from the typical Liberty, the model also gets a specify path for each
+    timing arc. A cell without arcs is written as without Liberty.
+    """
     ports = [port for port in circuit.ports if port.use == "SIGNAL"]
     names = ", ".join(port.name for port in ports)
-    lines = [
-        f"// {circuit.name}: {circuit.about}",
-        "// Written by icdualrail from the cell's circuit.",
-        "`timescale 1ns / 1ps",
-        f"module {circuit.name} ({names});",
-    ]
+    timed = liberty is not None and bool(liberty.arcs)
+    lines = [f"// {circuit.name}: {circuit.about}"]
+    if timed:
+        lines += [
+            "// Written by icdualrail from the cell's circuit and the typical Liberty.",
+            "// Each delay is the Liberty entry at the second-smallest input slew and the second-smallest load.",
+        ]
+    else:
+        lines.append("// Written by icdualrail from the cell's circuit.")
+    lines += ["`timescale 1ns / 1ps", f"module {circuit.name} ({names});"]
     kinds = {"INPUT": "input", "OUTPUT": "output", "INOUT": "inout"}
     for port in ports:
         lines.append(f"  {kinds[port.direction]} {port.name};")
     for output, expression in circuit.function.items():
         lines.append(f"  assign {output} = {expression};")
+    if timed:
+        lines += specify(circuit, liberty, ports)
     lines += ["endmodule", ""]
     return "\n".join(lines)

@@ -15,8 +15,9 @@ MACRO dcvsl_maj3_x1
     PORT
       LAYER Metal1 ;
         RECT 0.765 0.760 1.180 0.920 ;
+        RECT 1.020 0.760 1.180 1.340 ;
         RECT 1.020 0.760 1.435 0.920 ;
-        RECT 0.970 0.760 1.230 0.920 ;
+        RECT 0.970 1.180 1.230 1.340 ;
         RECT 1.275 0.760 1.690 0.920 ;
         RECT 1.530 0.760 1.945 0.920 ;
         RECT 0.845 0.760 1.100 0.920 ;
@@ -31,16 +32,15 @@ MACRO dcvsl_maj3_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.590 0.760 5.005 0.920 ;
         RECT 4.845 0.760 5.260 0.920 ;
         RECT 5.100 0.760 5.515 0.920 ;
         RECT 5.355 0.760 5.770 0.920 ;
-        RECT 5.560 0.760 5.820 0.920 ;
-        RECT 4.670 0.760 4.925 0.920 ;
+        RECT 5.610 0.760 5.770 1.340 ;
+        RECT 5.560 1.180 5.820 1.340 ;
         RECT 4.925 0.760 5.180 0.920 ;
         RECT 5.180 0.760 5.435 0.920 ;
         RECT 5.435 0.760 5.690 0.920 ;
-        RECT 4.540 0.735 5.820 0.945 ;
+        RECT 4.795 0.735 5.820 0.945 ;
     END
   END A_N
   PIN B
@@ -63,25 +63,17 @@ MACRO dcvsl_maj3_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.570 2.860 3.985 3.020 ;
+        RECT 2.550 3.280 2.965 3.440 ;
+        RECT 2.805 3.280 3.220 3.440 ;
+        RECT 3.060 3.280 3.475 3.440 ;
+        RECT 3.315 3.280 3.730 3.440 ;
         RECT 3.520 2.860 3.780 3.020 ;
-        RECT 3.570 2.860 3.985 3.020 ;
-        RECT 3.825 2.860 4.240 3.020 ;
-        RECT 3.825 2.860 4.240 3.020 ;
-        RECT 4.080 2.860 4.495 3.020 ;
-        RECT 4.080 2.860 4.495 3.020 ;
-        RECT 4.335 2.860 4.750 3.020 ;
-        RECT 4.335 2.860 4.750 3.020 ;
-        RECT 4.590 2.860 5.005 3.020 ;
-        RECT 4.845 2.860 5.260 3.020 ;
-        RECT 5.050 2.860 5.310 3.020 ;
-        RECT 3.650 2.860 3.905 3.020 ;
-        RECT 3.905 2.860 4.160 3.020 ;
-        RECT 4.160 2.860 4.415 3.020 ;
-        RECT 4.415 2.860 4.670 3.020 ;
-        RECT 4.670 2.860 4.925 3.020 ;
-        RECT 4.925 2.860 5.180 3.020 ;
-        RECT 3.520 2.835 5.310 3.045 ;
+        RECT 3.570 2.860 3.730 3.440 ;
+        RECT 2.630 3.280 2.885 3.440 ;
+        RECT 2.885 3.280 3.140 3.440 ;
+        RECT 3.140 3.280 3.395 3.440 ;
+        RECT 3.395 3.280 3.650 3.440 ;
+        RECT 2.500 3.255 3.780 3.465 ;
     END
   END B_N
   PIN C
@@ -89,14 +81,14 @@ MACRO dcvsl_maj3_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.530 1.180 1.945 1.340 ;
-        RECT 1.785 1.180 2.200 1.340 ;
         RECT 2.040 1.180 2.455 1.340 ;
         RECT 1.990 1.180 2.250 1.340 ;
-        RECT 1.610 1.180 1.865 1.340 ;
-        RECT 1.865 1.180 2.120 1.340 ;
+        RECT 2.295 1.180 2.710 1.340 ;
+        RECT 2.550 1.180 2.965 1.340 ;
         RECT 2.120 1.180 2.375 1.340 ;
-        RECT 1.480 1.155 2.505 1.365 ;
+        RECT 2.375 1.180 2.630 1.340 ;
+        RECT 2.630 1.180 2.885 1.340 ;
+        RECT 1.990 1.155 3.015 1.365 ;
     END
   END C
   PIN C_N
@@ -104,16 +96,16 @@ MACRO dcvsl_maj3_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.570 3.700 3.985 3.860 ;
-        RECT 3.825 3.700 4.240 3.860 ;
-        RECT 4.080 3.700 4.495 3.860 ;
-        RECT 4.030 3.700 4.290 3.860 ;
-        RECT 4.335 3.700 4.750 3.860 ;
-        RECT 3.650 3.700 3.905 3.860 ;
-        RECT 3.905 3.700 4.160 3.860 ;
-        RECT 4.160 3.700 4.415 3.860 ;
-        RECT 4.415 3.700 4.670 3.860 ;
-        RECT 3.520 3.675 4.800 3.885 ;
+        RECT 4.590 3.280 5.005 3.440 ;
+        RECT 4.540 3.280 4.800 3.440 ;
+        RECT 4.845 3.280 5.260 3.440 ;
+        RECT 5.100 3.280 5.515 3.440 ;
+        RECT 5.355 3.280 5.770 3.440 ;
+        RECT 4.670 3.280 4.925 3.440 ;
+        RECT 4.925 3.280 5.180 3.440 ;
+        RECT 5.180 3.280 5.435 3.440 ;
+        RECT 5.435 3.280 5.690 3.440 ;
+        RECT 4.540 3.255 5.820 3.465 ;
     END
   END C_N
   PIN Y
@@ -121,46 +113,40 @@ MACRO dcvsl_maj3_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.040 4.540 2.455 4.700 ;
         RECT 2.295 3.700 2.710 3.860 ;
-        RECT 2.295 3.700 2.455 4.280 ;
-        RECT 2.295 4.120 2.455 4.700 ;
         RECT 2.550 3.700 2.965 3.860 ;
+        RECT 2.550 3.700 2.710 4.280 ;
+        RECT 2.550 4.120 2.710 4.700 ;
         RECT 2.805 3.700 3.220 3.860 ;
-        RECT 3.060 3.280 3.475 3.440 ;
-        RECT 3.060 3.280 3.220 3.860 ;
-        RECT 3.315 3.280 3.730 3.440 ;
-        RECT 3.570 3.280 3.985 3.440 ;
-        RECT 3.825 3.280 4.240 3.440 ;
-        RECT 4.080 3.280 4.495 3.440 ;
-        RECT 4.335 3.280 4.750 3.440 ;
-        RECT 4.590 3.280 5.005 3.440 ;
-        RECT 4.845 3.280 5.260 3.440 ;
-        RECT 5.100 3.280 5.515 3.440 ;
+        RECT 3.060 3.700 3.475 3.860 ;
+        RECT 3.315 3.700 3.730 3.860 ;
+        RECT 3.570 3.700 3.985 3.860 ;
+        RECT 3.825 3.700 4.240 3.860 ;
+        RECT 4.080 2.860 4.495 3.020 ;
+        RECT 4.080 2.860 4.240 3.440 ;
+        RECT 4.080 3.280 4.240 3.860 ;
+        RECT 4.335 2.860 4.750 3.020 ;
+        RECT 4.590 2.860 5.005 3.020 ;
+        RECT 4.845 2.860 5.260 3.020 ;
+        RECT 5.100 2.860 5.515 3.020 ;
         RECT 5.355 2.020 5.515 2.600 ;
-        RECT 5.355 3.280 5.770 3.440 ;
-        RECT 5.355 2.440 5.770 2.600 ;
-        RECT 5.610 2.440 5.770 3.020 ;
-        RECT 5.610 2.860 5.770 3.440 ;
-        RECT 1.990 4.540 2.250 4.700 ;
+        RECT 5.355 2.440 5.515 3.020 ;
+        RECT 2.500 4.540 2.760 4.700 ;
         RECT 2.245 3.700 2.505 3.860 ;
         RECT 5.305 2.020 5.565 2.180 ;
-        RECT 2.120 4.540 2.375 4.700 ;
         RECT 2.375 3.700 2.630 3.860 ;
         RECT 2.630 3.700 2.885 3.860 ;
         RECT 2.885 3.700 3.140 3.860 ;
-        RECT 3.140 3.280 3.395 3.440 ;
-        RECT 3.395 3.280 3.650 3.440 ;
-        RECT 3.650 3.280 3.905 3.440 ;
-        RECT 3.905 3.280 4.160 3.440 ;
-        RECT 4.160 3.280 4.415 3.440 ;
-        RECT 4.415 3.280 4.670 3.440 ;
-        RECT 4.670 3.280 4.925 3.440 ;
-        RECT 4.925 3.280 5.180 3.440 ;
-        RECT 5.180 3.280 5.435 3.440 ;
-        RECT 5.435 2.440 5.690 2.600 ;
-        RECT 5.435 3.280 5.690 3.440 ;
-        RECT 2.245 3.675 3.270 3.885 ;
+        RECT 3.140 3.700 3.395 3.860 ;
+        RECT 3.395 3.700 3.650 3.860 ;
+        RECT 3.650 3.700 3.905 3.860 ;
+        RECT 3.905 3.700 4.160 3.860 ;
+        RECT 4.160 2.860 4.415 3.020 ;
+        RECT 4.415 2.860 4.670 3.020 ;
+        RECT 4.670 2.860 4.925 3.020 ;
+        RECT 4.925 2.860 5.180 3.020 ;
+        RECT 5.180 2.860 5.435 3.020 ;
+        RECT 2.245 3.675 4.290 3.885 ;
     END
   END Y
   PIN Y_N
@@ -168,35 +154,32 @@ MACRO dcvsl_maj3_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.255 2.860 0.670 3.020 ;
-        RECT 0.510 2.860 0.925 3.020 ;
-        RECT 0.765 2.860 1.180 3.020 ;
-        RECT 1.020 2.440 1.435 2.600 ;
-        RECT 1.020 2.440 1.180 3.020 ;
-        RECT 1.020 2.860 1.435 3.020 ;
-        RECT 1.020 2.860 1.180 3.440 ;
-        RECT 1.020 3.280 1.180 3.860 ;
-        RECT 1.275 2.020 1.435 2.600 ;
-        RECT 1.020 2.860 1.435 3.020 ;
+        RECT 0.255 3.700 0.670 3.860 ;
+        RECT 0.510 3.700 0.925 3.860 ;
+        RECT 0.765 3.700 1.180 3.860 ;
         RECT 1.020 3.700 1.435 3.860 ;
-        RECT 1.275 2.860 1.690 3.020 ;
-        RECT 1.530 2.860 1.945 3.020 ;
+        RECT 1.275 3.280 1.690 3.440 ;
+        RECT 1.275 3.280 1.435 3.860 ;
+        RECT 1.275 2.020 1.690 2.180 ;
+        RECT 1.530 3.280 1.945 3.440 ;
+        RECT 1.530 2.020 1.945 2.180 ;
+        RECT 1.785 2.020 1.945 2.600 ;
+        RECT 1.785 2.440 1.945 3.020 ;
         RECT 1.785 2.860 1.945 3.440 ;
         RECT 1.785 3.280 2.200 3.440 ;
         RECT 1.990 3.280 2.250 3.440 ;
         RECT 1.225 2.020 1.485 2.180 ;
         RECT 1.225 3.700 1.485 3.860 ;
-        RECT 0.335 2.860 0.590 3.020 ;
-        RECT 0.590 2.860 0.845 3.020 ;
-        RECT 0.845 2.860 1.100 3.020 ;
-        RECT 1.100 2.440 1.355 2.600 ;
-        RECT 1.100 2.520 1.355 2.940 ;
-        RECT 1.100 2.860 1.355 3.020 ;
+        RECT 0.335 3.700 0.590 3.860 ;
+        RECT 0.590 3.700 0.845 3.860 ;
+        RECT 0.845 3.700 1.100 3.860 ;
         RECT 1.100 3.700 1.355 3.860 ;
-        RECT 1.355 2.860 1.610 3.020 ;
-        RECT 1.610 2.860 1.865 3.020 ;
+        RECT 1.355 2.020 1.610 2.180 ;
+        RECT 1.355 3.280 1.610 3.440 ;
+        RECT 1.610 2.020 1.865 2.180 ;
+        RECT 1.610 3.280 1.865 3.440 ;
         RECT 1.865 3.280 2.120 3.440 ;
-        RECT 0.205 2.835 1.995 3.045 ;
+        RECT 0.205 3.675 1.485 3.885 ;
     END
   END Y_N
   PIN VBN
@@ -214,13 +197,11 @@ MACRO dcvsl_maj3_x1
     PORT
       LAYER Metal1 ;
         RECT 0.000 5.660 6.240 6.100 ;
-        RECT 1.530 4.120 1.945 4.280 ;
-        RECT 1.530 4.120 1.690 4.700 ;
-        RECT 1.530 4.540 1.690 5.120 ;
         RECT 1.785 3.700 1.945 4.280 ;
-        RECT 1.530 4.960 1.690 5.880 ;
+        RECT 1.785 4.120 1.945 4.700 ;
+        RECT 1.785 4.540 1.945 5.120 ;
+        RECT 1.785 4.960 1.945 5.880 ;
         RECT 1.735 3.700 1.995 3.860 ;
-        RECT 1.610 4.120 1.865 4.280 ;
     END
   END VDD
   PIN VSS

@@ -33,20 +33,27 @@ MACRO tie
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 0.255 2.020 0.670 2.180 ;
+        RECT 0.255 2.020 0.415 2.600 ;
         RECT 0.255 2.440 0.670 2.600 ;
+        RECT 0.255 2.440 0.415 3.020 ;
+        RECT 0.510 2.020 0.925 2.180 ;
         RECT 0.510 2.440 0.925 2.600 ;
-        RECT 0.765 2.020 0.925 2.600 ;
+        RECT 0.255 2.860 0.670 3.020 ;
+        RECT 0.510 2.860 0.670 3.440 ;
         RECT 0.765 2.440 1.180 2.600 ;
-        RECT 0.765 2.440 0.925 3.020 ;
-        RECT 0.765 2.860 0.925 3.440 ;
         RECT 1.020 2.440 1.435 2.600 ;
-        RECT 0.765 3.280 1.180 3.440 ;
-        RECT 0.970 3.280 1.230 3.440 ;
+        RECT 0.460 3.280 0.720 3.440 ;
         RECT 0.715 2.020 0.975 2.180 ;
+        RECT 0.335 2.020 0.590 2.180 ;
+        RECT 0.335 2.100 0.590 2.520 ;
         RECT 0.335 2.440 0.590 2.600 ;
+        RECT 0.335 2.520 0.590 2.940 ;
+        RECT 0.335 2.860 0.590 3.020 ;
+        RECT 0.590 2.020 0.845 2.180 ;
+        RECT 0.590 2.100 0.845 2.520 ;
         RECT 0.590 2.440 0.845 2.600 ;
         RECT 0.845 2.440 1.100 2.600 ;
-        RECT 0.845 3.280 1.100 3.440 ;
         RECT 1.100 2.440 1.355 2.600 ;
         RECT 0.205 2.415 1.485 2.625 ;
     END
@@ -66,12 +73,14 @@ MACRO tie
     PORT
       LAYER Metal1 ;
         RECT 0.000 5.660 1.920 6.100 ;
-        RECT 1.275 4.120 1.435 4.700 ;
-        RECT 1.275 4.540 1.690 4.700 ;
-        RECT 1.530 4.540 1.690 5.120 ;
-        RECT 1.530 4.960 1.690 5.880 ;
+        RECT 0.765 4.120 1.180 4.280 ;
+        RECT 0.765 4.120 0.925 4.700 ;
+        RECT 0.765 4.540 0.925 5.120 ;
+        RECT 1.020 4.120 1.435 4.280 ;
+        RECT 0.765 4.960 0.925 5.880 ;
         RECT 1.225 4.120 1.485 4.280 ;
-        RECT 1.355 4.540 1.610 4.700 ;
+        RECT 0.845 4.120 1.100 4.280 ;
+        RECT 1.100 4.120 1.355 4.280 ;
     END
   END VDD
   PIN VSS

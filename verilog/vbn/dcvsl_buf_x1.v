@@ -1,5 +1,6 @@
 // dcvsl_buf_x1: static DCVSL, Y = A, drive 1
-// Written by icdualrail from the cell's circuit.
+// Written by icdualrail from the cell's circuit and the typical Liberty.
+// Each delay is the Liberty entry at the second-smallest input slew and the second-smallest load.
 `timescale 1ns / 1ps
 module dcvsl_buf_x1 (A, A_N, Y, Y_N);
   input A;
@@ -8,4 +9,8 @@ module dcvsl_buf_x1 (A, A_N, Y, Y_N);
   output Y_N;
   assign Y = A;
   assign Y_N = ~(A);
+  specify
+    (A => Y) = (0.163628, 0.073673);
+    (A => Y_N) = (0.165268, 0.075467);
+  endspecify
 endmodule

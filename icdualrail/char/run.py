@@ -1,0 +1,429 @@
+"""Characteriser"""
+
+import itertools
+import os
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+from icdualrail.char.model import Arc, Cell, Corner, Pin, Power, Table
+
+# grid of input slew (20 to 80 %, ns) and output load (pF), the kit's slews and loads for x1 outputs
+SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+LOADS = [0.001, 0.004, 0.008, 0.016, 0.032, 0.064, 0.1]
+
+# thresholds, as shares of each pin's swing
+DELAY = 0.5
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+
+# a straight ramp from 0 to 100 % takes the 20-to-80 % slew over this share
+RAMP_SHARE = SLEW_HIGH - SLEW_LOW
+
+# time allowed for an output to settle: a fixed part, plus a part per pF of load and per ns of ramp
+SETTLE_NS = 1.0
+SETTLE_NS_PER_PF = 100.0
+SETTLE_RAMPS = 3.0
+
+# largest time step as a share of the input ramp
+STEP_SHARE = 0.1
+
+# an output has settled within this share of the swing from its rail
+SETTLED = 0.05
+
+# point of the grid at which pin capacitance is taken (slew index, load index)
+CAPACITANCE_POINT = (1, 0)
+
+CORNERS = {
+    "typ": Corner("typ", "tt", 1.2, 25.0),
+    "slow": Corner("slow", "ss", 1.08, 125.0),
+}
+
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09"
+
+
+class CharError(Exception):
+    """A cell, netlist or simulation that cannot be characterised."""
+
+
+def kit_ngspice():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharError("PDK_ROOT is not set")
+    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (path / "models" / "cornerMOSlv.lib").is_file():
+        raise CharError(f"no IHP SG13G2 ngspice models under {path}")
+    return path
+
+
+def spiceinit(folder):
+    """Write the ngspice start-up file of a run: one thread and the kit's compiled models."""
+    kit = kit_ngspice()
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi {kit / 'osdi' / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def subckt_ports(netlist, name):
+    """Return the port order of a cell's subcircuit in an extracted netlist."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise CharError(f"{name}: cannot read the netlist {netlist}: {error.strerror}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise CharError(f"{name}: {netlist} has no .subckt {name}")
+
+
+def header(corner, netlist, title):
+    kit = kit_ngspice()
+    return [
+        f"* {title} at {corner.name} ({corner.process}, {corner.vdd} V, {corner.temp} C)",
+        f".lib {kit / 'models' / 'cornerMOSlv.lib'} mos_{corner.process}",
+        f".temp {corner.temp}",
+        f".include {Path(netlist).resolve()}",
+        OPTIONS,
+    ]
+
+
+class Job:
+    """The transients of one cell at one corner: every switching pair and side state over the grid."""
+
+    def __init__(self, circuit, netlist, corner, folder):
+        self.circuit = circuit
+        self.netlist = netlist
+        self.corner = corner
+        self.folder = Path(folder)
+        self.ports = subckt_ports(netlist, circuit.name)
+        names = set(circuit.port_names)
+        if set(self.ports) != names:
+            raise CharError(f"{circuit.name}: the netlist's ports {self.ports} differ from the cell's")
+        self.inputs = [port.name for port in circuit.ports if port.direction == "INPUT" and not port.name.endswith("_N")]
+        self.outputs = [port.name for port in circuit.ports if port.direction == "OUTPUT"]
+        self.cases = list(self.switching_cases())
+
+    def switching_cases(self):
+        """Yield (input, side state) for every side state in which the input moves an output."""
+        function = self.function()
+        for name in self.inputs:
+            others = [other for other in self.inputs if other != name]
+            for values in itertools.product((False, True), repeat=len(others)):
+                side = dict(zip(others, values))
+                low = function(dict(side, **{name: False}))
+                high = function(dict(side, **{name: True}))
+                if low != high:
+                    yield name, side
+
+    def function(self):
+        """Return a function from input values to output values, read from the circuit's Verilog."""
+        expressions = {}
+        for output, text in self.circuit.function.items():
+            python = text.replace("~", " not ").replace("&", " and ").replace("|", " or ")
+            python = python.replace("1'b1", "True").replace("1'b0", "False")
+            expressions[output] = compile(python.strip(), output, "eval")
+
+        def evaluate(values):
+            return tuple(bool(eval(code, {}, dict(values))) for code in expressions.values())
+
+        return evaluate
+
+    def deck(self):
+        """Return the ngspice deck and the list of (case index, slew, load) of its output files."""
+        vdd = self.corner.vdd
+        lines = header(self.corner, self.netlist, f"{self.circuit.name} arcs")
+        lines.append(".param vdd={} ramp=1e-10 t1=1e-10 t2=1e-9 cl=1e-15".format(vdd))
+        lines.append(f"xdut {' '.join(port.lower() for port in self.ports)} {self.circuit.name}")
+        lines += ["vvdd vdd 0 {vdd}", "vvss vss 0 0", "vvbn vbn 0 0"]
+        for output in self.outputs:
+            lines.append(f"cl_{output.lower()} {output.lower()} 0 {{cl}}")
+
+        # one source per rail; the switching pair follows the ramp parameters, the others hold
+        runs = []
+        control = []
+        for index, (name, side) in enumerate(self.cases):
+            for slew_index, slew in enumerate(SLEWS):
+                for load_index, load in enumerate(LOADS):
+                    runs.append((index, slew_index, load_index))
+        sources = {}
+        for rail in self.inputs:
+            sources[rail] = f"v_{rail.lower()} {rail.lower()} 0 pwl(0 0)"
+            sources[f"{rail}_N"] = f"v_{rail.lower()}_n {rail.lower()}_n 0 pwl(0 0)"
+        lines += list(sources.values())
+        lines.append(".control")
+        saved = ["time"] + [f"v({port.lower()})" for port in self.inputs + [f"{name}_N" for name in self.inputs]]
+        saved += [f"v({output.lower()})" for output in self.outputs]
+        saved += ["i(vvdd)"] + [f"i(v_{rail.lower()})" for rail in self.inputs]
+        saved += [f"i(v_{rail.lower()}_n)" for rail in self.inputs]
+        control.append("save " + " ".join(item for item in saved if item != "time"))
+        for number, (index, slew_index, load_index) in enumerate(runs):
+            name, side = self.cases[index]
+            ramp = SLEWS[slew_index] / RAMP_SHARE * 1e-9
+            settle = (SETTLE_NS + SETTLE_NS_PER_PF * LOADS[load_index]) * 1e-9 + SETTLE_RAMPS * ramp
+            t1 = settle / 4
+            t2 = t1 + ramp + settle
+            stop = t2 + ramp + settle
+            # alterparam needs a reset, which undoes earlier alters, so the sources come after it
+            control += [f"alterparam cl={LOADS[load_index] * 1e-12:.6g}", "reset"]
+            for rail in self.inputs:
+                if rail == name:
+                    up = f"0 0 {t1:.6g} 0 {t1 + ramp:.6g} {vdd} {t2:.6g} {vdd} {t2 + ramp:.6g} 0"
+                    down = f"0 {vdd} {t1:.6g} {vdd} {t1 + ramp:.6g} 0 {t2:.6g} 0 {t2 + ramp:.6g} {vdd}"
+                else:
+                    level = vdd if side[rail] else 0.0
+                    up = f"0 {level} 1 {level}"
+                    down = f"0 {vdd - level} 1 {vdd - level}"
+                control.append(f"alter @v_{rail.lower()}[pwl] = [ {up} ]")
+                control.append(f"alter @v_{rail.lower()}_n[pwl] = [ {down} ]")
+            control += [
+                f"tran {ramp * STEP_SHARE / 2:.6g} {stop:.6g} 0 {ramp * STEP_SHARE:.6g}",
+                f"wrdata run{number}.txt " + " ".join(item for item in saved if item != "time"),
+                "destroy all",
+            ]
+        control += ["quit", ".endc", ".end"]
+        columns = [item for item in saved if item != "time"]
+        return "\n".join(lines + control) + "\n", runs, columns
+
+    def timing(self, number, index, slew_index, load_index, columns):
+        """Return the delays, slews, energies and input charges of one run, both input edges."""
+        path = self.folder / f"run{number}.txt"
+        try:
+            data = numpy.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise CharError(f"{self.circuit.name}: ngspice output {path.name} is missing or garbled: {error}") from None
+        if data.shape[1] != 2 * len(columns) or data.shape[0] < 10:
+            raise CharError(f"{self.circuit.name}: ngspice output {path.name} has {data.shape[1]} columns, "
+                            f"not {2 * len(columns)}")
+        time = data[:, 0]
+        wave = {name: data[:, 2 * column + 1] for column, name in enumerate(columns)}
+        vdd = self.corner.vdd
+        name, _ = self.cases[index]
+        ramp = SLEWS[slew_index] / RAMP_SHARE * 1e-9
+        settle = (SETTLE_NS + SETTLE_NS_PER_PF * LOADS[load_index]) * 1e-9 + SETTLE_RAMPS * ramp
+        t1 = settle / 4
+        t2 = t1 + ramp + settle
+        stop = t2 + ramp + settle
+        results = []
+        for edge, start, end in (("rise", t1, t2), ("fall", t2, stop)):
+            window = (time >= start - 1e-15) & (time <= end + 1e-15)
+            record = {"input": name, "edge": edge, "outputs": {}}
+            middle = start + ramp / 2
+            for output in self.outputs:
+                values = wave[f"v({output.lower()})"]
+                before = numpy.interp(start, time, values)
+                after = numpy.interp(end, time, values)
+                for level in (before, after):
+                    if min(level, vdd - level) > SETTLED * vdd + 1e-9:
+                        raise CharError(f"{self.circuit.name}: {output} has not settled ({level:.3f} V) around the "
+                                        f"{edge} edge of {name} at slew {SLEWS[slew_index]} ns, load {LOADS[load_index]} pF")
+                if abs(after - before) < 0.5 * vdd:
+                    continue
+                rising = after > before
+                crossing = lambda share: cross(time[window], values[window], share * vdd, rising)
+                delay = crossing(DELAY) - middle
+                low, high = crossing(SLEW_LOW), crossing(SLEW_HIGH)
+                record["outputs"][output] = ("rise" if rising else "fall", delay * 1e9, (high - low if rising else low - high) * 1e9)
+            # energy from VDD, less the leakage at both settled ends and the charge of the rising load
+            current = wave["i(vvdd)"]
+            supply = -numpy.trapezoid(current[window], time[window]) * vdd
+            leak = -vdd * 0.5 * (numpy.interp(start, time, current) + numpy.interp(end, time, current)) * (end - start)
+            rising = sum(direction == "rise" for direction, _, _ in record["outputs"].values())
+            record["energy"] = (supply - leak - rising * LOADS[load_index] * 1e-12 * vdd ** 2) * 1e12
+            record["charge"] = {rail: -numpy.trapezoid(wave[f"i(v_{rail.lower()})"][window], time[window])
+                                for rail in (name, f"{name}_N")}
+            results.append(record)
+        return results
+
+
+def cross(time, values, level, rising):
+    """Return the first time a waveform crosses a level in one direction, by linear interpolation."""
+    above = values >= level if rising else values <= level
+    hits = numpy.nonzero(above)[0]
+    if len(hits) == 0 or hits[0] == 0:
+        raise CharError(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V")
+    index = hits[0]
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = values[index - 1], values[index]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def run_ngspice(folder, deck, name):
+    """Run one ngspice deck in its folder; raise CharError when it fails."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / "deck.sp").write_text(deck)
+    with open(folder / "ngspice.log", "w") as log:
+        try:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                    env=dict(os.environ, OMP_NUM_THREADS="1"))
+        except OSError as error:
+            raise CharError(f"{name}: ngspice could not start: {error.strerror}") from None
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    errors = [line.strip() for line in text.splitlines() if line.lower().lstrip().startswith("error")]
+    if result.returncode != 0 or errors:
+        last = errors[:1] or text.splitlines()[-1:] or ["no output"]
+        raise CharError(f"{name}: ngspice failed in {folder}: {last[0]}")
+
+
+def leakage(circuit, netlist, corner, folder, states):
+    """Return the static power from VDD (pW) of each input state, from one operating point each."""
+    ports = subckt_ports(netlist, circuit.name)
+    lines = header(corner, netlist, f"{circuit.name} leakage")
+    lines.append(f"xdut {' '.join(port.lower() for port in ports)} {circuit.name}")
+    lines += [f"vvdd vdd 0 {corner.vdd}", "vvss vss 0 0", "vvbn vbn 0 0"]
+    rails = [port.name for port in circuit.ports if port.direction == "INPUT"]
+    lines += [f"v_{rail.lower()} {rail.lower()} 0 0" for rail in rails]
+    lines.append(".control")
+    for number, state in enumerate(states):
+        for rail in rails:
+            level = state[rail[:-2]] if rail.endswith("_N") else state[rail]
+            if rail.endswith("_N"):
+                level = not level
+            lines.append(f"alter v_{rail.lower()} dc = {corner.vdd if level else 0}")
+        lines += ["op", f"echo leak{number} = $&i(vvdd) > leak{number}.txt"]
+    lines += ["quit", ".endc", ".end"]
+    run_ngspice(folder, "\n".join(lines) + "\n", circuit.name)
+    values = []
+    for number in range(len(states)):
+        path = folder / f"leak{number}.txt"
+        try:
+            words = path.read_text().split()
+            current = float(words[-1])
+        except (OSError, ValueError, IndexError):
+            raise CharError(f"{circuit.name}: the leakage output {path.name} is missing or garbled") from None
+        values.append(-current * corner.vdd * 1e12)
+    return values
+
+
+def when(state, inputs):
+    """Return the Liberty condition of an input state, both rails named."""
+    terms = []
+    for name in inputs:
+        terms += [name if state[name] else f"!{name}", f"!{name}_N" if state[name] else f"{name}_N"]
+    return "&".join(terms)
+
+
+def table(grid):
+    """Return a Table from {(slew index, load index): value}."""
+    return Table(list(SLEWS), list(LOADS),
+                 [[round(grid[(s, c)], 6) for c in range(len(LOADS))] for s in range(len(SLEWS))])
+
+
+def worst(records, job, name, output):
+    """Return the sense and the worst delay, its slew and the largest energy of each output edge.
+
+    Each entry is the slowest side state and input edge that give that output edge; the slew is
+    taken from the same run, so that the pair describes one simulation.
+    """
+    cases = [index for index, (case_input, _) in enumerate(job.cases) if case_input == name]
+    grids = {"rise": {}, "fall": {}}
+    energy = {"rise": {}, "fall": {}}
+    edges = set()
+    for index in cases:
+        for slew_index in range(len(SLEWS)):
+            for load_index in range(len(LOADS)):
+                key = (slew_index, load_index)
+                for record in records[(index, slew_index, load_index)]:
+                    if output not in record["outputs"]:
+                        continue
+                    direction, delay, slew = record["outputs"][output]
+                    edges.add((record["edge"], direction))
+                    if key not in grids[direction] or delay > grids[direction][key][0]:
+                        grids[direction][key] = (delay, slew)
+                    energy[direction][key] = max(energy[direction].get(key, float("-inf")), record["energy"])
+    if not edges:
+        return None
+    full = len(SLEWS) * len(LOADS)
+    if any(len(grid) != full for grid in grids.values()):
+        raise CharError(f"{job.circuit.name}: {name} to {output} does not give both output edges at every point")
+    if edges == {("rise", "rise"), ("fall", "fall")}:
+        sense = "positive_unate"
+    elif edges == {("rise", "fall"), ("fall", "rise")}:
+        sense = "negative_unate"
+    else:
+        sense = "non_unate"
+    return sense, grids, energy
+
+
+def capacitances(records, job, rail):
+    """Return (rise, fall) capacitance of one input rail (pF): the largest charge over swing."""
+    name = rail[:-2] if rail.endswith("_N") else rail
+    cases = [index for index, (case_input, _) in enumerate(job.cases) if case_input == name]
+    rise, fall = 0.0, 0.0
+    for index in cases:
+        for record in records[(index, *CAPACITANCE_POINT)]:
+            charge = abs(record["charge"][rail]) / job.corner.vdd * 1e12
+            rail_rises = (record["edge"] == "rise") != rail.endswith("_N")
+            if rail_rises:
+                rise = max(rise, charge)
+            else:
+                fall = max(fall, charge)
+    return rise, fall
+
+
+def characterise(circuit, netlist, corner, folder, area):
+    """Return the Liberty figures of one cell at one corner as a model.Cell."""
+    folder = Path(folder)
+    job = Job(circuit, netlist, corner, folder / "arcs")
+
+    # transients of every switching pair and side state over the grid
+    records = {}
+    if job.cases:
+        deck, runs, columns = job.deck()
+        run_ngspice(job.folder, deck, circuit.name)
+        for number, (index, slew_index, load_index) in enumerate(runs):
+            records[(index, slew_index, load_index)] = job.timing(number, index, slew_index, load_index, columns)
+
+    # timing and internal energy, the energy of each event on the first output it moves
+    arcs, powers = [], []
+    for name in job.inputs:
+        owner = None
+        for output in job.outputs:
+            found = worst(records, job, name, output)
+            if found is None:
+                continue
+            sense, grids, energy = found
+            arcs.append(Arc(name, output, sense,
+                            cell_rise=table({key: value[0] for key, value in grids["rise"].items()}),
+                            cell_fall=table({key: value[0] for key, value in grids["fall"].items()}),
+                            rise_transition=table({key: value[1] for key, value in grids["rise"].items()}),
+                            fall_transition=table({key: value[1] for key, value in grids["fall"].items()})))
+            if owner is None:
+                owner = output
+                powers.append(Power(name, output, rise_power=table(energy["rise"]), fall_power=table(energy["fall"])))
+
+    # pins
+    pins = []
+    for port in circuit.ports:
+        if port.use != "SIGNAL":
+            continue
+        if port.direction == "INPUT":
+            rise, fall = capacitances(records, job, port.name) if job.cases else (0.0, 0.0)
+            pins.append(Pin(port.name, "input", round((rise + fall) / 2, 6), round(rise, 6), round(fall, 6),
+                            max_transition=SLEWS[-1]))
+        elif port.direction == "OUTPUT":
+            pins.append(Pin(port.name, "output", function=liberty_function(circuit.function[port.name]),
+                            max_capacitance=LOADS[-1]))
+
+    # leakage in every legal input state
+    states = [dict(zip(job.inputs, values)) for values in itertools.product((False, True), repeat=len(job.inputs))]
+    powers_leak = leakage(circuit, netlist, corner, folder / "leakage", states)
+    if job.inputs:
+        leak = [(when(state, job.inputs), round(value, 6)) for state, value in zip(states, powers_leak)]
+    else:
+        leak = [("", round(powers_leak[0], 6))]
+
+    pg = ["VDD", "VSS"]
+    if any(device.body == "VBN" for device in circuit.devices) or "VBN" in circuit.port_names:
+        pg.append("VBN")
+    return Cell(circuit.name, area, pg, pins, arcs, powers, leak, circuit.about)
+
+
+def liberty_function(verilog):
+    """Return a Liberty function from a Verilog expression of the circuit."""
+    text = verilog.replace("1'b1", "1").replace("1'b0", "0").replace("~", "!")
+    return " ".join(text.split())

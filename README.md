@@ -24,8 +24,10 @@ The library holds these cells so far:
 | `endcap` | VDD, VSS | NWell column that closes the ring, substrate tie to VSS |
 | `fill_1`, `fill_2` | VDD, VSS | wells, rails and p-well diffusion, one and two sites |
 
-The supported body bias is VBN from -0.4 V to 0 V. So far the cells are signed off at 0 V
-only, and the characterisation at -0.4 V is pending. What is not built or not met yet is
+Liberty is made at the typical (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C) corners from
+ngspice runs on the extracted layouts, and the Verilog models carry `specify` delays from the
+typical Liberty. The supported body bias is VBN from -0.4 V to 0 V. So far the cells are signed
+off at 0 V only, and the characterisation at -0.4 V is pending. What is not built or not met yet is
 listed, with its reason, in `signoff/pending`.
 
 ## Set-up
@@ -39,7 +41,7 @@ list.
 
 Two commands cover the work:
 
-    make          # builds the library into build/ and refreshes the committed views
+    make          # builds and characterises the library into build/ and refreshes the committed views
     make check    # builds, runs the tests, then the own checks and signoff run on every configuration
 
 Both create a virtual environment in `.venv` first and install the package into it. The
@@ -58,14 +60,18 @@ script `.ci/run` installs the system packages it uses (make, python3, python3-ve
 | `icdualrail cell dcvsl --pdn EXPR [--drive 1\|2] [--trees dual\|shared] [--complement EXPR] [--name NAME]` | builds a new static DCVSL cell |
 | `icdualrail check [build] [--config signoff/icdualrail.toml]` | runs the rule-table and pin-access checks on a build, then `signoff run`, whose verdict line comes last |
 | `make pin-access` | the pin-access report of the built library |
+| `icdualrail lib [build] --corner typ\|slow` | characterises a build at one corner and prints its Liberty |
+| `icdualrail specify [build] --lib LIB` | writes the build's Verilog models with `specify` delays from a typical Liberty |
+| `make lib specify` | both corners into `build/vbn/lib/`, then the Verilog models |
 | `make rules` | rewrites `rules/sg13g2.toml` from the kit's DRC deck |
 | `make unit-test`, `make rule-drc-test` | the fast tests, and the rule-table DRC run |
 | `make pending` | prints the pending list |
 
 A build writes `gds/`, `cdl/`, `lef/` and `verilog/` under `build/vbn/`. An unknown cell or
 body stops the command with a one-line error and exit code 2, and leaves every file of an
-earlier build in place. The committed views in `cdl/vbn/`, `lef/vbn/` and `verilog/vbn/` are
-written by `make` from the build, and `signoff run` checks that they equal a fresh build.
+earlier build in place. The committed views in `cdl/vbn/`, `lef/vbn/`, `verilog/vbn/` and `lib/vbn/` are
+written by `make` from the build, and `signoff run` checks that they equal a fresh build. The
+same holds for the Liberty in `lib/vbn/`.
 
 ## Sign-off
 
@@ -83,5 +89,6 @@ Reports land in `build/signoff/icdualrail/`.
 |---|---|
 | [doc/template.rst](doc/template.rst) | site, tracks, rails, wells, side conventions and bias stripes |
 | [doc/generator.rst](doc/generator.rst) | expressions, DCVSL trees, placement, routing and pin access |
+| [doc/characterisation.rst](doc/characterisation.rst) | corners, ngspice runs, tables, power and leakage |
 | [doc/design_review.rst](doc/design_review.rst) | the design review findings and how each is covered |
 | `benches/review/` | schematic benches of the second review; run them with `bash benches/review/run.sh` |

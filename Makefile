@@ -81,7 +81,7 @@ signoff:
 check:
 	$(STAGE) install $(MAKE) --no-print-directory venv
 	$(STAGE) build $(MAKE) --no-print-directory build
-	$(STAGE) characterisation $(MAKE) --no-print-directory specify
+	$(STAGE) characterisation $(MAKE) --no-print-directory lib specify
 	$(STAGE) unit-tests $(MAKE) --no-print-directory unit-test
 	$(STAGE) rule-table-drc $(MAKE) --no-print-directory rule-drc-test
 	$(STAGE) signoff-library $(MAKE) --no-print-directory signoff

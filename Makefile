@@ -19,10 +19,16 @@ export KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 CONFIGS := signoff/icdualrail.toml
 
+# routed block, run through the flow scripts from this folder
+export FLOW_HOME ?= /opt/orfs/flow
+BLOCK := $(BUILD)/block
+BLOCK_FINAL := $(BLOCK)/results/ihp-sg13g2/icdr_adder/base/6_final
+ORFS := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BLOCK)/config.mk
+
 CORNERS := typ slow
 LIBS := $(foreach corner,$(CORNERS),$(BUILD)/$(BODY)/lib/icdr_$(BODY)_$(corner).lib)
 
-.PHONY: all venv rules build lib specify views check test unit-test rule-drc-test pin-access signoff pending clean
+.PHONY: all venv rules build lib specify views block block-merge ring-check pictures check test unit-test rule-drc-test pin-access signoff pending clean
 
 all: build lib specify views
 
@@ -54,6 +60,25 @@ lib:
 specify:
 	$(PY) -m icdualrail.cli specify $(BUILD) --body $(BODY) --lib $(BUILD)/$(BODY)/lib/icdr_$(BODY)_typ.lib
 
+# routed block from the built library
+block:
+	rm -rf $(BLOCK)
+	$(PY) -m icdualrail.cli block $(BUILD) --body $(BODY) --out $(BLOCK)
+	$(ORFS) finish
+
+# the block's GDS merged again with the cells as now built, for a fault in a cell's layout only
+block-merge:
+	cp $(BUILD)/$(BODY)/gds/*.gds $(BLOCK)/platform/gds/
+	$(ORFS) do-gds
+
+ring-check:
+	$(PY) -m icdualrail.cli ring $(BLOCK_FINAL).gds $(BLOCK_FINAL).def --body $(BODY)
+
+# pictures of the routed block and the logic cells
+pictures:
+	mkdir -p $(BUILD)/pictures
+	$(KLAYOUT_PYTHON) scripts/pictures.py $(BUILD)/pictures $(BLOCK_FINAL).gds $(BUILD)/$(BODY)/gds/*.gds
+
 # committed views, equal to the built ones
 views:
 	for kind in cdl lef verilog lib; do \
@@ -76,12 +101,13 @@ pin-access: build
 
 # own checks on the build, then signoff on every configuration, whose verdict line comes last
 signoff:
-	for config in $(CONFIGS); do $(PY) -m icdualrail.cli check $(BUILD) --body $(BODY) --config $$config; done
+	for config in $(CONFIGS); do $(PY) -m icdualrail.cli check $(BUILD) --body $(BODY) --config $$config --block $(BLOCK_FINAL); done
 
 check:
 	$(STAGE) install $(MAKE) --no-print-directory venv
 	$(STAGE) build $(MAKE) --no-print-directory build
 	$(STAGE) characterisation $(MAKE) --no-print-directory lib specify
+	$(STAGE) block $(MAKE) --no-print-directory block
 	$(STAGE) unit-tests $(MAKE) --no-print-directory unit-test
 	$(STAGE) rule-table-drc $(MAKE) --no-print-directory rule-drc-test
 	$(STAGE) signoff-library $(MAKE) --no-print-directory signoff

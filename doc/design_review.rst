@@ -27,7 +27,9 @@ First review
      - The stripes follow the row orientation at a two-row pitch of 11.76 um. The template
        gives both heights for R0 and MX rows.
      - ``tests/test_cells.py::test_bias_tap_vias_on_own_stripes`` (the cell in both
-       orientations). The block test comes with the routed block (``plan:block:routed``).
+       orientations), ``tests/test_block.py`` (taps in R0 and MX rows, a one-row pitch and a
+       stripe half its width off), and the stripe check of ``icdualrail check`` on the routed
+       block.
    * - 2
      - A ``vbn`` and a ``tied`` cell on one site would abut, with N+ activ 0.105 um from the
        nBuLay (NBL.e needs 1.0 um), shorting VBN to VSS.
@@ -103,13 +105,16 @@ First review
      - moderate
      - The block tries it first, and falls back to a signal net with stripes added after
        routing, listed as pending.
-     - Comes with the routed block (``plan:block:routed``).
+     - The routed block joins the bias taps' VREF to the Metal3 stripes. No cell has a VREF pin
+       yet, so the router question is open under ``plan:cell:sdsl_fa_x1``.
    * - 12
      - A gap in the ring's NWell with the nBuLay whole is not seen by Magic, which isolates
        every p-well over nBuLay.
      - serious
      - A geometric ring check stands in, with a ``tool:`` row.
-     - Comes with the routed block and ``icdualrail check`` (``plan:cli:check``).
+     - The ring check of ``icdualrail check`` on the routed block, ``tests/test_block.py``, the
+       fault ``endcap_nwell_gap`` (which signoff's routed check passes and the ring check
+       catches), and the row ``icdualrail:routed:nwell_gap``.
 
 Second review
 -------------
@@ -164,7 +169,7 @@ of an x1 cell: DCVSL tree NMOS 0.8 um, cross-coupled PMOS loads 0.4 um, output i
      - serious
      - ``make check`` runs the project's own checks on the built library and the ring check
        on the merged GDS of the routed block, and an endcap NWell-gap fault must fail it.
-     - Held open by ``plan:block:routed`` and ``plan:cli:check``.
+     - ``icdualrail check``, which ``make check`` calls, and the fault ``endcap_nwell_gap``.
 
 Case 3 did not hold. A CPL XOR whose source-connected input B is held high by a DCVSL
 buffer through 50 um of wire (1 kOhm, 25 fF) is 8.3 ps (2.3 %) slower than with an ideal
@@ -217,3 +222,13 @@ Found while drawing the first cells
      - Shared nodes multiply the base cost, and reserved GatPoly ends block only the tracks that
        come within Gat.b of them.
      - The fault ``xor2_rails_swapped`` builds and is caught by the logic check.
+   * - The first routed block failed LVS with 160 nets too few in the schematic, because its
+       internal nets (a, b) differed from its ports (A, B) only in case, which SPICE merges.
+     - The block's internal nets have their own names.
+     - ``tests/test_block.py::test_no_net_differs_from_a_port_only_in_case``; signoff's routed
+       check.
+   * - The body stripes first came out 0.1 um low, half off the bias taps' vias, because the
+       grid generator measures a stripe's offset to its centre. LVS passed through the
+       overlapping pads.
+     - The offset is the stripe's centre, and the stripes run to the die edge.
+     - The stripe check of ``icdualrail check``, and ``tests/test_block.py``.

@@ -26,6 +26,21 @@ def pin_access(build, body, pending):
     return pinaccess.main(["--build", str(build), "--body", body, "--pending", str(pending)]) == 0
 
 
+def isolation(block, body):
+    """Check the isolation rings and bias stripes of the routed block; return whether they pass."""
+    from icdualrail.block import BlockError, RingError, ring_problems, stripe_problems
+
+    print(f"check: isolation rings and bias stripes of {block}", flush=True)
+    try:
+        problems = ring_problems(f"{block}.gds") + stripe_problems(f"{block}.def", body)
+    except (RingError, BlockError) as error:
+        print(f"check: {error}")
+        return False
+    for problem in problems:
+        print(f"check: {problem}")
+    return not problems
+
+
 def signoff(config):
     """Run signoff on a configuration and return (exit code, its last line)."""
     print(f"check: signoff run {config}", flush=True)
@@ -42,11 +57,12 @@ def signoff(config):
     return process.wait(), last
 
 
-def run(build, body, config, pending):
+def run(build, body, config, pending, block):
     """Run the own checks, then signoff; return the exit code."""
     own = {
         "rule table": rule_table(),
         "pin access": pin_access(build, body, pending),
+        "isolation ring": isolation(block, body),
     }
     summary = ", ".join(f"{name} {'PASS' if passed else 'FAIL'}" for name, passed in own.items())
     code, last = signoff(config)

@@ -111,13 +111,39 @@ def specify(args):
         print(f"wrote {path}")
 
 
+def make_block(args):
+    """Write the routed block's netlist, platform copy and flow configuration."""
+    from icdualrail import block
+
+    try:
+        config, die, core = block.write_block(args.out, Path(args.build) / args.body, args.body, args.bits)
+    except (block.BlockError, OSError) as error:
+        raise CommandError(str(error)) from None
+    print(f"wrote {config}: die {die[2]:g} x {die[3]:g} um, core from ({core[0]:g}, {core[1]:g})")
+
+
+def ring(args):
+    """Run the isolation-ring and bias-stripe checks on a routed block."""
+    from icdualrail import block
+
+    try:
+        problems = block.ring_problems(args.gds) + block.stripe_problems(args.def_file, args.body)
+    except (block.RingError, block.BlockError) as error:
+        raise CommandError(str(error)) from None
+    for problem in problems:
+        print(f"ring: {problem}")
+    print(f"ring: {len(problems)} problems in {args.gds}; {'FAIL' if problems else 'PASS'}")
+    if problems:
+        raise SystemExit(1)
+
+
 def check(args):
     """Run the own checks on a build, then signoff, whose verdict line comes last."""
     if not Path(args.build).is_dir():
         raise CommandError(f"build folder {args.build} is missing")
     if not Path(args.config).is_file():
         raise CommandError(f"configuration {args.config} is missing")
-    raise SystemExit(own_checks.run(args.build, args.body, args.config, args.pending))
+    raise SystemExit(own_checks.run(args.build, args.body, args.config, args.pending, args.block))
 
 
 class Parser(argparse.ArgumentParser):
@@ -170,11 +196,25 @@ def parser():
     delays.add_argument("--body", default="vbn")
     delays.set_defaults(run=specify)
 
+    blocks = commands.add_parser("block", help="write the routed block's netlist and flow set-up")
+    blocks.add_argument("build", nargs="?", default="build")
+    blocks.add_argument("--out", default="build/block")
+    blocks.add_argument("--body", default="vbn")
+    blocks.add_argument("--bits", type=int, default=40)
+    blocks.set_defaults(run=make_block)
+
+    rings = commands.add_parser("ring", help="check the isolation rings and bias stripes of a routed block")
+    rings.add_argument("gds")
+    rings.add_argument("def_file", metavar="DEF")
+    rings.add_argument("--body", default="vbn")
+    rings.set_defaults(run=ring)
+
     checks = commands.add_parser("check", help="run the own checks on a build, then signoff")
     checks.add_argument("build", nargs="?", default="build")
     checks.add_argument("--body", default="vbn")
     checks.add_argument("--config", default="signoff/icdualrail.toml")
     checks.add_argument("--pending", default="signoff/pending")
+    checks.add_argument("--block", default="build/block/results/ihp-sg13g2/icdr_adder/base/6_final")
     checks.set_defaults(run=check)
     return top
 

@@ -1,0 +1,70 @@
+Routed block
+============
+
+The routed block shows that the cells abut, take their taps and route in a real layout. It is a
+dual-rail ripple-carry adder of 40 bits, written by the generator as structural Verilog, so that
+no synthesis step changes it. Each bit holds two ``dcvsl_buf_x1`` on its input pairs, a
+``dcvsl_xor2_x1`` for the half sum, a second one for the sum and a ``dcvsl_maj3_x1`` for the
+carry. A ``tie`` gives the carry-in, and the flow adds the ``endcap``, ``bias_tap`` and fill cells,
+so every row cell of the library is placed. Build it after the library and its Liberty with::
+
+    make build lib block
+
+The block takes about a minute on 8 cores. Its results land in
+``build/block/results/ihp-sg13g2/icdr_adder/base/``, and signoff's routed check reads
+``6_final.odb`` and ``6_final.gds`` from there.
+
+Flow set-up
+-----------
+
+``icdualrail block`` writes everything the flow scripts in ``$FLOW_HOME`` need into
+``build/block/``: the netlist, the constraints, the design's ``config.mk``, and a copy of the
+ihp-sg13g2 platform in ``build/block/platform/`` that keeps the kit's technology LEF and KLayout
+set-up and replaces the standard cells with the library. The platform's ``make_tracks.tcl``,
+``pdn.tcl`` and ``tapcell.tcl`` are written from the row template:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Set-up
+   * - Rows
+     - ``icdr_vbn_site``, alternating R0 and MX, the core on whole sites and pairs of rows
+   * - Tracks
+     - Metal1, Metal3 and Metal5 every 0.42 um from the die origin, Metal2 and Metal4 at site
+       centres
+   * - Rails
+     - VDD and VSS on the cells' Metal1 rails
+   * - Body stripes
+     - VBN and VREF on Metal3, 0.2 um wide, at 1.68 um and 4.20 um above an R0 row and mirrored
+       in an MX row, at a two-row pitch of 11.76 um, out to the die edge
+   * - Straps
+     - VDD, VSS, VBN and VREF on Metal4, 0.8 um wide every 24 um, joining rails and stripes
+   * - Taps
+     - ``endcap`` at both ends of every row, ``bias_tap`` at most 20 um apart
+
+The library has no single-rail buffer and one drive of each cell, and the block has no clock, so
+the flow's resizer repairs and clock-tree synthesis are turned into notes by
+``block/no_resize.tcl``. Port buffering and tie splitting are off for the same reason.
+
+VREF reaches the bias taps through the Metal3 stripes. No cell of the block has a VREF pin yet, so
+whether the detailed router joins a special net's stripes to signal pins is still untried.
+
+Checks
+------
+
+Besides signoff's routed check (DRC with the kit's deck and LVS of the whole block, bodies
+included), ``icdualrail check`` runs two checks of its own on the block, which ``make ring-check``
+also runs alone:
+
+* The isolation ring: every piece of nBuLay outside NWell that holds Activ is an isolated p-well,
+  and grown by one grid step it may reach only NWell or nBuLay. Magic's extraction isolates every
+  p-well over nBuLay, so a gap in the ring's NWell passes signoff's LVS, and this check stands in.
+* The body stripes: every bias tap's Via2 lies within a Metal3 stripe of its own net and touches
+  none of the other net, in R0 and MX rows alike.
+
+Pictures
+--------
+
+``make pictures`` writes a PNG of the routed block and of every cell into ``build/pictures/``
+with KLayout, from ``scripts/pictures.py`` and the platform's layer properties.

@@ -1,0 +1,388 @@
+"""Routed block"""
+
+import math
+import os
+import shutil
+from pathlib import Path
+
+from icdualrail import template as templates
+
+# kit platform files that the copy keeps: the technology, its KLayout set-up and the router's rules
+PLATFORM_FILES = ["lef/sg13g2_tech.lef", "sg13g2.lyt", "sg13g2.lyp", "sg13g2.map", "setRC.tcl",
+                  "fastroute.tcl", "rcx_patterns.rules", "IHP_rcx_patterns.rules", "drc", "lvs"]
+
+DESIGN = "icdr_adder"
+BITS = 40
+
+# core aspect and utilisation, and the margin from die to core (um)
+UTILISATION = 0.45
+CORE_MARGIN = 10.0
+
+# flow hook that turns the resizer's repairs into notes, relative to the project's root
+HOOK = "block/no_resize.tcl"
+
+# vertical supply stripes on Metal4 that join the rails and the body stripes of all rows (um)
+STRIPE_WIDTH = 0.8
+STRIPE_PITCH = 24.0
+
+# body stripes on Metal3, as wide as a Metal3 track allows
+STRIPE_BODY = 0.2
+
+
+class BlockError(Exception):
+    """A block that cannot be set up."""
+
+
+def netlist(bits=BITS, name=DESIGN):
+    """Return a structural dual-rail ripple adder: input buffers, two XORs and a carry per bit.
+
+    The carry-in is a constant zero from the tie cell, so every row cell of the library appears.
+    Internal nets never differ from a port only in case, because SPICE and netgen ignore case.
+    """
+    lines = [
+        f"// {name}: dual-rail ripple-carry adder of {bits} bits from icdr_vbn cells",
+        "// Written by icdualrail from its block generator.",
+        f"module {name} (A, A_N, B, B_N, S, S_N, CO, CO_N);",
+        f"  input [{bits - 1}:0] A, A_N, B, B_N;",
+        f"  output [{bits - 1}:0] S, S_N;",
+        "  output CO, CO_N;",
+        f"  wire [{bits - 1}:0] carry, carry_n;",
+        f"  wire [{bits - 1}:0] buffered_a, buffered_a_n, buffered_b, buffered_b_n, half, half_n;",
+        "  tie carry_in (.HI(carry_n[0]), .LO(carry[0]));",
+    ]
+    for bit in range(bits):
+        i = f"[{bit}]"
+        a, a_n, b, b_n = (f"buffered_{rail}{i}" for rail in ("a", "a_n", "b", "b_n"))
+        c, c_n, h, h_n = f"carry{i}", f"carry_n{i}", f"half{i}", f"half_n{i}"
+        out, out_n = ("CO", "CO_N") if bit == bits - 1 else (f"carry[{bit + 1}]", f"carry_n[{bit + 1}]")
+        lines += [
+            f"  dcvsl_buf_x1 buffer_a{bit} (.A(A{i}), .A_N(A_N{i}), .Y({a}), .Y_N({a_n}));",
+            f"  dcvsl_buf_x1 buffer_b{bit} (.A(B{i}), .A_N(B_N{i}), .Y({b}), .Y_N({b_n}));",
+            f"  dcvsl_xor2_x1 half{bit} (.A({a}), .A_N({a_n}), .B({b}), .B_N({b_n}), .Y({h}), .Y_N({h_n}));",
+            f"  dcvsl_xor2_x1 sum{bit} (.A({h}), .A_N({h_n}), .B({c}), .B_N({c_n}), .Y(S{i}), .Y_N(S_N{i}));",
+            f"  dcvsl_maj3_x1 carry{bit} (.A({a}), .A_N({a_n}), .B({b}), .B_N({b_n}), .C({c}), .C_N({c_n}), "
+            f".Y({out}), .Y_N({out_n}));",
+        ]
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
+
+
+def cell_area(lef_folder, names):
+    """Return the total area of the named cells from their LEF sizes (um2)."""
+    total = 0.0
+    for name in names:
+        text = (Path(lef_folder) / f"{name}.lef").read_text()
+        for line in text.splitlines():
+            words = line.split()
+            if words[:1] == ["SIZE"]:
+                total += float(words[1]) * float(words[3])
+    return total
+
+
+def floorplan(t, area):
+    """Return (die, core) boxes in um: a square core on whole sites and pairs of rows."""
+    core_area = area / UTILISATION
+    rows = 2 * math.ceil(math.sqrt(core_area) / (2 * t.height))
+    height = rows * t.height
+    width = math.ceil(core_area / height / t.site_width) * t.site_width
+
+    # put the core on whole Metal2 and Metal1 tracks, measured from the die origin
+    x0 = math.ceil(CORE_MARGIN / t.site_width) * t.site_width
+    y0 = math.ceil(CORE_MARGIN / (2 * t.height)) * 2 * t.height
+    core = (x0, y0, round(x0 + width, 3), round(y0 + height, 3))
+    die = (0.0, 0.0, round(core[2] + x0, 3), round(core[3] + y0, 3))
+    return die, core
+
+
+def tracks(t):
+    """Return make_tracks.tcl: Metal1 and Metal3 on the cell tracks, Metal2 and Metal4 on site centres."""
+    lines = [
+        "# Routing tracks of the icdr library, written by icdualrail from its row template",
+        f"make_tracks Metal1 -x_offset {t.site_width / 2:g} -x_pitch {t.site_width:g} -y_offset 0 -y_pitch {t.track_pitch:g}",
+        f"make_tracks Metal2 -x_offset {t.site_width / 2:g} -x_pitch {t.site_width:g} -y_offset 0 -y_pitch {t.track_pitch:g}",
+        f"make_tracks Metal3 -x_offset {t.site_width / 2:g} -x_pitch {t.site_width:g} -y_offset 0 -y_pitch {t.track_pitch:g}",
+        f"make_tracks Metal4 -x_offset {t.site_width / 2:g} -x_pitch {t.site_width:g} -y_offset 0 -y_pitch {t.track_pitch:g}",
+        f"make_tracks Metal5 -x_offset {t.site_width / 2:g} -x_pitch {t.site_width:g} -y_offset 0 -y_pitch {t.track_pitch:g}",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def stripes(t, core):
+    """Return the heights (um, from the die origin) of the body stripes of each net, and their pitch."""
+    pitch = 2 * t.height
+    y0 = core[1]
+    found = {}
+    for net in ("VBN", "VREF"):
+        found[net] = sorted(round(y0 + row * t.height + t.stripe_y(net, "R0" if row == 0 else "MX"), 3)
+                            for row in (0, 1))
+    return found, pitch
+
+
+def pdn(t, core):
+    """Return pdn.tcl: rails on Metal1, body stripes on Metal3 at a two-row pitch, straps on Metal4."""
+    heights, pitch = stripes(t, core)
+    lines = [
+        "# Power and body grid of the icdr library, written by icdualrail from its row template",
+        "add_global_connection -net {VDD} -pin_pattern {^VDD$} -power",
+        "add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground",
+        "add_global_connection -net {VBN} -pin_pattern {^VBN$} -ground",
+        "add_global_connection -net {VREF} -pin_pattern {^VREF$} -power",
+        "global_connect",
+        "set_voltage_domain -name {CORE} -power {VDD} -ground {VSS} -secondary_power {VBN VREF}",
+        "define_pdn_grid -name {grid} -voltage_domains {CORE}",
+        f"add_pdn_stripe -grid {{grid}} -layer {{Metal1}} -width {{{t.rail_width:g}}} -followpins",
+        f"add_pdn_stripe -grid {{grid}} -layer {{Metal4}} -width {{{STRIPE_WIDTH:g}}} -pitch {{{STRIPE_PITCH:g}}} "
+        f"-offset {{{STRIPE_PITCH / 4:g}}} -nets {{VDD VSS VBN VREF}} -extend_to_boundary",
+    ]
+
+    # each body net has a stripe in both rows of a pair, mirrored in the flipped row; the offset is
+    # measured from the core's lower edge to the stripe's centre
+    for net, ys in heights.items():
+        for y in ys:
+            offset = round(y - core[1], 3)
+            lines.append(f"add_pdn_stripe -grid {{grid}} -layer {{Metal3}} -width {{{STRIPE_BODY:g}}} -pitch {{{pitch:g}}} "
+                         f"-offset {{{offset:g}}} -nets {{{net}}} -extend_to_boundary")
+    lines += [
+        "add_pdn_connect -grid {grid} -layers {Metal1 Metal4}",
+        "add_pdn_connect -grid {grid} -layers {Metal3 Metal4}",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def tapcell(t):
+    """Return tapcell.tcl: endcaps at both row ends and bias taps within the LU.b distance."""
+    return "\n".join([
+        "# Endcaps and bias taps of the icdr library, written by icdualrail",
+        f"tapcell -distance {t.bias_tap_pitch:g} -tapcell_master bias_tap -endcap_master endcap",
+        "",
+    ])
+
+
+def platform_config(t, views):
+    """Return the platform's config.mk for the vbn library."""
+    return "\n".join([
+        "# ihp-sg13g2 platform with the icdr_vbn library, written by icdualrail",
+        "export PROCESS = ihp-sg13g2",
+        "export TECH_LEF = $(PLATFORM_DIR)/lef/sg13g2_tech.lef",
+        f"export SC_LEF = $(PLATFORM_DIR)/lef/icdr_vbn.lef",
+        f"export LIB_FILES = $(PLATFORM_DIR)/lib/icdr_vbn_typ.lib",
+        "export TYP_LIB_FILES = $(LIB_FILES)",
+        "export GDS_FILES = $(wildcard $(PLATFORM_DIR)/gds/*.gds)",
+        f"export PLACE_SITE = {t.site}",
+        "export FILL_CELLS = fill_1 fill_2",
+        "export TIEHI_CELL_AND_PORT = tie HI",
+        "export TIELO_CELL_AND_PORT = tie LO",
+        "export DONT_USE_CELLS = ",
+        "export PDN_TCL = $(PLATFORM_DIR)/pdn.tcl",
+        "export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl",
+        "export MAKE_TRACKS = $(PLATFORM_DIR)/make_tracks.tcl",
+        "export IO_PLACER_V = Metal2",
+        "export IO_PLACER_H = Metal3",
+        "export MIN_ROUTING_LAYER = Metal2",
+        "export MAX_ROUTING_LAYER = Metal5",
+        "export FASTROUTE_TCL = $(PLATFORM_DIR)/fastroute.tcl",
+        "export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/sg13g2.lyt",
+        "export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules",
+        "export PWR_NETS_VOLTAGES = VDD 1.2",
+        "export GND_NETS_VOLTAGES = VSS 0.0",
+        "export IR_DROP_LAYER = Metal1",
+        "export PLACE_DENSITY ?= 0.55",
+        "",
+    ])
+
+
+def write_platform(folder, views, body="vbn"):
+    """Copy the kit's platform and add the library, its site, tracks, grid and taps."""
+    flow = os.environ.get("FLOW_HOME")
+    if not flow:
+        raise BlockError("FLOW_HOME is not set")
+    kit = Path(flow) / "platforms" / "ihp-sg13g2"
+    if not (kit / "lef" / "sg13g2_tech.lef").is_file():
+        raise BlockError(f"no ihp-sg13g2 platform under {kit}")
+    t = templates.build(body)
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    for item in PLATFORM_FILES:
+        source = kit / item
+        if source.is_dir():
+            shutil.copytree(source, folder / item)
+        elif source.is_file():
+            (folder / item).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(source, folder / item)
+
+    # the library: one LEF with the site first, the typical Liberty and every cell's GDS
+    views = Path(views)
+    lef_files = sorted((views / "lef").glob("*.lef"))
+    site = [path for path in lef_files if path.stem == t.site]
+    cells = [path for path in lef_files if path.stem != t.site]
+    if not site or not cells:
+        raise BlockError(f"no site or cell LEF in {views / 'lef'}")
+    parts = [site[0].read_text().replace("END LIBRARY\n", "")]
+    parts += [path.read_text().split("\n", 3)[3].replace("END LIBRARY\n", "") for path in cells]
+    (folder / "lef" / f"icdr_{body}.lef").write_text("".join(parts) + "END LIBRARY\n")
+    (folder / "lib").mkdir()
+    shutil.copy(views / "lib" / f"icdr_{body}_typ.lib", folder / "lib" / f"icdr_{body}_typ.lib")
+    (folder / "gds").mkdir()
+    for path in sorted((views / "gds").glob("*.gds")):
+        shutil.copy(path, folder / "gds" / path.name)
+    return t, [path.stem for path in cells]
+
+
+def constraints(name=DESIGN):
+    """Return the block's SDC: a virtual clock for the paths from the input pairs to the outputs."""
+    return "\n".join([
+        f"# Constraints of {name}, written by icdualrail",
+        "create_clock -name virtual_clock -period 20",
+        "set_input_delay 0 -clock virtual_clock [all_inputs]",
+        "set_output_delay 0 -clock virtual_clock [all_outputs]",
+        "set_load 0.004 [all_outputs]",
+        "",
+    ])
+
+
+def write_block(folder, views, body="vbn", bits=BITS):
+    """Write the platform copy, the netlist, the constraints and the flow's design configuration."""
+    # paths stay relative to the project's root, where the flow runs, so that a copy of the project
+    # writes into its own build folder
+    folder = Path(folder)
+    platform = folder / "platform"
+    t, cells = write_platform(platform, views, body)
+
+    # size the core from the cells of the netlist
+    text = netlist(bits)
+    used = [line.split()[0] for line in text.splitlines() if line.startswith("  ") and "(" in line
+            and line.split()[0] in cells]
+    die, core = floorplan(t, cell_area(Path(views) / "lef", used))
+    (platform / "make_tracks.tcl").write_text(tracks(t))
+    (platform / "pdn.tcl").write_text(pdn(t, core))
+    (platform / "tapcell.tcl").write_text(tapcell(t))
+    (platform / "config.mk").write_text(platform_config(t, views))
+
+    # design
+    (folder / f"{DESIGN}.v").write_text(text)
+    (folder / "constraint.sdc").write_text(constraints())
+    (folder / "config.mk").write_text("\n".join([
+        f"# Flow configuration of {DESIGN}, written by icdualrail",
+        f"export DESIGN_NAME = {DESIGN}",
+        "export PLATFORM = ihp-sg13g2",
+        f"export PLATFORM_DIR = {platform}",
+        f"export WORK_HOME = {folder}",
+        f"export VERILOG_FILES = {folder / (DESIGN + '.v')}",
+        f"export SYNTH_NETLIST_FILES = {folder / (DESIGN + '.v')}",
+        f"export SDC_FILE = {folder / 'constraint.sdc'}",
+        f"export DIE_AREA = {' '.join(f'{value:g}' for value in die)}",
+        f"export CORE_AREA = {' '.join(f'{value:g}' for value in core)}",
+        "export USE_FILL = 0",
+        "export SKIP_REPAIR_TIE_FANOUT = 1",
+        "export REMOVE_ABC_BUFFERS = 1",
+        "export DONT_BUFFER_PORTS = 1",
+        "export SKIP_CTS_REPAIR_TIMING = 1",
+        "export SKIP_INCREMENTAL_REPAIR = 1",
+        "export GPL_TIMING_DRIVEN = 0",
+        "export GPL_ROUTABILITY_DRIVEN = 1",
+        "export OR_SEED = 1",
+        *(f"export PRE_{step}_TCL = {HOOK}" for step in ("RESIZE", "REPAIR_TIMING_POST_PLACE", "CTS", "GLOBAL_ROUTE")),
+        "",
+    ]))
+    return folder / "config.mk", die, core
+
+
+class RingError(Exception):
+    """A block layout that the ring check cannot read."""
+
+
+def ring_problems(gds_path, grow=0.005):
+    """Return where an isolated p-well of a block meets the substrate.
+
+    Every piece of nBuLay not under NWell that holds Activ is an isolated p-well; it must be ringed
+    by NWell, so grown by one grid step it may only reach NWell or nBuLay, never bare substrate.
+    """
+    import gdstk
+
+    from icdualrail.layers import LAYERS
+
+    try:
+        library = gdstk.read_gds(str(gds_path))
+    except (OSError, RuntimeError, ValueError) as error:
+        raise RingError(f"cannot read {gds_path}: {error}") from None
+    tops = library.top_level()
+    if len(tops) != 1:
+        raise RingError(f"{gds_path} has {len(tops)} top cells, not one")
+    top = tops[0].copy("flat").flatten()
+    shapes = {}
+    for name in ("NWell", "nBuLay", "Activ"):
+        layer, datatype = LAYERS[name]
+        shapes[name] = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
+    if not shapes["nBuLay"] or not shapes["NWell"]:
+        raise RingError(f"{gds_path} has no nBuLay or no NWell")
+
+    wells = gdstk.boolean(shapes["nBuLay"], shapes["NWell"], "or")
+    isolated = gdstk.boolean(shapes["nBuLay"], shapes["NWell"], "not")
+    problems = []
+    for piece in isolated:
+        if not gdstk.boolean(piece, shapes["Activ"], "and"):
+            continue
+        leak = gdstk.boolean(gdstk.offset(piece, grow), wells, "not")
+        for polygon in leak:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            problems.append(f"isolated p-well meets the substrate at ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f})")
+    return problems
+
+
+def read_def(def_path):
+    """Return the bias taps (x, y, orientation, in um) and the Metal3 stripes of VBN and VREF of a DEF."""
+    import re
+
+    try:
+        text = Path(def_path).read_text()
+    except OSError as error:
+        raise BlockError(f"cannot read {def_path}: {error.strerror}") from None
+    units = re.search(r"UNITS DISTANCE MICRONS (\d+) ;", text)
+    if not units or "\nEND COMPONENTS" not in text or "\nEND SPECIALNETS" not in text:
+        raise BlockError(f"{def_path} has no units, components or special nets")
+    scale = float(units.group(1))
+    taps = [(int(x) / scale, int(y) / scale, orientation) for x, y, orientation in
+            re.findall(r"^\s+- \S+ bias_tap .*?\( (-?\d+) (-?\d+) \) (\w+) ;", text, re.M)]
+    special = text.split("\nSPECIALNETS", 1)[1].split("\nEND SPECIALNETS", 1)[0]
+    found = {}
+    for net in ("VBN", "VREF"):
+        block = re.search(rf"^\s+- {net} .*?;\s*$", special, re.M | re.S)
+        if not block:
+            raise BlockError(f"{def_path} has no special net {net}")
+        found[net] = [(int(x0) / scale, int(y) / scale, int(x1) / scale, int(width) / scale)
+                      for width, x0, y, x1 in re.findall(
+                          r"Metal3 (\d+) \+ SHAPE STRIPE \( (-?\d+) (-?\d+) \) \( (-?\d+) (?:\*|-?\d+) \)", block.group(0))]
+    return taps, found
+
+
+def stripe_problems(def_path, body="vbn"):
+    """Return every bias-tap Via2 that does not land on a stripe of its own net, or lands on the other's."""
+    from icdualrail.library import make_cell
+
+    _, drawing, t = make_cell("bias_tap", body)
+    taps, stripes_of = read_def(def_path)
+    if not taps:
+        return ["the block has no bias tap"]
+    vias = {}
+    for box, _ in drawing.shapes["Via2"]:
+        y = (box[1] + box[3]) / 2000
+        net = "VBN" if abs(y - t.stripe_y("VBN")) < 1e-6 else "VREF" if abs(y - t.stripe_y("VREF")) < 1e-6 else None
+        vias[net] = ((box[0] + box[2]) / 2000, y, (box[2] - box[0]) / 1000)
+    problems = []
+    for x0, y0, orientation in taps:
+        for net, (x, y, size) in vias.items():
+            y_row = y0 + (t.height - y if orientation in ("FS", "S") else y)
+            x_row = x0 + (drawing.width - x if orientation in ("FN", "S") else x)
+            for stripe_net, stripes in stripes_of.items():
+                covers = [stripe for stripe in stripes if stripe[0] <= x_row - size / 2 and x_row + size / 2 <= stripe[2]
+                          and abs(stripe[1] - y_row) <= (stripe[3] - size) / 2 + 1e-9]
+                touches = [stripe for stripe in stripes if stripe[0] <= x_row + size / 2 and x_row - size / 2 <= stripe[2]
+                           and abs(stripe[1] - y_row) < (stripe[3] + size) / 2]
+                if stripe_net == net and not covers:
+                    problems.append(f"the {net} Via2 of the bias tap at ({x0:g}, {y0:g}) {orientation} lies on no {net} stripe")
+                if stripe_net != net and touches:
+                    problems.append(f"the {net} Via2 of the bias tap at ({x0:g}, {y0:g}) {orientation} touches a {stripe_net} stripe")
+    return problems

@@ -1,0 +1,181 @@
+"""Routed block set-up and checks"""
+
+import re
+
+import gdstk
+import pytest
+
+from icdualrail import block, library
+from icdualrail.template import build as build_template
+
+T = build_template("vbn")
+
+
+def test_netlist_uses_every_logic_cell():
+    print("block: the adder uses every logic cell, about 200 of them")
+    text = block.netlist()
+    cells = re.findall(r"^  (\w+) \w+ \(", text, re.M)
+    assert set(cells) == {"tie", "dcvsl_buf_x1", "dcvsl_xor2_x1", "dcvsl_maj3_x1"}
+    assert 190 <= len(cells) <= 210
+
+
+def test_no_net_differs_from_a_port_only_in_case():
+    print("block: no internal net differs from a port only in case, which SPICE would merge")
+    text = block.netlist()
+    names = set(re.findall(r"\b([A-Za-z_]\w*)\[", text)) | set(re.findall(r"\.\w+\(([A-Za-z_]\w*)\)", text))
+    lowered = {}
+    for name in names:
+        lowered.setdefault(name.lower(), set()).add(name)
+    assert all(len(spellings) == 1 for spellings in lowered.values()), lowered
+
+
+def test_floorplan_on_tracks():
+    print("block: the core sits on whole sites and on pairs of rows, measured from the die origin")
+    die, core = block.floorplan(T, 5000.0)
+    for value in (core[0], core[2]):
+        assert round(value / T.site_width, 6).is_integer()
+    assert round(core[1] / (2 * T.height), 6).is_integer()
+    assert round((core[3] - core[1]) / (2 * T.height), 6).is_integer()
+    assert die[2] - core[2] == pytest.approx(core[0]) and die[3] - core[3] == pytest.approx(core[1])
+    assert (core[2] - core[0]) * (core[3] - core[1]) >= 5000.0 / block.UTILISATION
+
+
+def test_tracks_follow_the_template():
+    print("block: make_tracks.tcl puts Metal1 on the cell tracks and Metal2 on the site centres")
+    text = block.tracks(T)
+    metal1 = re.search(r"make_tracks Metal1 .*-y_offset (\S+) -y_pitch (\S+)", text)
+    metal2 = re.search(r"make_tracks Metal2 -x_offset (\S+) -x_pitch (\S+)", text)
+    assert (float(metal1.group(1)), float(metal1.group(2))) == (0.0, T.track_pitch)
+    assert (float(metal2.group(1)), float(metal2.group(2))) == (T.site_width / 2, T.site_width)
+
+
+def def_text(taps, stripes, core=(10.08, 11.76)):
+    """Return a small DEF with bias taps and Metal3 stripes, all in um."""
+    lines = ["VERSION 5.8 ;", "UNITS DISTANCE MICRONS 1000 ;", f"COMPONENTS {len(taps)} ;"]
+    for number, (x, y, orientation) in enumerate(taps):
+        lines.append(f"    - tap{number} bias_tap + SOURCE DIST + FIXED ( {round(x * 1000)} {round(y * 1000)} ) {orientation} ;")
+    lines += ["END COMPONENTS", "SPECIALNETS 2 ;"]
+    for net, ys in stripes.items():
+        shapes = [f"Metal3 200 + SHAPE STRIPE ( 0 {round(y * 1000)} ) ( 200000 {round(y * 1000)} )" for y in ys]
+        lines.append(f"    - {net} ( * {net} ) + USE GROUND")
+        lines.append("      + ROUTED " + "\n      NEW ".join(shapes) + " ;")
+    lines += ["END SPECIALNETS", "END DESIGN", ""]
+    return "\n".join(lines)
+
+
+def grid_stripes(core, rows=4, one_row_pitch=False, shift=0.0):
+    heights, pitch = block.stripes(T, core)
+    found = {}
+    for net, ys in heights.items():
+        if one_row_pitch:
+            ys = [ys[0]]
+            pitch = T.height
+        found[net] = [round(y + shift + k * pitch, 3) for y in ys for k in range(rows)]
+    return found
+
+
+def test_bias_taps_land_on_their_own_stripes(tmp_path):
+    print("block: a bias tap in an R0 and in an MX row puts each Via2 on its own net's stripe")
+    core = (10.08, 11.76, 106.56, 129.36)
+    taps = [(20.16, core[1], "N"), (30.24, core[1] + T.height, "FS"), (40.32, core[1] + 2 * T.height, "N")]
+    path = tmp_path / "good.def"
+    path.write_text(def_text(taps, grid_stripes(core)))
+    assert block.stripe_problems(path) == []
+
+
+def test_one_row_pitch_shorts_in_mx_rows(tmp_path):
+    print("block: stripes at a one-row pitch put VBN on the VREF stack of a flipped row")
+    core = (10.08, 11.76, 106.56, 129.36)
+    taps = [(20.16, core[1], "N"), (30.24, core[1] + T.height, "FS")]
+    path = tmp_path / "one_row.def"
+    path.write_text(def_text(taps, grid_stripes(core, one_row_pitch=True)))
+    problems = block.stripe_problems(path)
+    assert any("FS" in problem and "touches a VBN stripe" in problem for problem in problems)
+    assert not any(" N " in problem for problem in problems)
+
+
+@pytest.mark.parametrize("shift", [0.1, -0.1])
+def test_stripe_off_by_half_its_width(tmp_path, shift):
+    print(f"block: stripes {shift:+} um off their tracks leave the vias half off them")
+    core = (10.08, 11.76, 106.56, 129.36)
+    path = tmp_path / "shifted.def"
+    path.write_text(def_text([(20.16, core[1], "N")], grid_stripes(core, shift=shift)))
+    problems = block.stripe_problems(path)
+    assert any("lies on no VBN stripe" in problem for problem in problems)
+    assert any("lies on no VREF stripe" in problem for problem in problems)
+
+
+def test_stripe_just_inside(tmp_path):
+    print("block: a stripe 5 nm off still holds the 0.19 um via within its 0.2 um")
+    core = (10.08, 11.76, 106.56, 129.36)
+    path = tmp_path / "inside.def"
+    path.write_text(def_text([(20.16, core[1], "N")], grid_stripes(core, shift=0.005)))
+    assert block.stripe_problems(path) == []
+    path.write_text(def_text([(20.16, core[1], "N")], grid_stripes(core, shift=0.01)))
+    assert block.stripe_problems(path) != []
+
+
+def test_garbled_def(tmp_path):
+    path = tmp_path / "garbled.def"
+    path.write_text("VERSION 5.8 ;\nCOMPONENTS 1 ;\n")
+    with pytest.raises(block.BlockError):
+        block.stripe_problems(path)
+    with pytest.raises(block.BlockError):
+        block.stripe_problems(tmp_path / "missing.def")
+
+
+def ring_row(tmp_path, name, gap=False, cut=False):
+    """Write a short row (endcap, tie, fill, tie, mirrored endcap) and return its GDS path."""
+    gds = gdstk.Library("ring", unit=1e-6, precision=1e-9)
+    top = gdstk.Cell("row")
+    cells, x = {}, 0.0
+    row = ["endcap", "tie", "fill_2", "tie", "endcap"]
+    for number, cell in enumerate(row):
+        _, drawing, _ = library.make_cell(cell)
+        if cell not in cells:
+            cells[cell] = drawing.cell()
+        if number == len(row) - 1:
+            top.add(gdstk.Reference(cells[cell], (x + drawing.width, 0), x_reflection=True, rotation=3.141592653589793))
+        else:
+            top.add(gdstk.Reference(cells[cell], (x, 0)))
+        x += drawing.width
+    top.flatten()
+    edits = []
+    if gap:
+        edits.append(((31, 0), (0.9, 1.2, 2.2, 1.6)))
+    if cut:
+        edits.append(((32, 0), (3.0, -1.0, 3.4, 7.0)))
+    for layer, window in edits:
+        shapes = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == layer]
+        for polygon in shapes:
+            top.remove(polygon)
+        top.add(*gdstk.boolean(shapes, gdstk.rectangle(window[:2], window[2:]), "not", layer=layer[0], datatype=layer[1]))
+    gds.add(top)
+    path = tmp_path / f"{name}.gds"
+    gds.write_gds(str(path))
+    return path
+
+
+def test_ring_closed(tmp_path):
+    print("block: a row from endcap to endcap is isolated all round")
+    assert block.ring_problems(ring_row(tmp_path, "closed")) == []
+
+
+def test_ring_nwell_gap(tmp_path):
+    print("block: a gap in the endcap's NWell column lets the p-well meet the substrate")
+    problems = block.ring_problems(ring_row(tmp_path, "gap", gap=True))
+    assert problems and all("meets the substrate" in problem for problem in problems)
+
+
+def test_ring_nbulay_cut(tmp_path):
+    print("block: a cut in the nBuLay lets the p-well meet the substrate")
+    assert block.ring_problems(ring_row(tmp_path, "cut", cut=True))
+
+
+def test_ring_garbled(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02garbage")
+    with pytest.raises(block.RingError):
+        block.ring_problems(path)
+    with pytest.raises(block.RingError):
+        block.ring_problems(tmp_path / "missing.gds")

@@ -33,8 +33,8 @@ listed, with its reason, in `signoff/pending`.
 ## Set-up
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout with its Python
-module (`$PYTHON_EXE` or `python3`), Magic, Netgen and ngspice, and the sign-off command
-`signoff`. The project needs `signoff` as a tool: it judges DRC, LVS, extraction, LEF,
+module (`$PYTHON_EXE` or `python3`), Magic, Netgen, ngspice, OpenROAD with the flow scripts in
+`$FLOW_HOME`, and the sign-off command `signoff`. The project needs `signoff` as a tool: it judges DRC, LVS, extraction, LEF,
 abutment, originality, logic and the other checks, and only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
@@ -63,6 +63,9 @@ script `.ci/run` installs the system packages it uses (make, python3, python3-ve
 | `icdualrail lib [build] --corner typ\|slow` | characterises a build at one corner and prints its Liberty |
 | `icdualrail specify [build] --lib LIB` | writes the build's Verilog models with `specify` delays from a typical Liberty |
 | `make lib specify` | both corners into `build/vbn/lib/`, then the Verilog models |
+| `make block` | places and routes the adder block with the flow scripts in `$FLOW_HOME` |
+| `make ring-check` | the isolation-ring and body-stripe checks of the routed block |
+| `make pictures` | PNG pictures of the routed block and every cell in `build/pictures/` |
 | `make rules` | rewrites `rules/sg13g2.toml` from the kit's DRC deck |
 | `make unit-test`, `make rule-drc-test` | the fast tests, and the rule-table DRC run |
 | `make pending` | prints the pending list |
@@ -90,5 +93,6 @@ Reports land in `build/signoff/icdualrail/`.
 | [doc/template.rst](doc/template.rst) | site, tracks, rails, wells, side conventions and bias stripes |
 | [doc/generator.rst](doc/generator.rst) | expressions, DCVSL trees, placement, routing and pin access |
 | [doc/characterisation.rst](doc/characterisation.rst) | corners, ngspice runs, tables, power and leakage |
+| [doc/block.rst](doc/block.rst) | the routed adder block, its flow set-up, checks and pictures |
 | [doc/design_review.rst](doc/design_review.rst) | the design review findings and how each is covered |
 | `benches/review/` | schematic benches of the second review; run them with `bash benches/review/run.sh` |

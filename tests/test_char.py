@@ -135,12 +135,12 @@ def test_energy_second_simulation(buffer):
                "meas tran ileak find i(vvdd) at=0.4n", "print q ileak"]
     figures = spice(folder, "energy", bench(netlist, extra, control))
 
-    # by hand: supply energy, less leakage over the window, less the charge of the rising load Y
+    # Work out the energy in the test: supply energy, less leakage over the window, less the charge of the rising load Y
     window = 5.6e-9
     energy = (-figures["q"] * 1.2 + figures["ileak"] * 1.2 * window - load * 1e-12 * 1.2 ** 2) * 1e12
     power = next(item for item in cell.powers if item.related == "A")
     table = power.rise_power.values[slew_index][load_index]
-    print(f"char: {table * 1e3:.3f} fJ in the table, {energy * 1e3:.3f} fJ by hand")
+    print(f"char: {table * 1e3:.3f} fJ in the table, {energy * 1e3:.3f} fJ worked out in the test")
     assert table == pytest.approx(energy, rel=0.1)
     assert power.fall_power.values[slew_index][load_index] == pytest.approx(energy, rel=0.2)
 

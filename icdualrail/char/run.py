@@ -49,6 +49,15 @@ class CharError(Exception):
     """A cell, netlist or simulation that cannot be characterised."""
 
 
+def timeline(slew_index, load_index):
+    """Return the input ramp, the two edge times and the stop time of one run."""
+    ramp = SLEWS[slew_index] / RAMP_SHARE * 1e-9
+    settle = (SETTLE_NS + SETTLE_NS_PER_PF * LOADS[load_index]) * 1e-9 + SETTLE_RAMPS * ramp
+    t1 = settle / 4
+    t2 = t1 + ramp + settle
+    return ramp, t1, t2, t2 + ramp + settle
+
+
 def kit_ngspice():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -162,11 +171,7 @@ class Job:
         control.append("save " + " ".join(item for item in saved if item != "time"))
         for number, (index, slew_index, load_index) in enumerate(runs):
             name, side = self.cases[index]
-            ramp = SLEWS[slew_index] / RAMP_SHARE * 1e-9
-            settle = (SETTLE_NS + SETTLE_NS_PER_PF * LOADS[load_index]) * 1e-9 + SETTLE_RAMPS * ramp
-            t1 = settle / 4
-            t2 = t1 + ramp + settle
-            stop = t2 + ramp + settle
+            ramp, t1, t2, stop = timeline(slew_index, load_index)
             # alterparam needs a reset, which undoes earlier alters, so the sources come after it
             control += [f"alterparam cl={LOADS[load_index] * 1e-12:.6g}", "reset"]
             for rail in self.inputs:
@@ -202,11 +207,7 @@ class Job:
         wave = {name: data[:, 2 * column + 1] for column, name in enumerate(columns)}
         vdd = self.corner.vdd
         name, _ = self.cases[index]
-        ramp = SLEWS[slew_index] / RAMP_SHARE * 1e-9
-        settle = (SETTLE_NS + SETTLE_NS_PER_PF * LOADS[load_index]) * 1e-9 + SETTLE_RAMPS * ramp
-        t1 = settle / 4
-        t2 = t1 + ramp + settle
-        stop = t2 + ramp + settle
+        ramp, t1, t2, stop = timeline(slew_index, load_index)
         results = []
         for edge, start, end in (("rise", t1, t2), ("fall", t2, stop)):
             window = (time >= start - 1e-15) & (time <= end + 1e-15)

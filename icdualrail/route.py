@@ -185,8 +185,9 @@ class Router:
         def weight(u, v, data):
             if u == "source" or v == "target":
                 return 0.0
+            # A* only leaves a node that it reached through this test, so v is the one to judge
             found = self.node_cost(net, v)
-            if found is None or (u != "source" and self.node_cost(net, u) is None):
+            if found is None:
                 return None
 
             # a shared node costs more the longer nets keep sharing it

@@ -152,23 +152,19 @@ class Job:
             lines.append(f"cl_{output.lower()} {output.lower()} 0 {{cl}}")
 
         # one source per rail; the switching pair follows the ramp parameters, the others hold
-        runs = []
+        runs = list(itertools.product(range(len(self.cases)), range(len(SLEWS)), range(len(LOADS))))
         control = []
-        for index, (name, side) in enumerate(self.cases):
-            for slew_index, slew in enumerate(SLEWS):
-                for load_index, load in enumerate(LOADS):
-                    runs.append((index, slew_index, load_index))
         sources = {}
         for rail in self.inputs:
             sources[rail] = f"v_{rail.lower()} {rail.lower()} 0 pwl(0 0)"
             sources[f"{rail}_N"] = f"v_{rail.lower()}_n {rail.lower()}_n 0 pwl(0 0)"
         lines += list(sources.values())
         lines.append(".control")
-        saved = ["time"] + [f"v({port.lower()})" for port in self.inputs + [f"{name}_N" for name in self.inputs]]
+        saved = [f"v({port.lower()})" for port in self.inputs + [f"{name}_N" for name in self.inputs]]
         saved += [f"v({output.lower()})" for output in self.outputs]
         saved += ["i(vvdd)"] + [f"i(v_{rail.lower()})" for rail in self.inputs]
         saved += [f"i(v_{rail.lower()}_n)" for rail in self.inputs]
-        control.append("save " + " ".join(item for item in saved if item != "time"))
+        control.append("save " + " ".join(saved))
         for number, (index, slew_index, load_index) in enumerate(runs):
             name, side = self.cases[index]
             ramp, t1, t2, stop = timeline(slew_index, load_index)
@@ -186,12 +182,11 @@ class Job:
                 control.append(f"alter @v_{rail.lower()}_n[pwl] = [ {down} ]")
             control += [
                 f"tran {ramp * STEP_SHARE / 2:.6g} {stop:.6g} 0 {ramp * STEP_SHARE:.6g}",
-                f"wrdata run{number}.txt " + " ".join(item for item in saved if item != "time"),
+                f"wrdata run{number}.txt " + " ".join(saved),
                 "destroy all",
             ]
         control += ["quit", ".endc", ".end"]
-        columns = [item for item in saved if item != "time"]
-        return "\n".join(lines + control) + "\n", runs, columns
+        return "\n".join(lines + control) + "\n", runs, saved
 
     def timing(self, number, index, slew_index, load_index, columns):
         """Return the delays, slews, energies and input charges of one run, both input edges."""

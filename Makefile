@@ -17,7 +17,7 @@ PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-CONFIGS := signoff/icdualrail.toml
+CONFIGS := signoff/icdualrail.toml signoff/icdualrail_rbb.toml
 
 # routed block, run through the flow scripts from this folder
 export FLOW_HOME ?= /opt/orfs/flow
@@ -25,10 +25,9 @@ BLOCK := $(BUILD)/block
 BLOCK_FINAL := $(BLOCK)/results/ihp-sg13g2/icdr_adder/base/6_final
 ORFS := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BLOCK)/config.mk
 
-CORNERS := typ slow
-LIBS := $(foreach corner,$(CORNERS),$(BUILD)/$(BODY)/lib/icdr_$(BODY)_$(corner).lib)
+CORNERS := typ,slow
 
-.PHONY: all venv rules build lib specify views block block-merge ring-check pictures check test unit-test rule-drc-test pin-access signoff pending clean
+.PHONY: all venv rules build lib specify views block block-merge block-timing ring-check pictures check test unit-test rule-drc-test pin-access signoff pending clean
 
 all: build lib specify views
 
@@ -48,13 +47,11 @@ rules: venv
 build: venv
 	$(PY) -m icdualrail.cli build --body $(BODY) --out $(BUILD)
 
-# Liberty at each corner from ngspice runs on the netlists that signoff extracts
+# Liberty at each corner and each end of the body-bias range, from ngspice runs on the netlists that
+# signoff extracts, all in one pool of runs
+BIAS_ENDS := 0,-0.4
 lib:
-	mkdir -p $(BUILD)/$(BODY)/lib
-	for corner in $(CORNERS); do \
-	    $(PY) -m icdualrail.cli lib $(BUILD) --corner $$corner --body $(BODY) > $(BUILD)/$(BODY)/lib/icdr_$(BODY)_$$corner.lib.new; \
-	    mv $(BUILD)/$(BODY)/lib/icdr_$(BODY)_$$corner.lib.new $(BUILD)/$(BODY)/lib/icdr_$(BODY)_$$corner.lib; \
-	done
+	$(PY) -m icdualrail.cli lib $(BUILD) --corner $(CORNERS) --vbn $(BIAS_ENDS) --body $(BODY) --out $(BUILD)/$(BODY)/lib
 
 # Verilog models with specify delays from the typical Liberty
 specify:
@@ -70,6 +67,13 @@ block:
 block-merge:
 	cp $(BUILD)/$(BODY)/gds/*.gds $(BLOCK)/platform/gds/
 	$(ORFS) do-gds
+
+# static timing of the routed block at typ from its SPEF, with paths through complement carry rails
+THROUGH := carry_n[1] carry_n[20] carry_n[39]
+block-timing:
+	LIBERTY=$(BUILD)/$(BODY)/lib/icdr_$(BODY)_typ.lib NETLIST=$(BLOCK_FINAL).v SPEF=$(BLOCK_FINAL).spef \
+	    SDC=$(BLOCK_FINAL).sdc DESIGN=icdr_adder THROUGH='$(THROUGH)' \
+	    sta -no_init -no_splash -exit block/timing.tcl | tee $(BLOCK)/timing.txt
 
 ring-check:
 	$(PY) -m icdualrail.cli ring $(BLOCK_FINAL).gds $(BLOCK_FINAL).def --body $(BODY)
@@ -108,6 +112,7 @@ check:
 	$(STAGE) build $(MAKE) --no-print-directory build
 	$(STAGE) characterisation $(MAKE) --no-print-directory lib specify
 	$(STAGE) block $(MAKE) --no-print-directory block
+	$(STAGE) block-timing $(MAKE) --no-print-directory block-timing
 	$(STAGE) unit-tests $(MAKE) --no-print-directory unit-test
 	$(STAGE) rule-table-drc $(MAKE) --no-print-directory rule-drc-test
 	$(STAGE) signoff-library $(MAKE) --no-print-directory signoff

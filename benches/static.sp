@@ -1,6 +1,7 @@
 Static current of the cells with no logic
-* Each cell has its own VDD source, so that each current is read alone. VBN sits at 0 V and the
-* bias tap's VREF leaks to ground through 1 GOhm, because an open node has no operating point.
+* Each cell has its own VDD source, so that each current is read alone. VBN sits at 0 V unless a
+* corner sets the parameter vbn (the reverse-bias configuration sets -0.4), and the bias tap's
+* VREF leaks to ground through 1 GOhm, because an open node has no operating point.
 
 xbias vbn vref vdd_bias vss bias_tap
 xendcap vdd_endcap vss endcap
@@ -12,7 +13,8 @@ v_endcap vdd_endcap 0 {vdd}
 v_fill1 vdd_fill1 0 {vdd}
 v_fill2 vdd_fill2 0 {vdd}
 vvss vss 0 0
-vvbn vbn 0 0
+.param vbn=0
+vvbn vbn 0 {vbn}
 rvref vref 0 1g
 
 .control

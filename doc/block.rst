@@ -63,6 +63,41 @@ also runs alone:
 * The body stripes: every bias tap's Via2 lies within a Metal3 stripe of its own net and touches
   none of the other net, in R0 and MX rows alike.
 
+Timing
+------
+
+``make block-timing`` times the routed block at typ in OpenSTA with ``block/timing.tcl``, from
+the flow's final netlist, its SPEF and the typical Liberty at 0 V, against a virtual clock of
+20 ns with every input arriving at 0. It reports the worst path, the worst falling path to each
+output, and a path through each complement carry net named in ``THROUGH`` (``carry_n[1]``,
+``carry_n[20]`` and ``carry_n[39]``), and it fails when the block cannot be loaded or a named
+complement net lies on no timed path. ``make check`` runs it after the block, and the report
+lands in ``build/block/timing.txt``.
+
+The worst path is the rising carry ripple from ``B[0]`` to ``S[39]``, because every rising DCVSL
+output waits for its cross-coupled load. The falling carry is the path that the arcs from both
+rails changed: a falling carry output is started by the rising complement rail, which comes from
+the slow rising output of the stage before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path at typ
+     - Arcs from true rails only
+     - Arcs from both rails
+   * - Worst path, ``B[0]`` to ``S[39]`` rising
+     - 16.87 ns
+     - 16.87 ns
+   * - Falling ``CO``
+     - 8.74 ns
+     - 16.26 ns
+   * - Worst path through ``carry_n[20]``
+     - none found
+     - 16.56 ns
+
+Both columns time the same routed block. The first uses the Liberty that the library had
+before it carried complement arcs (the same tables), the second ``make block-timing``.
+
 Pictures
 --------
 

@@ -151,8 +151,8 @@ of an x1 cell: DCVSL tree NMOS 0.8 um, cross-coupled PMOS loads 0.4 um, output i
      - The supported VBN range is -0.4 V to 0 V. Liberty is made, and the logic and arcs
        checks run, at both ends, at both corners. Forward bias is outside the range: at
        +0.4 V the body already draws 15.8 nA per buffer at the slow corner.
-     - ``benches/review/case2_body_bias.sp``. Held open by ``plan:char:typ`` and
-       ``plan:char:slow``.
+     - ``benches/review/case2_body_bias.sp``, and the reverse-bias Liberty with its own
+       configuration (row 2 of the next table).
    * - 4
      - In a CPL stage the charge of a node fed through a pass device comes from the input's
        driver. Metering only the cell's supply misses 5.5 fJ of 26.4 fJ (21 %) when A rises
@@ -177,6 +177,77 @@ source, and the buffer keeps its state (``benches/review/case3_cpl_source.sp``).
 bench shows a larger effect that the CPL cell must answer: the node charged through the
 pass device settles at 0.75 V, so its output inverter's arc takes 364 ps against 61 ps for
 the other edge. ``plan:cell:cpl_fa_x1`` carries it.
+
+Timing of both rails and the body-bias range
+--------------------------------------------
+
+Measuring the first library showed two gaps in its timing, and the plan's latest review
+(findings 14 and 15 of *Design review of the architecture*, section "Review of the changes
+after the first landing") added two more. The chain figures
+below are from ``tests/test_chain.py`` (input slew 96.6 ps, 8 fF on each output of the last
+stage, typ, VBN = 0 V, extracted netlists), and the block figures from ``make block-timing`` on
+the routed block of ``make check``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The Liberty had arcs from A, B and C only, so static timing never saw a complement rail,
+       although in a chain that rail comes from the other output of the stage before. Two
+       ``dcvsl_buf_x1`` in a chain, OpenSTA against ngspice: A rise to Y rise 329.0 against
+       334.0 ps (-1.5 %), A fall to Y fall 127.2 against 198.8 ps (-36 %), A fall to Y_N rise
+       266.2 against 339.6 ps (-22 %). In the routed block no complement net lay on any path,
+       and the falling carry out arrived at 8.74 ns.
+     - serious
+     - Every output has an arc from both pins of each pair, each with both tables, the
+       complement's with the opposite sense, and ``when`` conditions where the side input
+       decides the sense (the XOR). The Verilog models have the same paths.
+     - ``tests/test_chain.py``: two buffers (worst edge -2.3 %), the carry path of two
+       ``dcvsl_maj3_x1`` in both side states (worst +0.2 % and +1.1 %), and the failing case
+       kept, with the complement arcs stripped from the Liberty, which fails again at -36.1 %
+       and -21.7 %. signoff's arcs check simulates the complement arcs (402 items at 0 V).
+       ``make block-timing`` fails unless paths pass through ``carry_n[1]``, ``carry_n[20]``
+       and ``carry_n[39]``, and the falling carry out now arrives at 16.26 ns.
+   * - 2
+     - The README promised VBN from -0.4 V to 0 V, but Liberty existed at 0 V only. The buffer
+       is 8 to 10 % slower at -0.4 V (second review, case 2), and characterising
+       ``dcvsl_maj3_x1`` at slow showed a larger step: with B switching, A low and C high its
+       outputs take about 1.3 ns to flip at the smallest load, against about 0.45 ns at 0 V,
+       and the characteriser's 1 ns settling window refused the cell.
+     - serious
+     - Liberty at both ends of the range at both corners (``icdr_vbn_typ_rbb.lib``,
+       ``icdr_vbn_slow_rbb.lib``), made by the same characteriser with VBN as a parameter,
+       and a settling window of 2 ns plus the load and ramp parts. ``signoff/icdualrail_rbb.toml``
+       holds VBN at -0.4 V and runs logic, liberty and arcs on the same extracted netlists.
+     - ``signoff run signoff/icdualrail_rbb.toml`` in CI. Its fault ``vbn_held_at_zero`` makes
+       the reverse-bias Liberty at 0 V, which its arcs check must fail.
+       ``tests/test_char.py`` refuses a missing, garbled or out-of-range VBN and checks that
+       the decks hold the value given.
+   * - 3
+     - Finding 14: the new configurations and flows, at the plan's stage allowances, came to
+       about 140 minutes on 2 cores, and characterisation did not speed up with cores (246 s
+       on 2, 238 s on 6), because each cell and corner was one ngspice process.
+     - serious
+     - The reverse-bias configuration repeats only the models checks. Every case of every cell,
+       corner and bias end is its own ngspice process in one pool.
+     - CI's stage-time table. ``doc/characterisation.rst`` gives the characterisation time on
+       2 and 8 cores.
+   * - 4
+     - Finding 15: with arcs that carry only the tables of the edges their pin starts, a skewed
+       pair is timed optimistically (Y_N of one buffer rises 85 ps after A_N with the rails
+       together and 141 ps after it with A 120 ps late, while static timing keeps 85 ps).
+     - moderate
+     - Both rails' arcs carry both tables, so static timing takes the later rail plus the full
+       delay, which is pessimistic when a rail is late.
+     - ``tests/test_chain.py::test_late_complement_rail``: the second buffer's A_N 120 ps
+       behind the first buffer's Y_N, every edge within 10 % or pessimistic (worst -1.5 %,
+       largest pessimism +30.1 % on Y_N falling).
 
 Found while drawing the first cells
 -----------------------------------

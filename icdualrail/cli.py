@@ -1,6 +1,7 @@
 """icdualrail command"""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -68,18 +69,40 @@ def build_one(args):
 
 
 def lib(args):
-    """Characterise every cell of a build at one corner and print its Liberty."""
+    """Characterise every cell of a build at each corner and body bias, and print or write its Liberty."""
     from icdualrail.char import liberty
     from icdualrail.char.library import characterise_library
-    from icdualrail.char.run import CORNERS, CharError
+    from icdualrail.char.run import CharError, corner, label
 
     try:
-        cells = characterise_library(args.build, args.body, args.corner, args.config, args.jobs,
+        corners = [corner(name, vbn) for name in args.corner.split(",") for vbn in args.vbn.split(",")]
+    except CharError as error:
+        raise CommandError(str(error)) from None
+    labels = [label(item) for item in corners]
+    if len(set(labels)) != len(labels):
+        raise CommandError(f"a corner or body bias is named twice in --corner {args.corner} --vbn {args.vbn}")
+    if len(corners) > 1 and not args.out:
+        raise CommandError("more than one corner or body bias needs --out FOLDER")
+    try:
+        found = characterise_library(args.build, args.body, corners, args.config, args.jobs,
                                      log=lambda line: print(line, file=sys.stderr, flush=True))
-        text = liberty.write(f"icdr_{args.body}_{args.corner}", CORNERS[args.corner], cells)
+        texts = {name: liberty.write(f"icdr_{args.body}_{name}", item, found[name])
+                 for name, item in zip(labels, corners)}
     except (CharError, liberty.LibertyError) as error:
         raise CommandError(str(error)) from None
-    sys.stdout.write(text)
+    if not args.out:
+        sys.stdout.write(texts[labels[0]])
+        return
+
+    # write every file beside its target first, so that a failure leaves the old ones whole
+    folder = Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in texts.items():
+        (folder / f"icdr_{args.body}_{name}.lib.new").write_text(text)
+    for name in texts:
+        path = folder / f"icdr_{args.body}_{name}.lib"
+        os.replace(folder / f"icdr_{args.body}_{name}.lib.new", path)
+        print(f"wrote {path}")
 
 
 def specify(args):
@@ -182,9 +205,11 @@ def parser():
     cell.add_argument("--out", default="build")
     cell.set_defaults(run=build_one)
 
-    characterise = commands.add_parser("lib", help="characterise a build at one corner and print its Liberty")
+    characterise = commands.add_parser("lib", help="characterise a build and print or write its Liberty")
     characterise.add_argument("build", nargs="?", default="build")
-    characterise.add_argument("--corner", required=True)
+    characterise.add_argument("--corner", required=True, help="typ, slow or both, comma-separated")
+    characterise.add_argument("--vbn", default="0", help="body bias in volts, from -0.4 to 0, comma-separated")
+    characterise.add_argument("--out", help="folder for one Liberty file per corner and body bias")
     characterise.add_argument("--body", default="vbn")
     characterise.add_argument("--config", default="signoff/icdualrail.toml")
     characterise.add_argument("--jobs", type=int)

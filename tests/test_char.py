@@ -11,25 +11,9 @@ import pytest
 from icdualrail import library
 from icdualrail.char import run
 from icdualrail.char.run import CORNERS, LOADS, SLEWS, CharError
-from icdualrail.views.cdl import cdl
+from support import extracted
 
-CASE = Path(__file__).resolve().parent / "cases" / "body_array.toml"
 TYP = CORNERS["typ"]
-
-
-def extracted(folder, name):
-    """Build one cell into a scratch project and return its netlist from signoff extract."""
-    circuit, drawing, _ = library.make_cell(name)
-    drawing.write(folder / f"{name}.gds")
-    (folder / f"{name}.cdl").write_text(cdl(circuit))
-    config = CASE.read_text().split("[[cell]]")[0]
-    config += f'[[cell]]\nname = "{name}"\nlayout = "{name}.gds"\nschematic = "{name}.cdl"\nrow = false\n'
-    (folder / "config.toml").write_text(config)
-    print(f"char: signoff extract {name}")
-    result = subprocess.run(["signoff", "extract", "config.toml", name], cwd=folder, capture_output=True,
-                            text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return circuit, folder / "build" / "extracted" / f"{name}.spice"
 
 
 @pytest.fixture(scope="module")
@@ -83,9 +67,13 @@ def arc(cell, output):
 
 
 def test_buffer_arcs(buffer):
-    print("char: the buffer has a positive arc to Y and a negative one to Y_N")
+    print("char: the buffer has arcs from both rails, A positive and A_N negative to Y and the reverse to Y_N")
     _, _, cell, _ = buffer
-    assert [(item.output, item.sense) for item in cell.arcs] == [("Y", "positive_unate"), ("Y_N", "negative_unate")]
+    assert [(item.related, item.output, item.sense, item.when) for item in cell.arcs] == [
+        ("A", "Y", "positive_unate", ""), ("A_N", "Y", "negative_unate", ""),
+        ("A", "Y_N", "negative_unate", ""), ("A_N", "Y_N", "positive_unate", "")]
+    for true, complement in zip(cell.arcs[::2], cell.arcs[1::2]):
+        assert (true.cell_rise, true.cell_fall) == (complement.cell_rise, complement.cell_fall)
     for item in cell.arcs:
         for table in (item.cell_rise, item.cell_fall, item.rise_transition, item.fall_transition):
             values = numpy.array(table.values)
@@ -217,6 +205,47 @@ def test_worst_side_state_in_both_orders(order):
     assert energy["rise"][(0, 0)] == 2.0 and energy["fall"][(0, 0)] == 3.0
 
 
+def xor_records(order):
+    """Make records of an XOR's A pair: Y follows A with B low and opposes it with B high."""
+    found = {}
+    for index, high in enumerate(order):
+        rise, fall = (0.3, 0.25) if high else (0.2, 0.15)
+        for slew in range(len(SLEWS)):
+            for load in range(len(LOADS)):
+                first, second = ("fall", "rise") if high else ("rise", "fall")
+                found[(index, slew, load)] = [
+                    {"edge": "rise", "outputs": {"Y": (first, rise if first == "rise" else fall, 0.1)}, "energy": 1.0},
+                    {"edge": "fall", "outputs": {"Y": (second, rise if second == "rise" else fall, 0.1)}, "energy": 1.0},
+                ]
+    return found
+
+
+@pytest.mark.parametrize("order", [(False, True), (True, False)])
+def test_xor_rail_depends_on_side_input(order):
+    print(f"char: an XOR edge takes its starting rail from the side input, B in order {order}")
+    job = FakeJob([("A", {"B": high}) for high in order])
+    job.inputs = ["A", "B"]
+    arcs, energy = run.rail_arcs(xor_records(order), job, "A", "Y")
+    found = {(item.related, item.when): (item.sense, item.cell_rise.values[0][0], item.cell_fall.values[0][0])
+             for item in arcs}
+    for item in arcs:
+        print(f"char:   {item.related} -> Y when {item.when}: {item.sense}")
+    assert found == {
+        ("A", "!B&B_N"): ("positive_unate", 0.2, 0.15), ("A_N", "!B&B_N"): ("negative_unate", 0.2, 0.15),
+        ("A", "B&!B_N"): ("negative_unate", 0.3, 0.25), ("A_N", "B&!B_N"): ("positive_unate", 0.3, 0.25)}
+    assert energy["rise"][(0, 0)] == 1.0
+
+
+def test_one_sense_takes_no_condition():
+    print("char: where every side state gives the same sense, one arc per rail takes the slowest state")
+    job = FakeJob([("A", {"B": False}), ("A", {"B": True})])
+    job.inputs = ["A", "B"]
+    arcs, _ = run.rail_arcs(records(1, 0), job, "A", "Y")
+    assert [(item.related, item.sense, item.when) for item in arcs] == [("A", "positive_unate", ""),
+                                                                         ("A_N", "negative_unate", "")]
+    assert (arcs[0].cell_rise.values[0][0], arcs[0].cell_fall.values[0][0]) == (0.3, 0.4)
+
+
 def test_missing_edge_is_refused():
     print("char: an arc without its falling output at some point is refused")
     job = FakeJob([("A", {})])
@@ -261,6 +290,65 @@ def test_settled_limit(tmp_path):
         job.timing(number, index, slew_index, load_index, columns)
 
 
+def buffer_job(tmp_path, vbn=0.0):
+    circuit = library.make_cell("dcvsl_buf_x1")[0]
+    netlist = tmp_path / "buf.spice"
+    netlist.write_text(f".subckt dcvsl_buf_x1 {' '.join(circuit.port_names)}\n.ends\n")
+    return run.Job(circuit, netlist, run.corner("typ", vbn), tmp_path)
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_buffer_rails_with_swapped_edges(tmp_path, swapped):
+    print(f"char: the buffer's rails {'with their edges swapped are refused' if swapped else 'in opposite directions pass'}")
+    job = buffer_job(tmp_path)
+    _, runs, columns = job.deck()
+    index, slew_index, load_index = runs[10]
+    ramp, t1, t2, stop = run.timeline(slew_index, load_index)
+    time = numpy.linspace(0, stop, 4001)
+    vdd = TYP.vdd
+    a = numpy.interp(time, [0, t1, t1 + ramp, t2, t2 + ramp, stop], [0, 0, vdd, vdd, 0, 0])
+    y = numpy.interp(time, [0, t1 + ramp, t1 + 2 * ramp, t2 + ramp, t2 + 2 * ramp, stop], [0, 0, vdd, vdd, 0, 0])
+    waves = {"v(a)": vdd - a if swapped else a, "v(a_n)": a if swapped else vdd - a, "v(y)": y, "v(y_n)": vdd - y}
+    data = []
+    for column in columns:
+        data += [time, waves.get(column, numpy.zeros_like(time))]
+    numpy.savetxt(tmp_path / "run10.txt", numpy.column_stack(data))
+    if swapped:
+        with pytest.raises(CharError, match="A and A_N do not switch in opposite directions on the rise edge"):
+            job.timing(10, index, slew_index, load_index, columns)
+    else:
+        result = job.timing(10, index, slew_index, load_index, columns)
+        assert [record["outputs"]["Y"][0] for record in result] == ["rise", "fall"]
+
+
+@pytest.mark.parametrize("value, message", [
+    (None, "no VBN value given"),
+    ("", "no VBN value given"),
+    ("-0.4V", "is not a number of volts"),
+    ("minus", "is not a number of volts"),
+    ("nan", "is not a finite number"),
+    (-0.405, "outside the supported range"),
+    (0.005, "outside the supported range"),
+])
+def test_bad_body_bias(tmp_path, value, message):
+    print(f"char: VBN {value!r} is refused")
+    with pytest.raises(CharError, match=message):
+        run.corner("typ", value)
+    with pytest.raises(CharError, match=message):
+        buffer_job(tmp_path, value)
+
+
+def test_body_bias_reaches_the_decks(tmp_path):
+    print("char: both ends of the range are taken, and the arcs and leakage decks hold VBN at the given value")
+    assert run.corner("slow", "-0.4").vbn == -0.4 and run.corner("typ", "0").vbn == 0.0
+    assert [run.label(run.corner(name, vbn)) for name, vbn in (("typ", 0), ("slow", -0.4), ("typ", -0.2))] == [
+        "typ", "slow_rbb", "typ_vbnm200mv"]
+    job = buffer_job(tmp_path, "-0.4")
+    deck, _, _ = job.deck()
+    assert "vvbn vbn 0 -0.4" in deck.splitlines() and "VBN -0.4 V" in deck.splitlines()[0]
+    assert "vvbn vbn 0 -0.4" in job.leakage_deck(job.states()).splitlines()
+
+
 def test_missing_and_garbled_inputs(tmp_path):
     print("char: a missing netlist, a netlist without the cell and a garbled ngspice output fail")
     circuit = library.make_cell("dcvsl_buf_x1")[0]
@@ -299,6 +387,11 @@ def lib_command(*args):
 @pytest.mark.parametrize("args, message", [
     (("--corner", "nokit"), "unknown corner"),
     (("--corner", "ff"), "unknown corner"),
+    (("--corner", "typ", "--vbn=-0.4V"), "is not a number of volts"),
+    (("--corner", "typ", "--vbn"), "expected one argument"),
+    (("--corner", "typ", "--vbn", "0.2"), "outside the supported range"),
+    (("--corner", "typ,slow"), "needs --out FOLDER"),
+    (("--corner", "typ,typ", "--out", "lib"), "named twice"),
 ])
 def test_lib_bad_corner(tmp_path, args, message):
     result = lib_command(str(tmp_path), *args)

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TYP = Corner("typ", "tt", 1.2, 25.0)
 SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
 LOADS = [0.001, 0.004, 0.008, 0.016, 0.032, 0.064, 0.1]
-PATH = re.compile(r"^    \((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);$", re.M)
+PATH = re.compile(r"^    (?:if \(([^)]*)\) )?\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);$", re.M)
 
 # delays at the documented entry (second slew, second load): rise and fall differ on every arc
 POINT_DELAYS = {("A", "Y"): (0.1, 0.2), ("B", "Y"): (0.137, 0.0912),
@@ -38,8 +38,10 @@ def table(base, point=None):
 
 
 def xor_cell():
-    arcs = [Arc(related, output, "non_unate", table(0.02, rise), table(0.03, fall), table(0.01), table(0.015))
-            for (related, output), (rise, fall) in POINT_DELAYS.items()]
+    arcs = []
+    for (related, output), (rise, fall) in POINT_DELAYS.items():
+        tables = (table(0.02, rise), table(0.03, fall), table(0.01), table(0.015))
+        arcs += [Arc(related, output, "non_unate", *tables), Arc(f"{related}_N", output, "non_unate", *tables)]
     pins = [Pin(name, "input", 0.002) for name in ("A", "A_N", "B", "B_N")]
     pins += [Pin("Y", "output", function="A&!B|!A&B"), Pin("Y_N", "output", function="!(A&!B|!A&B)")]
     return Cell("dcvsl_xor2_x1", 21.7728, ["VDD", "VSS", "VBN"], pins, arcs)
@@ -77,15 +79,39 @@ def test_specify_at_documented_point():
     assert "    (A => Y) = (0.1, 0.2);" in lines
 
     # compare each path with its tables
-    paths = {(related, output): (rise, fall) for related, output, rise, fall in PATH.findall(text)}
-    assert [key for key in paths] == [("A", "Y"), ("B", "Y"), ("A", "Y_N"), ("B", "Y_N")]
+    paths = {(related, output): (rise, fall) for _, related, output, rise, fall in PATH.findall(text)}
+    assert [key for key in paths] == [("A", "Y"), ("A_N", "Y"), ("B", "Y"), ("B_N", "Y"),
+                                      ("A", "Y_N"), ("A_N", "Y_N"), ("B", "Y_N"), ("B_N", "Y_N")]
     for arc in cell.arcs:
         rise, fall = paths[arc.related, arc.output]
         print(f"verilog:   {arc.related} -> {arc.output}: ({rise}, {fall})")
-        assert (float(rise), float(fall)) == POINT_DELAYS[arc.related, arc.output]
+        assert (float(rise), float(fall)) == POINT_DELAYS[arc.related.removesuffix("_N"), arc.output]
         assert (float(rise), float(fall)) == (arc.cell_rise.values[1][1], arc.cell_fall.values[1][1])
         for value, kind in ((float(rise), arc.cell_rise), (float(fall), arc.cell_fall)):
             assert min(map(min, kind.values)) <= value <= max(map(max, kind.values))
+
+
+def test_conditional_paths():
+    print("verilog: an arc with a when condition becomes a state-dependent path of both rails")
+    cell = xor_cell()
+    cell.arcs = [arc for arc in cell.arcs if arc.related.startswith("B")]
+    for sense, condition, rise, fall in (("positive_unate", "!B&B_N", 0.1, 0.2), ("negative_unate", "B&!B_N", 0.3, 0.4)):
+        tables = (table(0.02, rise), table(0.03, fall), table(0.01), table(0.015))
+        cell.arcs += [Arc("A", "Y", sense, *tables, when=condition),
+                      Arc("A_N", "Y", "negative_unate" if sense == "positive_unate" else "positive_unate", *tables,
+                          when=condition)]
+    text = verilog.model(xor_circuit(), typical(cell))
+    found = [(condition, related, rise, fall) for condition, related, output, rise, fall in PATH.findall(text)
+             if output == "Y" and related.startswith("A")]
+    print("verilog:   " + "; ".join(f"if ({condition}) {related}" for condition, related, _, _ in found))
+    assert found == [("~B & B_N", "A", "0.1", "0.2"), ("B & ~B_N", "A", "0.3", "0.4"),
+                     ("~B & B_N", "A_N", "0.1", "0.2"), ("B & ~B_N", "A_N", "0.3", "0.4")]
+
+    # a condition that is not a plain product of input pins is refused
+    cell.arcs[-1].when = "B|C"
+    cell.arcs[-2].when = "B|C"
+    with pytest.raises(VerilogError, match="cannot write the condition 'B|C'"):
+        verilog.model(xor_circuit(), cell)
 
 
 def test_refusals():
@@ -96,7 +122,7 @@ def test_refusals():
     stray = typical(xor_cell())
     stray.arcs[0].output = "Z"
     narrow = typical(xor_cell())
-    narrow.arcs[2].cell_fall = Table(list(SLEWS), [0.004], [[0.1] for _ in SLEWS])
+    narrow.arcs[4].cell_fall = Table(list(SLEWS), [0.004], [[0.1] for _ in SLEWS])
     cases = [(renamed, "the Liberty cell is dcvsl_xnor2_x1"),
              (stray, "arc A -> Z does not join an input port to an output port"),
              (narrow, "arc A -> Y_N cell_fall: the table has no second slew or second load")]

@@ -3,10 +3,9 @@
 import os
 import subprocess
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from icdualrail.char.run import CORNERS, CharError, characterise
+from icdualrail.char.run import CharError, characterise_all, label
 from icdualrail.char.views import read_cell
 
 
@@ -31,11 +30,12 @@ def extract(config, names):
     return {name: Path("build") / "extracted" / f"{name}.spice" for name in names}
 
 
-def characterise_library(build, body, corner_name, config, jobs=None, log=print):
-    """Return model.Cell figures of every cell in the build, at one corner, with runs spread over the cores."""
-    if corner_name not in CORNERS:
-        raise CharError(f"unknown corner '{corner_name}' (known: {', '.join(CORNERS)})")
-    corner = CORNERS[corner_name]
+def characterise_library(build, body, corners, config, jobs=None, log=print):
+    """Return {corner: model.Cell figures of every cell in the build}, with all runs spread over the cores.
+
+    Every corner is a characterisation corner with its body bias (run.corner), and each cell's
+    netlist is extracted once for all of them.
+    """
     folder = Path(build) / body / "gds"
     names = sorted(path.stem for path in folder.glob("*.gds")) if folder.is_dir() else []
     if not names:
@@ -45,15 +45,13 @@ def characterise_library(build, body, corner_name, config, jobs=None, log=print)
     if unknown:
         raise CharError(f"cell {unknown[0]} is not in {config}, so signoff cannot extract it")
 
-    # extract, then simulate each cell in its own folder
+    # extract once, then simulate every cell at every corner in one pool
     log(f"lib: extracting {len(names)} cells with signoff")
     netlists = extract(config, names)
+    views = {name: read_cell(build, body, name) for name in names}
+    items = [(views[name][0], netlists[name], corner, Path(build) / "char" / label(corner) / name, views[name][1])
+             for corner in corners for name in names]
     jobs = jobs or os.cpu_count() or 1
-
-    def one(name):
-        circuit, area = read_cell(build, body, name)
-        log(f"lib: {name} at {corner.name}")
-        return characterise(circuit, netlists[name], corner, Path(build) / "char" / corner.name / name, area)
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(one, names))
+    log(f"lib: {len(items)} cells and corners on {jobs} workers")
+    cells = characterise_all(items, jobs, log)
+    return {label(corner): cells[number * len(names):(number + 1) * len(names)] for number, corner in enumerate(corners)}

@@ -11,6 +11,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    vbn: float = 0.0
 
 
 @dataclass
@@ -24,7 +25,7 @@ class Table:
 
 @dataclass
 class Arc:
-    """Delay and output slew of one input to one output, ns; the worst side state of each entry."""
+    """Delay and output slew of one input to one output, ns; the worst side state that `when` allows."""
 
     related: str
     output: str
@@ -33,6 +34,7 @@ class Arc:
     cell_fall: Table
     rise_transition: Table
     fall_transition: Table
+    when: str = ""
 
 
 @dataclass

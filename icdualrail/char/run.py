@@ -1,9 +1,11 @@
 """Characteriser"""
 
 import itertools
+import math
 import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy
@@ -21,8 +23,10 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 # a straight ramp from 0 to 100 % takes the 20-to-80 % slew over this share
 RAMP_SHARE = SLEW_HIGH - SLEW_LOW
 
-# time allowed for an output to settle: a fixed part, plus a part per pF of load and per ns of ramp
-SETTLE_NS = 1.0
+# time allowed for an output to settle: a fixed part, plus a part per pF of load and per ns of ramp.
+# The fixed part is 2 ns because dcvsl_maj3_x1 at slow with VBN = -0.4 V takes about 1.3 ns to flip
+# its outputs from B at the smallest load, where its stacked tree barely overcomes the pMOS load.
+SETTLE_NS = 2.0
 SETTLE_NS_PER_PF = 100.0
 SETTLE_RAMPS = 3.0
 
@@ -40,6 +44,10 @@ CORNERS = {
     "slow": Corner("slow", "ss", 1.08, 125.0),
 }
 
+# supported body bias of the vbn library (V), and the name that each end adds to its Liberty
+BIAS_RANGE = (-0.4, 0.0)
+BIAS_ENDS = {0.0: "", -0.4: "rbb"}
+
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09"
@@ -47,6 +55,37 @@ OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 ab
 
 class CharError(Exception):
     """A cell, netlist or simulation that cannot be characterised."""
+
+
+def body_bias(value):
+    """Return a VBN value in volts, refusing one that is missing, garbled or outside the supported range."""
+    if value is None or (isinstance(value, str) and not value.strip()):
+        raise CharError("no VBN value given")
+    try:
+        volts = float(value)
+    except (TypeError, ValueError):
+        raise CharError(f"VBN value '{value}' is not a number of volts") from None
+    if not math.isfinite(volts):
+        raise CharError(f"VBN value '{value}' is not a finite number")
+    low, high = BIAS_RANGE
+    if not low - 1e-9 <= volts <= high + 1e-9:
+        raise CharError(f"VBN = {volts:g} V is outside the supported range, {low:g} to {high:g} V")
+    return round(volts, 6) + 0.0
+
+
+def corner(name, vbn):
+    """Return a characterisation corner: a locked corner by name, at one body bias."""
+    if name not in CORNERS:
+        raise CharError(f"unknown corner '{name}' (known: {', '.join(CORNERS)})")
+    return replace(CORNERS[name], vbn=body_bias(vbn))
+
+
+def label(corner):
+    """Return the corner's name as its Liberty carries it: typ, or typ_rbb at the reverse-bias end."""
+    end = BIAS_ENDS.get(corner.vbn)
+    if end is None:
+        end = f"vbn{round(corner.vbn * 1000):+d}mv".replace("-", "m").replace("+", "")
+    return f"{corner.name}_{end}" if end else corner.name
 
 
 def timeline(slew_index, load_index):
@@ -92,12 +131,16 @@ def subckt_ports(netlist, name):
 def header(corner, netlist, title):
     kit = kit_ngspice()
     return [
-        f"* {title} at {corner.name} ({corner.process}, {corner.vdd} V, {corner.temp} C)",
+        f"* {title} at {corner.name} ({corner.process}, {corner.vdd} V, {corner.temp} C, VBN {corner.vbn:g} V)",
         f".lib {kit / 'models' / 'cornerMOSlv.lib'} mos_{corner.process}",
         f".temp {corner.temp}",
         f".include {Path(netlist).resolve()}",
         OPTIONS,
     ]
+
+
+def supplies(corner):
+    return [f"vvdd vdd 0 {corner.vdd}", "vvss vss 0 0", f"vvbn vbn 0 {corner.vbn:g}"]
 
 
 class Job:
@@ -106,7 +149,7 @@ class Job:
     def __init__(self, circuit, netlist, corner, folder):
         self.circuit = circuit
         self.netlist = netlist
-        self.corner = corner
+        self.corner = replace(corner, vbn=body_bias(corner.vbn))
         self.folder = Path(folder)
         self.ports = subckt_ports(netlist, circuit.name)
         names = set(circuit.port_names)
@@ -141,30 +184,31 @@ class Job:
 
         return evaluate
 
-    def deck(self):
-        """Return the ngspice deck and the list of (case index, slew, load) of its output files."""
+    def columns(self):
+        """Return the vectors that each run saves, in the order of its output file."""
+        saved = [f"v({port.lower()})" for port in self.inputs + [f"{name}_N" for name in self.inputs]]
+        saved += [f"v({output.lower()})" for output in self.outputs]
+        saved += ["i(vvdd)"] + [f"i(v_{rail.lower()})" for rail in self.inputs]
+        return saved + [f"i(v_{rail.lower()}_n)" for rail in self.inputs]
+
+    def deck(self, cases=None):
+        """Return the ngspice deck of some cases (all by default), its runs (case, slew, load) and columns."""
+        cases = range(len(self.cases)) if cases is None else cases
         vdd = self.corner.vdd
         lines = header(self.corner, self.netlist, f"{self.circuit.name} arcs")
         lines.append(".param vdd={} ramp=1e-10 t1=1e-10 t2=1e-9 cl=1e-15".format(vdd))
         lines.append(f"xdut {' '.join(port.lower() for port in self.ports)} {self.circuit.name}")
-        lines += ["vvdd vdd 0 {vdd}", "vvss vss 0 0", "vvbn vbn 0 0"]
+        lines += supplies(self.corner)
         for output in self.outputs:
             lines.append(f"cl_{output.lower()} {output.lower()} 0 {{cl}}")
 
         # one source per rail; the switching pair follows the ramp parameters, the others hold
-        runs = list(itertools.product(range(len(self.cases)), range(len(SLEWS)), range(len(LOADS))))
-        control = []
-        sources = {}
+        runs = list(itertools.product(cases, range(len(SLEWS)), range(len(LOADS))))
         for rail in self.inputs:
-            sources[rail] = f"v_{rail.lower()} {rail.lower()} 0 pwl(0 0)"
-            sources[f"{rail}_N"] = f"v_{rail.lower()}_n {rail.lower()}_n 0 pwl(0 0)"
-        lines += list(sources.values())
-        lines.append(".control")
-        saved = [f"v({port.lower()})" for port in self.inputs + [f"{name}_N" for name in self.inputs]]
-        saved += [f"v({output.lower()})" for output in self.outputs]
-        saved += ["i(vvdd)"] + [f"i(v_{rail.lower()})" for rail in self.inputs]
-        saved += [f"i(v_{rail.lower()}_n)" for rail in self.inputs]
-        control.append("save " + " ".join(saved))
+            lines.append(f"v_{rail.lower()} {rail.lower()} 0 pwl(0 0)")
+            lines.append(f"v_{rail.lower()}_n {rail.lower()}_n 0 pwl(0 0)")
+        saved = self.columns()
+        control = [".control", "save " + " ".join(saved)]
         for number, (index, slew_index, load_index) in enumerate(runs):
             name, side = self.cases[index]
             ramp, t1, t2, stop = timeline(slew_index, load_index)
@@ -188,9 +232,21 @@ class Job:
         control += ["quit", ".endc", ".end"]
         return "\n".join(lines + control) + "\n", runs, saved
 
-    def timing(self, number, index, slew_index, load_index, columns):
+    def simulate(self, index):
+        """Run the transients of one case in its own folder; return its records by (case, slew, load)."""
+        folder = self.folder / f"case{index}"
+        deck, runs, columns = self.deck([index])
+        run_ngspice(folder, deck, self.circuit.name)
+        records = {run: self.timing(number, *run, columns, folder) for number, run in enumerate(runs)}
+
+        # drop the waveforms once read, since they fill hundreds of MB and every signoff fault copies the build
+        for number in range(len(runs)):
+            (folder / f"run{number}.txt").unlink()
+        return records
+
+    def timing(self, number, index, slew_index, load_index, columns, folder=None):
         """Return the delays, slews, energies and input charges of one run, both input edges."""
-        path = self.folder / f"run{number}.txt"
+        path = Path(folder or self.folder) / f"run{number}.txt"
         try:
             data = numpy.loadtxt(path, ndmin=2)
         except (OSError, ValueError) as error:
@@ -208,6 +264,14 @@ class Job:
             window = (time >= start - 1e-15) & (time <= end + 1e-15)
             record = {"input": name, "edge": edge, "outputs": {}}
             middle = start + ramp / 2
+
+            # both arcs of the pair take this midpoint, so the rails must have moved in opposite directions
+            for rail, rises in ((name, edge == "rise"), (f"{name}_N", edge == "fall")):
+                values = wave[f"v({rail.lower()})"]
+                moved = numpy.interp(end, time, values) - numpy.interp(start, time, values)
+                if (moved > 0.5 * vdd) != rises or abs(moved) < 0.5 * vdd:
+                    raise CharError(f"{self.circuit.name}: {name} and {name}_N do not switch in opposite directions "
+                                    f"on the {edge} edge at slew {SLEWS[slew_index]} ns, load {LOADS[load_index]} pF")
             for output in self.outputs:
                 values = wave[f"v({output.lower()})"]
                 before = numpy.interp(start, time, values)
@@ -233,6 +297,45 @@ class Job:
                                 for rail in (name, f"{name}_N")}
             results.append(record)
         return results
+
+    def states(self):
+        """Return every input state, true rails only."""
+        return [dict(zip(self.inputs, values)) for values in itertools.product((False, True), repeat=len(self.inputs))]
+
+    def leakage_deck(self, states):
+        """Return the ngspice deck of one operating point for each input state."""
+        circuit, corner = self.circuit, self.corner
+        lines = header(corner, self.netlist, f"{circuit.name} leakage")
+        lines.append(f"xdut {' '.join(port.lower() for port in self.ports)} {circuit.name}")
+        lines += supplies(corner)
+        rails = [port.name for port in circuit.ports if port.direction == "INPUT"]
+        lines += [f"v_{rail.lower()} {rail.lower()} 0 0" for rail in rails]
+        lines.append(".control")
+        for number, state in enumerate(states):
+            for rail in rails:
+                level = state[rail[:-2]] if rail.endswith("_N") else state[rail]
+                if rail.endswith("_N"):
+                    level = not level
+                lines.append(f"alter v_{rail.lower()} dc = {corner.vdd if level else 0}")
+            lines += ["op", f"echo leak{number} = $&i(vvdd) > leak{number}.txt"]
+        lines += ["quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def leakage(self):
+        """Return the static power from VDD (pW) of every input state, from one operating point each."""
+        circuit, corner, folder = self.circuit, self.corner, self.folder / "leakage"
+        states = self.states()
+        run_ngspice(folder, self.leakage_deck(states), circuit.name)
+        values = []
+        for number in range(len(states)):
+            path = folder / f"leak{number}.txt"
+            try:
+                words = path.read_text().split()
+                current = float(words[-1])
+            except (OSError, ValueError, IndexError):
+                raise CharError(f"{circuit.name}: the leakage output {path.name} is missing or garbled") from None
+            values.append(-current * corner.vdd * 1e12)
+        return values
 
 
 def cross(time, values, level, rising):
@@ -265,36 +368,6 @@ def run_ngspice(folder, deck, name):
         raise CharError(f"{name}: ngspice failed in {folder}: {last[0]}")
 
 
-def leakage(circuit, netlist, corner, folder, states):
-    """Return the static power from VDD (pW) of each input state, from one operating point each."""
-    ports = subckt_ports(netlist, circuit.name)
-    lines = header(corner, netlist, f"{circuit.name} leakage")
-    lines.append(f"xdut {' '.join(port.lower() for port in ports)} {circuit.name}")
-    lines += [f"vvdd vdd 0 {corner.vdd}", "vvss vss 0 0", "vvbn vbn 0 0"]
-    rails = [port.name for port in circuit.ports if port.direction == "INPUT"]
-    lines += [f"v_{rail.lower()} {rail.lower()} 0 0" for rail in rails]
-    lines.append(".control")
-    for number, state in enumerate(states):
-        for rail in rails:
-            level = state[rail[:-2]] if rail.endswith("_N") else state[rail]
-            if rail.endswith("_N"):
-                level = not level
-            lines.append(f"alter v_{rail.lower()} dc = {corner.vdd if level else 0}")
-        lines += ["op", f"echo leak{number} = $&i(vvdd) > leak{number}.txt"]
-    lines += ["quit", ".endc", ".end"]
-    run_ngspice(folder, "\n".join(lines) + "\n", circuit.name)
-    values = []
-    for number in range(len(states)):
-        path = folder / f"leak{number}.txt"
-        try:
-            words = path.read_text().split()
-            current = float(words[-1])
-        except (OSError, ValueError, IndexError):
-            raise CharError(f"{circuit.name}: the leakage output {path.name} is missing or garbled") from None
-        values.append(-current * corner.vdd * 1e12)
-    return values
-
-
 def when(state, inputs):
     """Return the Liberty condition of an input state, both rails named."""
     terms = []
@@ -309,13 +382,15 @@ def table(grid):
                  [[round(grid[(s, c)], 6) for c in range(len(LOADS))] for s in range(len(SLEWS))])
 
 
-def worst(records, job, name, output):
+def worst(records, job, name, output, cases=None):
     """Return the sense and the worst delay, its slew and the largest energy of each output edge.
 
-    Each entry is the slowest side state and input edge that give that output edge; the slew is
-    taken from the same run, so that the pair describes one simulation.
+    Each entry is the slowest of the given side states (all of the input's by default) and input
+    edges that give that output edge; the slew is taken from the same run, so that the pair
+    describes one simulation.
     """
-    cases = [index for index, (case_input, _) in enumerate(job.cases) if case_input == name]
+    if cases is None:
+        cases = [index for index, (case_input, _) in enumerate(job.cases) if case_input == name]
     grids = {"rise": {}, "fall": {}}
     energy = {"rise": {}, "fall": {}}
     edges = set()
@@ -345,6 +420,43 @@ def worst(records, job, name, output):
     return sense, grids, energy
 
 
+OPPOSITE = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
+
+
+def rail_arcs(records, job, name, output):
+    """Return the arcs from both rails of one input pair to one output, and the energy of its events.
+
+    The pair always switches together, with the complement rail falling as the true rail rises, so
+    both rails' arcs carry the same tables, taken from the midpoint that the two ramps share, and
+    the complement's sense is the opposite. Where the side state decides the sense (an XOR), each
+    side state gets arcs of its own under a `when` condition; otherwise one arc takes the slowest
+    side state.
+    """
+    cases = [index for index, (case_input, _) in enumerate(job.cases) if case_input == name]
+    senses = {}
+    for index in cases:
+        found = worst(records, job, name, output, [index])
+        if found is not None:
+            senses[index] = found[0]
+    if not senses:
+        return [], None
+    groups = [("", list(senses))]
+    if len(set(senses.values())) > 1:
+        groups = [(when(job.cases[index][1], [other for other in job.inputs if other != name]), [index])
+                  for index in senses]
+    arcs = []
+    for condition, indices in groups:
+        sense, grids, _ = worst(records, job, name, output, indices)
+        tables = dict(cell_rise=table({key: value[0] for key, value in grids["rise"].items()}),
+                      cell_fall=table({key: value[0] for key, value in grids["fall"].items()}),
+                      rise_transition=table({key: value[1] for key, value in grids["rise"].items()}),
+                      fall_transition=table({key: value[1] for key, value in grids["fall"].items()}))
+        arcs.append(Arc(name, output, sense, when=condition, **tables))
+        arcs.append(Arc(f"{name}_N", output, OPPOSITE[sense], when=condition, **tables))
+    _, _, energy = worst(records, job, name, output, list(senses))
+    return arcs, energy
+
+
 def capacitances(records, job, rail):
     """Return (rise, fall) capacitance of one input rail (pF): the largest charge over swing."""
     name = rail[:-2] if rail.endswith("_N") else rail
@@ -361,34 +473,18 @@ def capacitances(records, job, rail):
     return rise, fall
 
 
-def characterise(circuit, netlist, corner, folder, area):
-    """Return the Liberty figures of one cell at one corner as a model.Cell."""
-    folder = Path(folder)
-    job = Job(circuit, netlist, corner, folder / "arcs")
+def assemble(job, records, leak, area):
+    """Return the Liberty figures of one cell from its transients and leakage, as a model.Cell."""
+    circuit = job.circuit
 
-    # transients of every switching pair and side state over the grid
-    records = {}
-    if job.cases:
-        deck, runs, columns = job.deck()
-        run_ngspice(job.folder, deck, circuit.name)
-        for number, (index, slew_index, load_index) in enumerate(runs):
-            records[(index, slew_index, load_index)] = job.timing(number, index, slew_index, load_index, columns)
-
-    # timing and internal energy, the energy of each event on the first output it moves
+    # timing from both rails of every pair, and the internal energy of each event on the first output it moves
     arcs, powers = [], []
     for name in job.inputs:
         owner = None
         for output in job.outputs:
-            found = worst(records, job, name, output)
-            if found is None:
-                continue
-            sense, grids, energy = found
-            arcs.append(Arc(name, output, sense,
-                            cell_rise=table({key: value[0] for key, value in grids["rise"].items()}),
-                            cell_fall=table({key: value[0] for key, value in grids["fall"].items()}),
-                            rise_transition=table({key: value[1] for key, value in grids["rise"].items()}),
-                            fall_transition=table({key: value[1] for key, value in grids["fall"].items()})))
-            if owner is None:
+            found, energy = rail_arcs(records, job, name, output)
+            arcs += found
+            if found and owner is None:
                 owner = output
                 powers.append(Power(name, output, rise_power=table(energy["rise"]), fall_power=table(energy["fall"])))
 
@@ -406,17 +502,50 @@ def characterise(circuit, netlist, corner, folder, area):
                             max_capacitance=LOADS[-1]))
 
     # leakage in every legal input state
-    states = [dict(zip(job.inputs, values)) for values in itertools.product((False, True), repeat=len(job.inputs))]
-    powers_leak = leakage(circuit, netlist, corner, folder / "leakage", states)
     if job.inputs:
-        leak = [(when(state, job.inputs), round(value, 6)) for state, value in zip(states, powers_leak)]
+        leakage = [(when(state, job.inputs), round(value, 6)) for state, value in zip(job.states(), leak)]
     else:
-        leak = [("", round(powers_leak[0], 6))]
+        leakage = [("", round(leak[0], 6))]
 
     pg = ["VDD", "VSS"]
     if any(device.body == "VBN" for device in circuit.devices) or "VBN" in circuit.port_names:
         pg.append("VBN")
-    return Cell(circuit.name, area, pg, pins, arcs, powers, leak, circuit.about)
+    return Cell(circuit.name, area, pg, pins, arcs, powers, leakage, circuit.about)
+
+
+def characterise_all(items, jobs=1, log=None):
+    """Return a model.Cell for each (circuit, netlist, corner, folder, area), with every run in one pool.
+
+    Each case of each cell and each leakage run is its own ngspice process, so cells, corners and
+    bias ends share the cores. The largest cells go first, so that no long run starts last.
+    """
+    prepared = [Job(circuit, netlist, corner, folder) for circuit, netlist, corner, folder, _ in items]
+    units = [(job, index) for job in sorted(prepared, key=lambda job: -len(job.cases)) for index in range(len(job.cases))]
+    units += [(job, "leakage") for job in prepared]
+
+    def one(unit):
+        job, index = unit
+        if log and (index == 0 or (index == "leakage" and not job.cases)):
+            log(f"lib: {job.circuit.name} at {label(job.corner)}")
+        return job.leakage() if index == "leakage" else job.simulate(index)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = list(pool.map(one, units))
+
+    # gather each job's records and leakage
+    records = {id(job): {} for job in prepared}
+    leaks = {}
+    for (job, index), result in zip(units, results):
+        if index == "leakage":
+            leaks[id(job)] = result
+        else:
+            records[id(job)].update(result)
+    return [assemble(job, records[id(job)], leaks[id(job)], area) for job, (*_, area) in zip(prepared, items)]
+
+
+def characterise(circuit, netlist, corner, folder, area, jobs=1):
+    """Return the Liberty figures of one cell at one corner and body bias as a model.Cell."""
+    return characterise_all([(circuit, netlist, corner, folder, area)], jobs)[0]
 
 
 def liberty_function(verilog):

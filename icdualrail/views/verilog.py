@@ -19,7 +19,7 @@ def delay(table, where):
 
 
 def specify(circuit, cell, ports):
-    """Return the specify lines of a cell: one path per Liberty arc, in port order."""
+    """Return the specify lines of a cell: one path per Liberty arc, in port order, conditional where the arc has `when`."""
     if cell.name != circuit.name:
         raise VerilogError(f"{circuit.name}: the Liberty cell is {cell.name}")
     inputs = [port.name for port in ports if port.direction != "OUTPUT"]
@@ -30,9 +30,21 @@ def specify(circuit, cell, ports):
         if arc.related not in inputs or arc.output not in outputs:
             raise VerilogError(f"{where} does not join an input port to an output port")
         rise, fall = delay(arc.cell_rise, f"{where} cell_rise"), delay(arc.cell_fall, f"{where} cell_fall")
-        order = (outputs.index(arc.output), inputs.index(arc.related))
-        paths.append((order, f"    ({arc.related} => {arc.output}) = ({number(rise)}, {number(fall)});"))
+        order = (outputs.index(arc.output), inputs.index(arc.related), arc.when)
+        condition = f"if ({condition_expression(arc.when, inputs, where)}) " if arc.when else ""
+        paths.append((order, f"    {condition}({arc.related} => {arc.output}) = ({number(rise)}, {number(fall)});"))
     return ["  specify", *[line for _, line in sorted(paths)], "  endspecify"]
+
+
+def condition_expression(when, inputs, where):
+    """Return the Verilog condition of a Liberty `when` that ANDs input pins, each plain or negated."""
+    terms = []
+    for term in when.split("&"):
+        name = term.strip().lstrip("!")
+        if name not in inputs or term.strip().count("!") > 1:
+            raise VerilogError(f"{where}: cannot write the condition '{when}' as a state-dependent path")
+        terms.append(f"~{name}" if term.strip().startswith("!") else name)
+    return " & ".join(terms)
 
 
 def model(circuit, liberty=None):

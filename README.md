@@ -25,10 +25,12 @@ The library holds these cells so far:
 | `fill_1`, `fill_2` | VDD, VSS | wells, rails and p-well diffusion, one and two sites |
 
 Liberty is made at the typical (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C) corners from
-ngspice runs on the extracted layouts, and the Verilog models carry `specify` delays from the
-typical Liberty. The supported body bias is VBN from -0.4 V to 0 V. So far the cells are signed
-off at 0 V only, and the characterisation at -0.4 V is pending. What is not built or not met yet is
-listed, with its reason, in `signoff/pending`.
+ngspice runs on the extracted layouts, with arcs from both rails of every input pair, so that
+static timing takes the later rail. The supported body bias is VBN from -0.4 V to 0 V, and each
+corner has a Liberty file at each end: `lib/vbn/icdr_vbn_typ.lib` and `icdr_vbn_slow.lib` at
+0 V, `icdr_vbn_typ_rbb.lib` and `icdr_vbn_slow_rbb.lib` at -0.4 V. The Verilog models carry
+`specify` delays from the typical Liberty at 0 V. What is not built or not met yet is listed,
+with its reason, in `signoff/pending`.
 
 ## Set-up
 
@@ -60,10 +62,11 @@ script `.ci/run` installs the system packages it uses (make, python3, python3-ve
 | `icdualrail cell dcvsl --pdn EXPR [--drive 1\|2] [--trees dual\|shared] [--complement EXPR] [--name NAME]` | builds a new static DCVSL cell |
 | `icdualrail check [build] [--config signoff/icdualrail.toml]` | runs the rule-table and pin-access checks on a build, then `signoff run`, whose verdict line comes last |
 | `make pin-access` | the pin-access report of the built library |
-| `icdualrail lib [build] --corner typ\|slow` | characterises a build at one corner and prints its Liberty |
+| `icdualrail lib [build] --corner typ\|slow [--vbn=-0.4]` | characterises a build at one corner and body bias and prints its Liberty; with comma-separated lists and `--out FOLDER` it writes one file for each |
 | `icdualrail specify [build] --lib LIB` | writes the build's Verilog models with `specify` delays from a typical Liberty |
-| `make lib specify` | both corners into `build/vbn/lib/`, then the Verilog models |
+| `make lib specify` | both corners at both ends of the body-bias range into `build/vbn/lib/`, then the Verilog models |
 | `make block` | places and routes the adder block with the flow scripts in `$FLOW_HOME` |
+| `make block-timing` | times the routed block at typ in OpenSTA from its SPEF, and fails unless paths pass through complement carry nets |
 | `make ring-check` | the isolation-ring and body-stripe checks of the routed block |
 | `make pictures` | PNG pictures of the routed block and every cell in `build/pictures/` |
 | `make rules` | rewrites `rules/sg13g2.toml` from the kit's DRC deck |
@@ -79,12 +82,15 @@ same holds for the Liberty in `lib/vbn/`.
 ## Sign-off
 
 `signoff/icdualrail.toml` lists the cells and includes the locked limits
-`signoff/icdualrail.limits.toml`. Run it from the project's root:
+`signoff/icdualrail.limits.toml`. `signoff/icdualrail_rbb.toml` judges the reverse-bias Liberty
+with VBN held at -0.4 V (logic, liberty and arcs on the same extracted netlists). Run both from
+the project's root, after `make lib`:
 
     signoff run signoff/icdualrail.toml
+    signoff run signoff/icdualrail_rbb.toml
 
 The locked files under `signoff/` are copies of the specification and are never edited.
-Reports land in `build/signoff/icdualrail/`.
+Reports land in `build/signoff/icdualrail/` and `build/signoff/icdualrail_rbb/`.
 
 ## Documents
 

@@ -51,7 +51,7 @@ def characterise_library(build, body, corners, config, jobs=None, log=print):
     views = {name: read_cell(build, body, name) for name in names}
     items = [(views[name][0], netlists[name], corner, Path(build) / "char" / label(corner) / name, views[name][1])
              for corner in corners for name in names]
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0)) or 1
     log(f"lib: {len(items)} cells and corners on {jobs} workers")
     cells = characterise_all(items, jobs, log)
     return {label(corner): cells[number * len(names):(number + 1) * len(names)] for number, corner in enumerate(corners)}

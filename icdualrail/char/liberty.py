@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass, field
 
 from icdualrail.char.model import Arc, Cell, Pin, Power, Table
-from icdualrail.char.run import label
+from icdualrail.char.run import OPPOSITE, label
 
 
 class LibertyError(Exception):
@@ -144,7 +144,6 @@ def check_pairs(cell, inputs):
     Both rails of a pair switch together, so each arc from X has one from X_N to the same output,
     under the same condition, with the same tables and the opposite sense.
     """
-    opposite = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
     arcs = {(arc.related, arc.output, arc.when): arc for arc in cell.arcs}
     for (related, output, condition), arc in arcs.items():
         if related.endswith("_N") and related[:-2] in inputs:
@@ -156,7 +155,7 @@ def check_pairs(cell, inputs):
         where = f"{cell.name}: arcs of {related} -> {output}" + (f" when {condition}" if condition else "")
         if true is None or complement is None:
             raise LibertyError(f"{where}: the pair's other rail has no arc to match")
-        if complement.sense != opposite[true.sense]:
+        if complement.sense != OPPOSITE[true.sense]:
             raise LibertyError(f"{where}: {complement.related} is {complement.sense}, "
                                f"not the opposite of {true.related} ({true.sense})")
         if any(getattr(true, kind) != getattr(complement, kind) for kind in DELAY_TABLES):

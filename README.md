@@ -36,7 +36,7 @@ with its reason, in `signoff/pending`.
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout with its Python
 module (`$PYTHON_EXE` or `python3`), Magic, Netgen, ngspice, OpenROAD with the flow scripts in
-`$FLOW_HOME`, and the sign-off command `signoff`. The project needs `signoff` as a tool: it judges DRC, LVS, extraction, LEF,
+`$FLOW_HOME`, OpenSTA (`sta`), Icarus Verilog, and the sign-off command `signoff`. The project needs `signoff` as a tool: it judges DRC, LVS, extraction, LEF,
 abutment, originality, logic and the other checks, and only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list.

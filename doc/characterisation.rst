@@ -78,6 +78,23 @@ files are deleted once they are read.
 .. list-table::
    :header-rows: 1
 
+   * - Cores
+     - Four Liberty files
+     - Run
+   * - 8
+     - 112 s
+     - ``make lib`` in a working tree at commit a18f4e1, with ``build/char`` removed first
+   * - 2
+     - 426 s
+     - the characterisation stage of ``.ci/run`` under ``taskset -c 0,1`` on a clean clone
+       of commit b462e35
+
+Before the cases were split, the two files at 0 V took 246 s on 2 cores and 238 s on 6, because
+each cell and corner was one ngspice process and ``dcvsl_maj3_x1`` alone set the time.
+
+.. list-table::
+   :header-rows: 1
+
    * - Index
      - Values
    * - Input slew, 20 to 80 % (ns)

@@ -95,8 +95,10 @@ the slow rising output of the stage before.
      - none found
      - 16.56 ns
 
-Both columns time the same routed block. The first uses the Liberty that the library had
-before it carried complement arcs (the same tables), the second ``make block-timing``.
+The first column is OpenSTA with the same script on the block that ``.ci/run`` routed at commit
+43ff739, with the typical Liberty committed there, which had arcs from the true rails only. The
+second is ``make block-timing`` in ``.ci/run`` on a clean clone of commit b462e35, whose routed
+block gave the same worst path.
 
 Pictures
 --------

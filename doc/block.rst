@@ -95,10 +95,11 @@ the slow rising output of the stage before.
      - none found
      - 16.56 ns
 
-The first column is OpenSTA with the same script on the block that ``.ci/run`` routed at commit
-43ff739, with the typical Liberty committed there, which had arcs from the true rails only. The
-second is ``make block-timing`` in ``.ci/run`` on a clean clone of commit b462e35, whose routed
-block gave the same worst path.
+The first column is OpenSTA on the block that ``.ci/run`` routed at commit 43ff739, with the
+typical Liberty committed there, which had arcs from the true rails only. It comes from
+``block/timing.tcl``, which stops there with "no timed path passes through carry_n[1]", and from
+one more ``report_checks -fall_to [get_ports CO]``. The second column is ``make block-timing``
+in ``.ci/run`` on a clean clone of commit b462e35.
 
 Pictures
 --------

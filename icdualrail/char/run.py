@@ -266,10 +266,10 @@ class Job:
             middle = start + ramp / 2
 
             # both arcs of the pair take this midpoint, so the rails must have moved in opposite directions
-            for rail, rises in ((name, edge == "rise"), (f"{name}_N", edge == "fall")):
+            for rail, direction in ((name, 1 if edge == "rise" else -1), (f"{name}_N", -1 if edge == "rise" else 1)):
                 values = wave[f"v({rail.lower()})"]
                 moved = numpy.interp(end, time, values) - numpy.interp(start, time, values)
-                if (moved > 0.5 * vdd) != rises or abs(moved) < 0.5 * vdd:
+                if direction * moved <= 0.5 * vdd:
                     raise CharError(f"{self.circuit.name}: {name} and {name}_N do not switch in opposite directions "
                                     f"on the {edge} edge at slew {SLEWS[slew_index]} ns, load {LOADS[load_index]} pF")
             for output in self.outputs:

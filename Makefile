@@ -27,9 +27,9 @@ ORFS := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BL
 
 CORNERS := typ,slow
 
-.PHONY: all venv rules build lib specify views block block-merge block-timing ring-check pictures check test unit-test rule-drc-test pin-access signoff pending clean
+.PHONY: all venv rules build lib specify library views block block-merge block-timing ring-check pictures check test unit-test rule-drc-test pin-access signoff pending clean
 
-all: build lib specify views
+all: build lib specify library views
 
 # virtual environment with the package and its test tools
 $(VENV)/installed: pyproject.toml
@@ -51,11 +51,11 @@ build: venv
 # signoff extracts, all in one pool of runs
 BIAS_ENDS := 0,-0.4
 lib:
-	$(PY) -m icdualrail.cli lib $(BUILD) --corner $(CORNERS) --vbn $(BIAS_ENDS) --body $(BODY) --out $(BUILD)/$(BODY)/lib
+	$(PY) -m icdualrail.cli lib $(BUILD) --library --corner $(CORNERS) --vbn $(BIAS_ENDS) --body $(BODY) --out $(BUILD)/$(BODY)/lib
 
 # Verilog models with specify delays from the typical Liberty
 specify:
-	$(PY) -m icdualrail.cli specify $(BUILD) --body $(BODY) --lib $(BUILD)/$(BODY)/lib/icdr_$(BODY)_typ.lib
+	$(PY) -m icdualrail.cli specify $(BUILD) --library --body $(BODY) --lib $(BUILD)/$(BODY)/lib/icdr_$(BODY)_typ.lib
 
 # routed block from the built library
 block:
@@ -83,12 +83,28 @@ pictures:
 	mkdir -p $(BUILD)/pictures
 	$(KLAYOUT_PYTHON) scripts/pictures.py $(BUILD)/pictures $(BLOCK_FINAL).gds $(BUILD)/$(BODY)/gds/*.gds
 
-# committed views, equal to the built ones
+# the library's own views, staged apart from any cell that a user built into the same folder; the
+# rebuilt check compares the committed views with these
+LIBRARY := $(BUILD)/library/$(BODY)
+LIBERTY_LABELS := typ slow typ_rbb slow_rbb
+library:
+	rm -rf $(LIBRARY)
+	mkdir -p $(LIBRARY)/cdl $(LIBRARY)/lef $(LIBRARY)/verilog $(LIBRARY)/lib
+	cells="$$($(PY) -c 'from icdualrail.library import CELLS; print(*CELLS)')"; \
+	for cell in $$cells; do \
+	    cp $(BUILD)/$(BODY)/cdl/$$cell.cdl $(LIBRARY)/cdl/; \
+	    cp $(BUILD)/$(BODY)/lef/$$cell.lef $(LIBRARY)/lef/; \
+	    cp $(BUILD)/$(BODY)/verilog/$$cell.v $(LIBRARY)/verilog/; \
+	done
+	cp $(BUILD)/$(BODY)/lef/icdr_$(BODY)_site.lef $(LIBRARY)/lef/
+	for label in $(LIBERTY_LABELS); do cp $(BUILD)/$(BODY)/lib/icdr_$(BODY)_$$label.lib $(LIBRARY)/lib/; done
+
+# committed views, equal to the staged ones
 views:
 	for kind in cdl lef verilog lib; do \
 	    mkdir -p $$kind/$(BODY); \
 	    rm -f $$kind/$(BODY)/*; \
-	    cp $(BUILD)/$(BODY)/$$kind/* $$kind/$(BODY)/; \
+	    cp $(LIBRARY)/$$kind/* $$kind/$(BODY)/; \
 	done
 
 unit-test: venv
@@ -110,7 +126,7 @@ signoff:
 check:
 	$(STAGE) install $(MAKE) --no-print-directory venv
 	$(STAGE) build $(MAKE) --no-print-directory build
-	$(STAGE) characterisation $(MAKE) --no-print-directory lib specify
+	$(STAGE) characterisation $(MAKE) --no-print-directory lib specify library
 	$(STAGE) block $(MAKE) --no-print-directory block
 	$(STAGE) block-timing $(MAKE) --no-print-directory block-timing
 	$(STAGE) unit-tests $(MAKE) --no-print-directory unit-test

@@ -45,7 +45,16 @@ set-up and replaces the standard cells with the library. The platform's ``make_t
 
 The library has no single-rail buffer and one drive of each cell, and the block has no clock, so
 the flow's resizer repairs and clock-tree synthesis are turned into notes by
-``block/no_resize.tcl``. Port buffering and tie splitting are off for the same reason.
+``block/no_resize.tcl``. Port buffering and tie splitting are off for the same reason. The
+pending row ``plan:block:repair`` holds this open until the library has its own single-rail
+buffers.
+
+The block is made only of the cells in the Liberty it is given, so cells of your own in
+``build/vbn`` stay out of its platform. ``icdualrail check`` on a build folder routes a second,
+small block, ``icdr_cells``, with the same set-up in ``BUILD/vbn/block/``. It holds one instance
+of each cell of the folder, the fills included, with every signal pin on a port of its own, and
+the flow adds the endcaps and bias taps. Its core is at least 30 um wide (one group of Metal4
+straps past its 6 um offset), which also leaves room in each row for the ends and a tap.
 
 VREF reaches the bias taps through the Metal3 stripes. No cell of the block has a VREF pin yet, so
 whether the detailed router joins a special net's stripes to signal pins is still untried.

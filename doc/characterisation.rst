@@ -14,8 +14,13 @@ or one corner at one bias to standard output with::
     icdualrail lib build --corner slow --vbn=-0.4 > build/icdr_vbn_slow_rbb.lib
 
 Give ``--corner`` and ``--vbn`` comma-separated lists, with ``--out FOLDER``, to make several
-files in one pool of runs, as ``make lib`` does. The committed views in ``lib/vbn/`` must equal
-a fresh build, which signoff checks. The Verilog models in ``verilog/vbn/`` carry a ``specify``
+files in one pool of runs, as ``make lib`` does. ``icdualrail lib`` works on every cell in the
+folder you give it. It writes ``BUILD/vbn/extract.toml``, a signoff configuration of those cells
+with the library's limits, and ``signoff extract`` writes their netlists from the folder's own
+layouts into ``BUILD/vbn/extracted/``. A layout that does not match its schematic stops the
+command with signoff's line for it. ``make lib`` passes ``--library``, which keeps to the
+library's cells, so cells of your own in ``build/`` stay out of the library's Liberty. The
+committed views in ``lib/vbn/`` must equal a fresh build, which signoff checks. The Verilog models in ``verilog/vbn/`` carry a ``specify``
 block whose delays are read from the typical Liberty at 0 V by ``icdualrail specify``.
 
 Corners and body bias

@@ -249,6 +249,132 @@ the routed block of ``make check``.
        behind the first buffer's Y_N, every edge within 10 % or pessimistic (worst -1.5 %,
        largest pessimism +30.1 % on Y_N falling).
 
+Commands as a user types them
+-----------------------------
+
+A new user's trial of the commands, from a clean clone, found the cases in rows 1 to 7. Rows 8
+to 12 are the findings of a review of the plan for mending them, by a reviewer who had no part
+in it and worked cases through the plan before the code was written. Finding 13 of *Design
+review of the architecture* (section "Review of the changes after the first landing") is row 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - ``icdualrail cell dcvsl --pdn 'Y&A'`` (also ``VDD&A``, ``VBN|A``, ``VSS&A``) built a
+       subcircuit that named ``Y`` twice, which signoff's lvs refused. An input ``Q`` of a drive-2
+       cell would join the inner node of the same name.
+     - serious
+     - Inputs named ``Y``, ``VDD``, ``VSS``, ``VBN``, ``VREF``, ``Q`` or ``QN`` are refused in
+       ``Dcvsl`` (so from Python too), and a complement expression may name only the PDN's
+       inputs.
+     - ``tests/test_cli.py::test_refused_names_leave_build_alone`` (each name, every file of
+       a built library unchanged) and ``test_names_past_the_limits_are_built`` (``YA``,
+       ``VDDX``, ``QNA``).
+   * - 2
+     - ``--name ../escape`` lost the cell, ``--name 'has space'`` wrote a file name with a space,
+       ``--name dcvsl_buf_x1`` overwrote the library's buffer with an A&B cell, and
+       ``--drive 0`` built an x1 cell.
+     - serious
+     - A cell name is a letter followed by letters, digits and ``_``, and may not be a library
+       cell's. A drive must be 1 or 2, and 0 is no longer read as "not given".
+     - The same tests, with ``cell-``, ``1cell``, ``_cell`` and the empty name refused and
+       ``c``, ``cell_`` and ``dcvsl_buf_x12`` built, and drives 0 and 3 refused.
+   * - 3
+     - ``icdualrail check`` on an empty folder exited with 1, not 2.
+     - moderate
+     - ``check`` and ``lib`` stop with exit code 2 and one line when the folder holds no built
+       cell.
+     - ``tests/test_cli.py::test_check_on_an_empty_folder``.
+   * - 4
+     - ``icdualrail cell dcvsl --pdn '!B&A' --trees shared`` failed the kit's DRC (Act.c,
+       Gat.f, Cnt.j near (3.6, 2.1)) and LVS (5 NMOS in the layout, 4 in the schematic). The
+       last NMOS strip is drawn on to the right edge for the body reach, but the router's
+       GatPoly clearance used the strip's length before that, so a gate contact and its poly
+       crossed the longer diffusion and made a fifth transistor. ``A&B|!A&C`` (shared) failed
+       LVS with 11 NMOS against 10, and the same change mends it. ``(!C&(C|A)&(B|!B|A))`` (dual) and
+       ``((C|C|C)|(A&B)|(C|!A|!A))`` (shared) did not route in 20 rounds at any width.
+     - serious
+     - The router sees every Activ as drawn. When no width routes in 20 rounds, every width is
+       tried again with 60, so the library's cells keep their layouts.
+     - ``tests/test_dcvsl_cases.py`` builds the four expressions of
+       ``tests/cases/dcvsl_cases.toml`` and runs signoff's drc and lvs on them. All four pass,
+       so no case is listed as a miss.
+   * - 5
+     - ``icdualrail lib DIR`` and ``icdualrail check DIR`` extracted ``build/vbn/gds`` through
+       ``signoff/icdualrail.toml``, whatever DIR held: a GDS cut in half in DIR gave exit 0 and
+       the Liberty of ``build/``, and a new cell stopped ``lib`` because the configuration did not
+       list it. Had it been listed, signoff's liberty check would have failed for want of its
+       Liberty and the routed check for want of a block (finding 13), and both libraries'
+       netlists went to ``build/extracted``.
+     - serious
+     - The build writes its own configuration (``BUILD/vbn/signoff.toml`` for ``check``,
+       ``extract.toml`` for ``lib``) of the cells found, with the library's limits. ``check``
+       characterises the cells into ``BUILD/vbn/lib/``, gives their models delays, routes the
+       small block ``icdr_cells`` and runs signoff on it. Netlists go to
+       ``BUILD/vbn/extracted/``.
+     - ``tests/test_user_build.py``: ``cell dcvsl --pdn 'A&B' --drive 2`` into an empty folder,
+       ``check --corner typ`` ends in ``SIGNOFF PASS``, ``lib --corner typ`` holds the new cell,
+       and ``lib`` on a copy whose new cell is cut in half exits 2 with signoff's line for it.
+       ``tests/test_buildconfig.py`` checks the written configuration.
+   * - 6
+     - ``icdualrail check build/ --corner typ,slow``: "unrecognized arguments".
+     - moderate
+     - ``check`` takes ``--corner``, characterises and judges those corners, and refuses it
+       together with ``--config``.
+     - ``tests/test_cli.py::test_check_corner_option_is_parsed`` and the user's sequence above.
+   * - 7
+     - The pSD over the VBN ptap of ``bias_tap`` removed: the tap is n+ diffusion in the
+       p-well, and VBN reaches the body only through a diode. The cells' drc, lvs and the
+       static bench pass it.
+     - serious
+     - None needed in the cell. signoff's routed check catches it: its LVS finds the wells of
+       the block apart from VBN (1041 NMOS bodies), and its DRC reports LU.b.
+     - The fault ``bias_tap_psd_removed`` (``tests/faults/bias_tap_psd_removed.patch``, fails
+       ``routed``) in ``signoff/icdualrail.toml``.
+   * - 8
+     - Review finding 1. After ``make``, a user's cell in ``build/vbn`` stopped ``make specify``
+       (not in the library's Liberty) and failed signoff's rebuilt check (one built file more
+       than committed).
+     - serious
+     - ``make lib`` and ``make specify`` pass ``--library``. ``make library`` stages the
+       library's views in ``build/library/vbn/``, which the rebuilt entries read, and
+       ``make views`` copies from there.
+     - ``tests/test_user_build.py::test_make_keeps_user_cells_out``.
+   * - 9
+     - Review finding 2. ``check build/`` would have written its Liberty, with the user's
+       cells, over the library's ``icdr_vbn_typ.lib``.
+     - moderate
+     - ``check`` names its Liberty ``icdr_vbn_cells_CORNER.lib``.
+     - ``tests/test_user_build.py::test_check_signs_off_the_new_cell``.
+   * - 10
+     - Review finding 3. ``check --corner slow`` gave the small block's platform the typical
+       Liberty, which a scratch build does not have.
+     - moderate
+     - The block takes the typical Liberty when it was made, else the first corner's.
+     - ``tests/test_user_build.py::test_slow_only_check_gives_the_block_its_liberty``.
+   * - 11
+     - Review finding 4. A scratch folder holding only the new cell has no tap, endcap or
+       fill, so the user's three commands could not end in a routed block.
+     - serious
+     - ``check`` builds the missing ``bias_tap``, ``endcap``, ``fill_1`` and ``fill_2`` into
+       the folder and says so. It leaves existing files alone. ``lib`` needs none of them.
+     - The user's sequence in ``tests/test_user_build.py`` starts from an empty folder.
+   * - 12
+     - Review finding 5. ``--pdn BUF`` takes the default name ``dcvsl_buf_x1``, and
+       ``--name DCVSL_BUF_X1``, ``icdr_vbn_site`` or ``icdr_cells`` clash with a library cell
+       in LVS, the site LEF or the small block.
+     - serious
+     - The final name, default or given, is compared without case with the library's cells,
+       the site and both block names.
+     - ``tests/test_cli.py::test_refused_names_leave_build_alone``.
+
 Found while drawing the first cells
 -----------------------------------
 

@@ -21,9 +21,37 @@ Expressions
 
 An expression is written over the true rails of its inputs with ``&``, ``|``, ``!`` and
 parentheses. ``!A`` means the device gated by the complement rail ``A_N``. Input names are upper
-case and never end in ``_N``. Constant expressions, more than six inputs and any other operator
-are refused with a one-line error. The Verilog ``assign`` lines are written from the expression
+case and never end in ``_N``. The Verilog ``assign`` lines are written from the expression
 itself, never from the transistors, so a wrong tree shows up in signoff's logic check.
+
+The generator refuses, with a one-line error and exit code 2, and writes nothing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Refused
+     - Taken
+   * - expression
+     - a constant, more than six inputs, any operator but ``&``, ``|`` and ``!``
+     - up to six inputs
+   * - input name
+     - ``Y``, ``VDD``, ``VSS``, ``VBN``, ``VREF``, and ``Q`` and ``QN`` (the inner nodes of drive 2)
+     - any other, such as ``YA`` or ``VDDX``
+   * - ``--complement``
+     - an expression that is not the complement, or that names an input the PDN lacks
+     - the complement over the same inputs
+   * - ``--name``
+     - anything but a letter followed by letters, digits and ``_``; a name that equals, in any
+       case, a cell of the library, the site ``icdr_vbn_site`` or the blocks ``icdr_adder`` and
+       ``icdr_cells``; a name that starts with ``sg13g2_``
+     - ``c``, ``cell_``, ``dcvsl_buf_x12``
+   * - ``--drive``
+     - anything but 1 and 2
+     - 1, 2
+
+The name check applies to the default name too, so ``--pdn BUF`` (``dcvsl_buf_x1``) is refused.
+Case counts because SPICE and netgen ignore it.
 
 Static DCVSL
 ------------
@@ -73,8 +101,16 @@ may never hold neighbouring columns on one track, and two GatPoly pads of differ
 never sit on neighbouring tracks. Each net is routed with A* from its terminals, in a fixed
 order, and then reaches its pin. Each round routes all nets again, and a node that two nets
 shared costs more in every later round. After 20 rounds the cell fails, and the generator tries
-again with up to four more sites. The router draws only Metal1 and GatPoly, and the same input
-always gives the same wires.
+again with up to four more sites. When no width routes, it tries every width again with 60
+rounds, so a cell that routes in 20 keeps its layout. The router draws only Metal1 and GatPoly,
+and the same input always gives the same wires.
+
+GatPoly keeps clear of every Activ as drawn. The last NMOS strip runs on to the right side
+when its diffusion would end more than 0.4 um from the edge (the body reach of the row), and
+the router sees that longer strip.
+
+Expressions that once failed are kept in ``tests/cases/dcvsl_cases.toml``, and
+``tests/test_dcvsl_cases.py`` builds each and runs signoff's drc and lvs on it.
 
 Pins and pin access
 -------------------
@@ -89,5 +125,4 @@ that shares metal with another port counts no point. Run it alone with::
 
 It fails on any pin below two points that is not listed in ``signoff/pending`` as
 ``miss:pin_access:CELL/PIN`` with a reason, and when less than 95 % of the pins have two or more.
-``icdualrail check`` runs it after the rule-table check, then runs ``signoff run`` and prints its
-verdict line last. It exits non-zero when an own check fails, whatever signoff says.
+``icdualrail check`` runs it on the cells it judges, after the rule-table check.

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -67,6 +68,45 @@ def netlist(bits=BITS, name=DESIGN):
     return "\n".join(lines)
 
 
+def cells_netlist(circuits, name):
+    """Return a block with one instance of each cell, every signal pin on a port of its own.
+
+    Ports are named after the instance number and the pin, so no two differ only in case.
+    """
+    ports, declarations, instances = [], [], []
+    for number, circuit in enumerate(circuits):
+        connections = []
+        for port in circuit.ports:
+            if port.use != "SIGNAL":
+                continue
+            net = f"u{number}_{port.name}"
+            ports.append(net)
+            declarations.append(f"  {'input' if port.direction == 'INPUT' else 'output'} {net};")
+            connections.append(f".{port.name}({net})")
+        instances.append(f"  {circuit.name} u{number} ({', '.join(connections)});")
+    return "\n".join([
+        f"// {name}: one instance of each cell of a build",
+        "// Written by icdualrail from its block generator.",
+        f"module {name} ({', '.join(ports)});",
+        *declarations,
+        *instances,
+        "endmodule",
+        "",
+    ])
+
+
+def liberty_cells(path):
+    """Return the names of the cells in a Liberty file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BlockError(f"cannot read {path}: {error.strerror}") from None
+    names = re.findall(r"^\s*cell\s*\(\s*\"?([A-Za-z0-9_]+)\"?\s*\)", text, re.M)
+    if not names:
+        raise BlockError(f"{path} holds no cell")
+    return names
+
+
 def cell_area(lef_folder, names):
     """Return the total area of the named cells from their LEF sizes (um2)."""
     total = 0.0
@@ -80,11 +120,16 @@ def cell_area(lef_folder, names):
 
 
 def floorplan(t, area):
-    """Return (die, core) boxes in um: a square core on whole sites and pairs of rows."""
+    """Return (die, core) boxes in um: a square core on whole sites and pairs of rows.
+
+    A small core is widened to the least width that holds one group of Metal4 straps past its
+    offset, which also leaves room in each row for the endcaps and a bias tap.
+    """
     core_area = area / UTILISATION
     rows = 2 * math.ceil(math.sqrt(core_area) / (2 * t.height))
     height = rows * t.height
-    width = math.ceil(core_area / height / t.site_width) * t.site_width
+    least = STRIPE_PITCH + STRIPE_PITCH / 4
+    width = math.ceil(max(core_area / height, least) / t.site_width) * t.site_width
 
     # put the core on whole Metal2 and Metal1 tracks, measured from the die origin
     x0 = math.ceil(CORE_MARGIN / t.site_width) * t.site_width
@@ -193,8 +238,8 @@ def platform_config(t, views):
     ])
 
 
-def write_platform(folder, views, body="vbn"):
-    """Copy the kit's platform and add the library, its site, tracks, grid and taps."""
+def write_platform(folder, views, body, liberty):
+    """Copy the kit's platform and add the cells of a Liberty file, their site, tracks, grid and taps."""
     flow = os.environ.get("FLOW_HOME")
     if not flow:
         raise BlockError("FLOW_HOME is not set")
@@ -213,22 +258,25 @@ def write_platform(folder, views, body="vbn"):
             (folder / item).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(source, folder / item)
 
-    # the library: one LEF with the site first, the typical Liberty and every cell's GDS
+    # the cells of the Liberty only, so that other cells built beside them stay out: one LEF with
+    # the site first, the Liberty and each cell's GDS
     views = Path(views)
-    lef_files = sorted((views / "lef").glob("*.lef"))
-    site = [path for path in lef_files if path.stem == t.site]
-    cells = [path for path in lef_files if path.stem != t.site]
-    if not site or not cells:
-        raise BlockError(f"no site or cell LEF in {views / 'lef'}")
-    parts = [site[0].read_text().replace("END LIBRARY\n", "")]
-    parts += [path.read_text().split("\n", 3)[3].replace("END LIBRARY\n", "") for path in cells]
+    names = sorted(liberty_cells(liberty))
+    site = views / "lef" / f"{t.site}.lef"
+    missing = [path for path in [site] + [views / kind / f"{name}.{kind}" for name in names for kind in ("lef", "gds")]
+               if not path.is_file()]
+    if missing:
+        raise BlockError(f"{missing[0]} is missing")
+    parts = [site.read_text().replace("END LIBRARY\n", "")]
+    parts += [(views / "lef" / f"{name}.lef").read_text().split("\n", 3)[3].replace("END LIBRARY\n", "")
+              for name in names]
     (folder / "lef" / f"icdr_{body}.lef").write_text("".join(parts) + "END LIBRARY\n")
     (folder / "lib").mkdir()
-    shutil.copy(views / "lib" / f"icdr_{body}_typ.lib", folder / "lib" / f"icdr_{body}_typ.lib")
+    shutil.copy(liberty, folder / "lib" / f"icdr_{body}_typ.lib")
     (folder / "gds").mkdir()
-    for path in sorted((views / "gds").glob("*.gds")):
-        shutil.copy(path, folder / "gds" / path.name)
-    return t, [path.stem for path in cells]
+    for name in names:
+        shutil.copy(views / "gds" / f"{name}.gds", folder / "gds" / f"{name}.gds")
+    return t, names
 
 
 def constraints(name=DESIGN):
@@ -243,18 +291,27 @@ def constraints(name=DESIGN):
     ])
 
 
-def write_block(folder, views, body="vbn", bits=BITS):
-    """Write the platform copy, the netlist, the constraints and the flow's design configuration."""
+def write_block(folder, views, body="vbn", bits=BITS, text=None, design=DESIGN, liberty=None):
+    """Write the platform copy, the netlist, the constraints and the flow's design configuration.
+
+    The netlist is the adder of the given bits unless text gives another, and the cells are those
+    of the Liberty file, the build's typical one unless liberty names another.
+    """
     # paths stay relative to the project's root, where the flow runs, so that a copy of the project
     # writes into its own build folder
     folder = Path(folder)
     platform = folder / "platform"
-    t, cells = write_platform(platform, views, body)
+    liberty = Path(liberty) if liberty else Path(views) / "lib" / f"icdr_{body}_typ.lib"
+    t, cells = write_platform(platform, views, body, liberty)
 
     # size the core from the cells of the netlist
-    text = netlist(bits)
+    text = text if text is not None else netlist(bits, design)
     used = [line.split()[0] for line in text.splitlines() if line.startswith("  ") and "(" in line
             and line.split()[0] in cells]
+    unknown = sorted({line.split()[0] for line in text.splitlines() if line.startswith("  ") and "(" in line
+                      and line.split()[0] not in ("input", "output", "wire") and line.split()[0] not in cells})
+    if unknown:
+        raise BlockError(f"cell {unknown[0]} of the netlist is not in {liberty}")
     die, core = floorplan(t, cell_area(Path(views) / "lef", used))
     (platform / "make_tracks.tcl").write_text(tracks(t))
     (platform / "pdn.tcl").write_text(pdn(t, core))
@@ -262,16 +319,16 @@ def write_block(folder, views, body="vbn", bits=BITS):
     (platform / "config.mk").write_text(platform_config(t, views))
 
     # design
-    (folder / f"{DESIGN}.v").write_text(text)
-    (folder / "constraint.sdc").write_text(constraints())
+    (folder / f"{design}.v").write_text(text)
+    (folder / "constraint.sdc").write_text(constraints(design))
     (folder / "config.mk").write_text("\n".join([
-        f"# Flow configuration of {DESIGN}, written by icdualrail",
-        f"export DESIGN_NAME = {DESIGN}",
+        f"# Flow configuration of {design}, written by icdualrail",
+        f"export DESIGN_NAME = {design}",
         "export PLATFORM = ihp-sg13g2",
         f"export PLATFORM_DIR = {platform}",
         f"export WORK_HOME = {folder}",
-        f"export VERILOG_FILES = {folder / (DESIGN + '.v')}",
-        f"export SYNTH_NETLIST_FILES = {folder / (DESIGN + '.v')}",
+        f"export VERILOG_FILES = {folder / (design + '.v')}",
+        f"export SYNTH_NETLIST_FILES = {folder / (design + '.v')}",
         f"export SDC_FILE = {folder / 'constraint.sdc'}",
         f"export DIE_AREA = {' '.join(f'{value:g}' for value in die)}",
         f"export CORE_AREA = {' '.join(f'{value:g}' for value in core)}",

@@ -2,6 +2,7 @@
 
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from icdualrail import pinaccess
@@ -20,10 +21,10 @@ def rule_table():
     return result.returncode == 0
 
 
-def pin_access(build, body, pending):
-    """Run the pin-access report on the built library; return whether it passed."""
-    print(f"check: pin access of {build}/{body}", flush=True)
-    return pinaccess.main(["--build", str(build), "--body", body, "--pending", str(pending)]) == 0
+def pin_access(build, body, pending, cells):
+    """Run the pin-access report on the named cells of a build; return whether it passed."""
+    print(f"check: pin access of {len(cells)} cells in {build}/{body}", flush=True)
+    return pinaccess.main(["--build", str(build), "--body", body, "--pending", str(pending), *cells]) == 0
 
 
 def isolation(block, body):
@@ -41,11 +42,12 @@ def isolation(block, body):
     return not problems
 
 
-def signoff(config):
+def signoff(config, out=None):
     """Run signoff on a configuration and return (exit code, its last line)."""
-    print(f"check: signoff run {config}", flush=True)
+    command = ["signoff", "run", str(config)] + (["--out", str(out)] if out else [])
+    print(f"check: {' '.join(command)}", flush=True)
     try:
-        process = subprocess.Popen(["signoff", "run", str(config)], stdout=subprocess.PIPE,
+        process = subprocess.Popen(command, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True)
     except OSError as error:
         return None, f"signoff could not start: {error}"
@@ -57,15 +59,25 @@ def signoff(config):
     return process.wait(), last
 
 
-def run(build, body, config, pending, block):
-    """Run the own checks, then signoff; return the exit code."""
+def configured_cells(config):
+    """Return the cells that a configuration lists, or None when it cannot be read."""
+    try:
+        return list(tomllib.loads(Path(config).read_text())["library"]["cells"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        print(f"check: cannot read the cells of {config}: {error}")
+        return None
+
+
+def run(build, body, config, pending, block, cells=None, out=None):
+    """Run the own checks on the configuration's cells, then signoff; return the exit code."""
+    cells = cells if cells is not None else configured_cells(config)
     own = {
         "rule table": rule_table(),
-        "pin access": pin_access(build, body, pending),
+        "pin access": cells is not None and pin_access(build, body, pending, cells),
         "isolation ring": isolation(block, body),
     }
     summary = ", ".join(f"{name} {'PASS' if passed else 'FAIL'}" for name, passed in own.items())
-    code, last = signoff(config)
+    code, last = signoff(config, out)
     print(f"check: own checks: {summary}")
     print(last)
     if not all(own.values()):

@@ -2,6 +2,8 @@
 
 import argparse
 import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +15,9 @@ from icdualrail.logic import LogicError
 from icdualrail.rules import RuleError
 
 STYLES = ("dcvsl",)
+
+# name prefix of the kit's standard cells
+KIT_PREFIX = "sg13g2_"
 
 
 class CommandError(Exception):
@@ -46,6 +51,13 @@ def build_cells(args):
         print(f"wrote {path}")
 
 
+def taken_names(body):
+    """Return the names that a new cell must not take: the library's cells, its site and its blocks."""
+    from icdualrail import block, buildconfig
+
+    return [*library.CELLS, f"icdr_{body}_site", block.DESIGN, buildconfig.BLOCK_DESIGN]
+
+
 def build_one(args):
     """Build one cell of the library by name, or a new cell of a style."""
     if args.style not in STYLES:
@@ -58,8 +70,20 @@ def build_one(args):
     if args.pdn is None:
         raise CommandError(f"style {args.style} needs --pdn")
     try:
-        built = Dcvsl(args.pdn, drive=args.drive or 1, body=args.body, trees=args.trees or "dual",
-                      complement=args.complement, name=args.name).build()
+        cell = Dcvsl(args.pdn, drive=1 if args.drive is None else args.drive, body=args.body,
+                     trees=args.trees or "dual", complement=args.complement, name=args.name)
+    except (LogicError, DcvslError) as error:
+        raise CommandError(str(error)) from None
+
+    # a new cell never takes the name of a library cell, site or block, in any case, because SPICE
+    # and netgen ignore case
+    taken = [name for name in taken_names(args.body) if name.lower() == cell.name.lower()]
+    if taken:
+        raise CommandError(f"cell name {cell.name} is taken by the library's {taken[0]}; give the new cell another --name")
+    if cell.name.lower().startswith(KIT_PREFIX):
+        raise CommandError(f"cell name {cell.name} starts like the kit's cells ({KIT_PREFIX}); give another --name")
+    try:
+        built = cell.build()
         template = templates.build(args.body)
         written = library.write_views([(built.circuit, built.drawing, template)], args.out)
     except (LogicError, DcvslError, templates.TemplateError, library.BuildError) as error:
@@ -68,70 +92,97 @@ def build_one(args):
         print(f"wrote {path}")
 
 
-def lib(args):
-    """Characterise every cell of a build at each corner and body bias, and print or write its Liberty."""
+def characterised(build, body, corners, cells, jobs, prefix=None):
+    """Characterise the cells of a build at every corner and return {label: Liberty text}."""
     from icdualrail.char import liberty
     from icdualrail.char.library import characterise_library
-    from icdualrail.char.run import CharError, corner, label
+    from icdualrail.char.run import CharError, label
 
-    try:
-        corners = [corner(name, vbn) for name in args.corner.split(",") for vbn in args.vbn.split(",")]
-    except CharError as error:
-        raise CommandError(str(error)) from None
     labels = [label(item) for item in corners]
     if len(set(labels)) != len(labels):
-        raise CommandError(f"a corner or body bias is named twice in --corner {args.corner} --vbn {args.vbn}")
-    if len(corners) > 1 and not args.out:
-        raise CommandError("more than one corner or body bias needs --out FOLDER")
+        raise CommandError(f"a corner or body bias is named twice: {', '.join(labels)}")
     try:
-        found = characterise_library(args.build, args.body, corners, args.config, args.jobs,
+        found = characterise_library(build, body, corners, cells, jobs,
                                      log=lambda line: print(line, file=sys.stderr, flush=True))
-        texts = {name: liberty.write(f"icdr_{args.body}_{name}", item, found[name])
-                 for name, item in zip(labels, corners)}
+        prefix = prefix or f"icdr_{body}"
+        return {name: liberty.write(f"{prefix}_{name}", item, found[name]) for name, item in zip(labels, corners)}
     except (CharError, liberty.LibertyError) as error:
         raise CommandError(str(error)) from None
-    if not args.out:
-        sys.stdout.write(texts[labels[0]])
-        return
 
-    # write every file beside its target first, so that a failure leaves the old ones whole
-    folder = Path(args.out)
+
+def write_liberty(folder, prefix, texts):
+    """Write one Liberty file per corner, each beside its target first, so that a failure leaves the old ones whole."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name, text in texts.items():
-        (folder / f"icdr_{args.body}_{name}.lib.new").write_text(text)
+        (folder / f"{prefix}_{name}.lib.new").write_text(text)
+    written = []
     for name in texts:
-        path = folder / f"icdr_{args.body}_{name}.lib"
-        os.replace(folder / f"icdr_{args.body}_{name}.lib.new", path)
+        path = folder / f"{prefix}_{name}.lib"
+        os.replace(folder / f"{prefix}_{name}.lib.new", path)
+        written.append(path)
+    return written
+
+
+def corners_of(names, biases="0"):
+    """Return the characterisation corners of comma-separated corner names and body biases."""
+    from icdualrail.char.run import CharError, corner
+
+    try:
+        return [corner(name, vbn) for name in names.split(",") for vbn in biases.split(",")]
+    except CharError as error:
+        raise CommandError(str(error)) from None
+
+
+def lib(args):
+    """Characterise every cell of a build at each corner and body bias, and print or write its Liberty."""
+    corners = corners_of(args.corner, args.vbn)
+    if len(corners) > 1 and not args.out:
+        raise CommandError("more than one corner or body bias needs --out FOLDER")
+    cells = list(library.CELLS) if args.library else None
+    texts = characterised(args.build, args.body, corners, cells, args.jobs)
+    if not args.out:
+        sys.stdout.write(next(iter(texts.values())))
+        return
+    for path in write_liberty(args.out, f"icdr_{args.body}", texts):
         print(f"wrote {path}")
 
 
 def specify(args):
     """Rewrite the Verilog models of a build with specify delays from the typical Liberty."""
+    for path in add_delays(args.build, args.body, args.lib, list(library.CELLS) if args.library else None):
+        print(f"wrote {path}")
+
+
+def add_delays(build, body, lib_path, cells=None):
+    """Rewrite the Verilog models of the named cells of a build, or of all, with delays from a Liberty file."""
     from icdualrail.char import liberty
     from icdualrail.char.run import CharError
     from icdualrail.char.views import read_cell
     from icdualrail.views import verilog
 
     try:
-        text = Path(args.lib).read_text()
+        text = Path(lib_path).read_text()
     except OSError as error:
-        raise CommandError(f"cannot read {args.lib}: {error.strerror}") from None
+        raise CommandError(f"cannot read {lib_path}: {error.strerror}") from None
     try:
-        cells = liberty.read(text).cells
-        folder = Path(args.build) / args.body / "verilog"
+        found = liberty.read(text).cells
+        folder = Path(build) / body / "verilog"
         models = {}
         for path in sorted(folder.glob("*.v")):
-            circuit, _ = read_cell(args.build, args.body, path.stem)
-            if path.stem not in cells:
-                raise CommandError(f"{path.stem} is not in {args.lib}")
-            models[path] = verilog.model(circuit, cells[path.stem])
+            if cells is not None and path.stem not in cells:
+                continue
+            circuit, _ = read_cell(build, body, path.stem)
+            if path.stem not in found:
+                raise CommandError(f"{path.stem} is not in {lib_path}")
+            models[path] = verilog.model(circuit, found[path.stem])
     except (liberty.LibertyError, CharError, verilog.VerilogError) as error:
         raise CommandError(str(error)) from None
     if not models:
         raise CommandError(f"no Verilog model in {folder}")
     for path, text in models.items():
         path.write_text(text)
-        print(f"wrote {path}")
+    return list(models)
 
 
 def make_block(args):
@@ -161,12 +212,101 @@ def ring(args):
 
 
 def check(args):
-    """Run the own checks on a build, then signoff, whose verdict line comes last."""
-    if not Path(args.build).is_dir():
-        raise CommandError(f"build folder {args.build} is missing")
-    if not Path(args.config).is_file():
-        raise CommandError(f"configuration {args.config} is missing")
-    raise SystemExit(own_checks.run(args.build, args.body, args.config, args.pending, args.block))
+    """Run the own checks on a build, then signoff, whose verdict line comes last.
+
+    With --config the configuration is taken as it is, with its own folders. Without it the build's
+    cells are characterised, routed in a small block and judged through a configuration written for them.
+    """
+    if args.config:
+        if args.corner:
+            raise CommandError("--corner picks the corners of a build's own configuration, not of --config")
+        if not Path(args.config).is_file():
+            raise CommandError(f"configuration {args.config} is missing")
+        build = args.build or "build"
+        if not Path(build).is_dir():
+            raise CommandError(f"build folder {build} is missing")
+        raise SystemExit(own_checks.run(build, args.body, args.config, args.pending, args.block))
+    raise SystemExit(check_build(args.build or "build", args.body, args.corner or "typ,slow", args.pending, args.jobs))
+
+
+def check_build(build, body, corner_names, pending, jobs):
+    """Characterise, route and judge the cells of a build; return the exit code."""
+    from icdualrail import block, buildconfig
+    from icdualrail.char.views import read_cell
+    from icdualrail.char.run import CharError
+
+    if not Path(build).is_dir():
+        raise CommandError(f"build folder {build} is missing")
+    corners = corners_of(corner_names)
+    try:
+        cells = buildconfig.found_cells(build, body)
+        missing = buildconfig.missing_helpers(build, body)
+        settings = buildconfig.library_config()["library"]
+    except (buildconfig.ConfigError, KeyError) as error:
+        raise CommandError(str(error)) from None
+    folder = Path(build) / body
+
+    # build the tap, ends and fill that a routed row needs where the build lacks them
+    if missing:
+        try:
+            written = library.write_views(library.make_cells(missing, body), build)
+        except library.BuildError as error:
+            raise CommandError(str(error)) from None
+        for path in written:
+            print(f"check: wrote {path}", flush=True)
+        cells = sorted(cells + missing)
+
+    # characterise every cell at the chosen corners, under names of their own so that the library's
+    # Liberty in the same folder is left alone
+    print(f"check: characterising {len(cells)} cells of {folder} at {corner_names}", flush=True)
+    prefix = buildconfig.liberty_prefix(body)
+    texts = characterised(build, body, corners, None, jobs, prefix)
+    for path in write_liberty(folder / "lib", prefix, texts):
+        print(f"check: wrote {path}", flush=True)
+
+    # give the models their delays, from the typical Liberty when it was made
+    timing = "typ" if "typ" in texts else next(iter(texts))
+    for path in add_delays(build, body, folder / "lib" / f"{prefix}_{timing}.lib"):
+        print(f"check: wrote {path}", flush=True)
+
+    # route a small block that holds each row cell once, from scratch; the tapcell step places taps and ends
+    shutil.rmtree(folder / "block", ignore_errors=True)
+    placed = [name for name in cells if name not in (settings.get("tap"), settings.get("endcap"))]
+    try:
+        circuits = [read_cell(build, body, name)[0] for name in placed]
+        text = block.cells_netlist(circuits, buildconfig.BLOCK_DESIGN)
+        config, die, _ = block.write_block(folder / "block", folder, body, text=text, design=buildconfig.BLOCK_DESIGN,
+                                           liberty=folder / "lib" / f"{prefix}_{timing}.lib")
+    except (CharError, block.BlockError, OSError) as error:
+        raise CommandError(str(error)) from None
+    print(f"check: routing {buildconfig.BLOCK_DESIGN} ({len(placed)} cells, die {die[2]:g} x {die[3]:g} um) "
+          f"with the flow scripts, log in {folder / 'block' / 'flow.log'}", flush=True)
+    if not route_block(config, folder / "block" / "flow.log"):
+        print(f"check: the flow did not finish; see {folder / 'block' / 'flow.log'}")
+        print("check: own checks: not run, because the block was not routed")
+        return 1
+
+    # judge the build through its own configuration
+    try:
+        path = buildconfig.write(build, body, cells, list(texts))
+    except buildconfig.ConfigError as error:
+        raise CommandError(str(error)) from None
+    print(f"check: wrote {path}", flush=True)
+    return own_checks.run(build, body, path, pending, buildconfig.block_final(build, body), cells=cells,
+                          out=folder / "signoff")
+
+
+def route_block(config, log):
+    """Run the flow scripts to the finished block, with their output in a log; return whether they passed."""
+    command = ["make", "--no-print-directory", "-f", f"{os.environ['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={config}",
+               "finish"]
+    with open(log, "w") as output:
+        try:
+            result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT)
+        except OSError as error:
+            print(f"check: the flow could not start: {error.strerror}")
+            return False
+    return result.returncode == 0
 
 
 class Parser(argparse.ArgumentParser):
@@ -211,13 +351,14 @@ def parser():
     characterise.add_argument("--vbn", default="0", help="body bias in volts, from -0.4 to 0, comma-separated")
     characterise.add_argument("--out", help="folder for one Liberty file per corner and body bias")
     characterise.add_argument("--body", default="vbn")
-    characterise.add_argument("--config", default="signoff/icdualrail.toml")
+    characterise.add_argument("--library", action="store_true", help="only the library's own cells")
     characterise.add_argument("--jobs", type=int)
     characterise.set_defaults(run=lib)
 
     delays = commands.add_parser("specify", help="add specify delays from the typical Liberty to a build's models")
     delays.add_argument("build", nargs="?", default="build")
     delays.add_argument("--lib", required=True)
+    delays.add_argument("--library", action="store_true", help="only the library's own cells")
     delays.add_argument("--body", default="vbn")
     delays.set_defaults(run=specify)
 
@@ -235,11 +376,14 @@ def parser():
     rings.set_defaults(run=ring)
 
     checks = commands.add_parser("check", help="run the own checks on a build, then signoff")
-    checks.add_argument("build", nargs="?", default="build")
+    checks.add_argument("build", nargs="?")
+    checks.add_argument("--corner", help="typ, slow or both, comma-separated (default both)")
     checks.add_argument("--body", default="vbn")
-    checks.add_argument("--config", default="signoff/icdualrail.toml")
+    checks.add_argument("--config", help="a configuration to run as it is, instead of the build's own")
     checks.add_argument("--pending", default="signoff/pending")
-    checks.add_argument("--block", default="build/block/results/ihp-sg13g2/icdr_adder/base/6_final")
+    checks.add_argument("--block", default="build/block/results/ihp-sg13g2/icdr_adder/base/6_final",
+                        help="the routed block of --config")
+    checks.add_argument("--jobs", type=int)
     checks.set_defaults(run=check)
     return top
 

@@ -118,7 +118,7 @@ def overlaps_with_gap(box, other, gap):
                 or box[3] + gap <= other[1] or other[3] + gap <= box[1])
 
 
-def generate(circuit, template, primitives, spare_sites=0):
+def generate(circuit, template, primitives, spare_sites=0, rounds=None):
     """Place, route and draw a logic cell of the vbn library from its circuit."""
     from icdualrail import place as placer
     from icdualrail import route as router
@@ -174,8 +174,15 @@ def generate(circuit, template, primitives, spare_sites=0):
         box = (x - M1_PAD_HALF, y - M1_HALF, x + M1_PAD_HALF, y + M1_HALF)
         return not overlaps_with_gap(box, vbn_pad, r["M1.b"])
 
-    # GatPoly may sit where its contact pad keeps Gat.d from every Activ
-    activ = [(x_of(strip.start) - reach, x_of(strip.end) + reach) + zone[id(strip)] for strip in placement.strips]
+    # Activ of each strip as drawn: the rightmost NMOS strip runs on to the side when the p-well
+    # diffusion would otherwise end too far from the right edge
+    span = {id(strip): (x_of(strip.start) - reach, x_of(strip.end) + reach) for strip in placement.strips}
+    rightmost = max((strip for strip in placement.strips if strip.kind == "nmos"), key=lambda s: s.end)
+    if width - span[id(rightmost)][1] > t.side_well_reach:
+        span[id(rightmost)] = (span[id(rightmost)][0], width - t.side_activ)
+
+    # GatPoly may sit where its contact pad keeps Gat.d from every Activ as drawn
+    activ = [span[id(strip)] + zone[id(strip)] for strip in placement.strips]
     activ.append((tap_left, tap_right, tap_low, tap_high))
     clear = POLY_PAD_HALF + r["Gat.d"]
 
@@ -252,7 +259,7 @@ def generate(circuit, template, primitives, spare_sites=0):
     def pin_candidates(net, engine, tree):
         return pin_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree, pin_cache)
 
-    engine = router.Router(grid, nets, reserved, pin_candidates, no_pad)
+    engine = router.Router(grid, nets, reserved, pin_candidates, no_pad, rounds or router.ROUNDS)
     try:
         routes = engine.route()
     except router.RouteError as error:
@@ -264,12 +271,9 @@ def generate(circuit, template, primitives, spare_sites=0):
     p.cont(drawing, tap_x, tap_y)
     drawing.rect("Metal1", *vbn_pad, net="VBN")
     drawing.label("Metal1", tap_x, tap_y, "VBN")
-    rightmost = max((strip for strip in placement.strips if strip.kind == "nmos"), key=lambda s: s.end)
     for strip in placement.strips:
         y_low, y_high = zone[id(strip)]
-        x_low, x_high = x_of(strip.start) - reach, x_of(strip.end) + reach
-        if strip is rightmost and width - x_high > t.side_well_reach:
-            x_high = width - t.side_activ
+        x_low, x_high = span[id(strip)]
         gate_xs = [x_of(strip.column_of_gate(index)) for index in range(len(strip.devices))]
         p.mos(drawing, x_low, x_high, y_low, y_high, gate_xs, y_low, y_high)
     draw_routes(drawing, routes, grid, x_of, y_of, t, p, zone, placement, sd_nodes)

@@ -12,8 +12,10 @@ HIGHEST_TRACK = 12
 # costs per grid step
 COST = {"m1_h": 1.0, "m1_v": 1.6, "poly_h": 3.0, "poly_v": 4.0, "contact": 3.0, "gate": 1.0, "rail": 1.0}
 
-# rip-up and retry rounds, and pin places tried per net
+# rip-up and retry rounds, a longer run for a cell that no width routes in the first, and pin
+# places tried per net
 ROUNDS = 20
+MORE_ROUNDS = 60
 PIN_TRIES = 8
 
 # a contested node costs this much more each time a net is ripped up over it
@@ -119,8 +121,9 @@ class Router:
     rounds is fixed, so the same input always gives the same wires.
     """
 
-    def __init__(self, grid, nets, reserved=None, pin_candidates=None, no_pad=None):
+    def __init__(self, grid, nets, reserved=None, pin_candidates=None, no_pad=None, rounds=ROUNDS):
         self.grid = grid
+        self.rounds = rounds
         self.nets = {net.name: net for net in nets}
         self.order = [net.name for net in nets]
         self.reserved = dict(reserved or {})
@@ -290,9 +293,9 @@ class Router:
         return found
 
     def route(self):
-        """Route every net, then rip up and retry for at most ROUNDS rounds."""
+        """Route every net, then rip up and retry for at most the router's rounds."""
         routed = {}
-        for number in range(1, ROUNDS + 1):
+        for number in range(1, self.rounds + 1):
             for name in self.order:
                 if name in routed:
                     self.occupy(name, routed[name][0], add=False)
@@ -305,7 +308,7 @@ class Router:
                 self.history[node] += HISTORY
             self.present *= PRESENT_GROWTH
         nets = sorted({net for node in collisions for net in self.usage.get(node, ())})
-        raise RouteError(f"nets {', '.join(nets)} still collide after {ROUNDS} rounds")
+        raise RouteError(f"nets {', '.join(nets)} still collide after {self.rounds} rounds")
 
     def result(self, routed, rounds):
         routes = Routes(rounds=rounds)

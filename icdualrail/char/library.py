@@ -2,56 +2,55 @@
 
 import os
 import subprocess
-import tomllib
 from pathlib import Path
 
+from icdualrail import buildconfig
 from icdualrail.char.run import CharError, characterise_all, label
 from icdualrail.char.views import read_cell
 
 
-def configured_cells(config):
-    """Return the cells that a signoff configuration lists."""
+def extract(config, names, folder, log_folder):
+    """Write the extracted netlists of the named cells with signoff into folder, and return their paths."""
+    command = ["signoff", "extract", str(config), *names, "--to", str(folder), "--out", str(log_folder)]
     try:
-        data = tomllib.loads(Path(config).read_text())
-        return list(data["library"]["cells"])
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise CharError(f"cannot read the cell list of {config}: {error}") from None
-
-
-def extract(config, names):
-    """Write the extracted netlists with signoff, which the characteriser must simulate."""
-    try:
-        result = subprocess.run(["signoff", "extract", str(config), *names], capture_output=True, text=True)
+        result = subprocess.run(command, capture_output=True, text=True)
     except OSError as error:
         raise CharError(f"signoff extract could not start: {error.strerror}") from None
     if result.returncode != 0:
         lines = (result.stdout + result.stderr).strip().splitlines() or ["no output"]
-        raise CharError(f"signoff extract failed: {lines[-1]}")
-    return {name: Path("build") / "extracted" / f"{name}.spice" for name in names}
+        failed = [line for line in lines if line.startswith(("FAIL", "ERROR"))]
+        raise CharError(f"signoff extract failed: {(failed or lines)[-1]}")
+    paths = {name: Path(folder) / f"{name}.spice" for name in names}
+    missing = [name for name, path in paths.items() if not path.is_file()]
+    if missing:
+        raise CharError(f"signoff extract wrote no netlist of {missing[0]} in {folder}")
+    return paths
 
 
-def characterise_library(build, body, corners, config, jobs=None, log=print):
-    """Return {corner: model.Cell figures of every cell in the build}, with all runs spread over the cores.
+def characterise_library(build, body, corners, cells=None, jobs=None, log=print):
+    """Return {corner: model.Cell figures of the named cells of a build, or of all}, with all runs spread over the cores.
 
-    Every corner is a characterisation corner with its body bias (run.corner), and each cell's
-    netlist is extracted once for all of them.
+    Every corner is a characterisation corner with its body bias (run.corner). Each cell is
+    extracted once from the build's own layout, through the configuration that the build writes
+    for its cells, into BUILD/BODY/extracted.
     """
-    folder = Path(build) / body / "gds"
-    names = sorted(path.stem for path in folder.glob("*.gds")) if folder.is_dir() else []
-    if not names:
-        raise CharError(f"no built cell in {folder}")
-    listed = configured_cells(config)
-    unknown = [name for name in names if name not in listed]
-    if unknown:
-        raise CharError(f"cell {unknown[0]} is not in {config}, so signoff cannot extract it")
+    try:
+        found = buildconfig.found_cells(build, body)
+        names = found if cells is None else [name for name in found if name in cells]
+        if not names:
+            raise CharError(f"none of the cells asked for is built in {Path(build) / body / 'gds'}")
+        config = buildconfig.write(build, body, names, [], routed=False, name="extract.toml")
+    except buildconfig.ConfigError as error:
+        raise CharError(str(error)) from None
 
     # extract once, then simulate every cell at every corner in one pool
-    log(f"lib: extracting {len(names)} cells with signoff")
-    netlists = extract(config, names)
+    log(f"lib: extracting {len(names)} cells of {Path(build) / body} with signoff")
+    folder = Path(build) / body
+    netlists = extract(config, names, folder / "extracted", folder / "extract")
     views = {name: read_cell(build, body, name) for name in names}
-    items = [(views[name][0], netlists[name], corner, Path(build) / "char" / label(corner) / name, views[name][1])
+    items = [(views[name][0], netlists[name], corner, Path(build) / "char" / body / label(corner) / name, views[name][1])
              for corner in corners for name in names]
     jobs = jobs or len(os.sched_getaffinity(0)) or 1
     log(f"lib: {len(items)} cells and corners on {jobs} workers")
-    cells = characterise_all(items, jobs, log)
-    return {label(corner): cells[number * len(names):(number + 1) * len(names)] for number, corner in enumerate(corners)}
+    results = characterise_all(items, jobs, log)
+    return {label(corner): results[number * len(names):(number + 1) * len(names)] for number, corner in enumerate(corners)}

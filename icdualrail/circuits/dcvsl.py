@@ -9,6 +9,7 @@ from icdualrail.circuit import Circuit, Port
 from icdualrail.circuits.bias import POWER
 from icdualrail.devices import GATE_LENGTH, Device, Primitives
 from icdualrail.layout import GenerateError, generate
+from icdualrail.route import MORE_ROUNDS, ROUNDS
 from icdualrail.views import cdl, lef, verilog
 
 # device widths (um): tree NMOS, cross-coupled PMOS loads, output inverters
@@ -19,6 +20,13 @@ INVERTER_PMOS = 1.20
 
 TREES = ("dual", "shared")
 DRIVES = (1, 2)
+
+# nets that an input must not be named after: the cell's outputs and supplies, the library's
+# reference, and the inner nodes of drive 2
+RESERVED = ("Y", "Y_N", "VDD", "VSS", "VBN", "VREF", "Q", "QN")
+
+# a cell name that every view and tool takes as it is
+CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 # spare sites the generator may add when a cell does not route at its least width
 SPARE_SITES = 4
@@ -65,6 +73,10 @@ class Dcvsl:
 
     def __init__(self, pdn, drive=1, body="vbn", trees="dual", complement=None, name=None):
         self.expression = logic.parse(pdn)
+        for item in logic.inputs(self.expression):
+            if item in RESERVED:
+                raise DcvslError(f"input {item} is named like a port, supply or inner node of the cell; "
+                                 f"name it otherwise")
         if isinstance(drive, bool) or not isinstance(drive, int) or drive not in DRIVES:
             raise DcvslError(f"drive {drive!r} is not one of {', '.join(map(str, DRIVES))}")
         if body not in templates.BODIES:
@@ -74,11 +86,16 @@ class Dcvsl:
         self.complement = logic.parse(complement) if complement else None
         if self.complement is not None:
             names = logic.inputs(self.expression)
+            stray = [item for item in logic.inputs(self.complement) if item not in names]
+            if stray:
+                raise DcvslError(f"the complement expression names {stray[0]}, which the PDN does not")
             for values, result in logic.truth_table(self.expression):
                 if logic.evaluate(self.complement, dict(zip(names, values))) == result:
                     raise DcvslError("the complement expression is not the complement of the PDN")
         self.drive, self.body, self.trees = drive, body, trees
-        self.name = name or f"dcvsl_{slug(self.expression)}_x{drive}"
+        self.name = f"dcvsl_{slug(self.expression)}_x{drive}" if name is None else name
+        if not isinstance(self.name, str) or not CELL_NAME.fullmatch(self.name):
+            raise DcvslError(f"cell name {self.name!r} is not a plain identifier (a letter, then letters, digits or _)")
 
     # circuit
 
@@ -184,11 +201,14 @@ class Dcvsl:
         circuit = self.circuit()
         template = templates.build(self.body, rules)
         primitives = Primitives(rules)
-        attempts = range(SPARE_SITES + 1) if spare_sites is None else [spare_sites]
+        # try each width with the usual rounds first, then again with more, so that a cell that
+        # routes in the usual rounds keeps its layout
+        spares = range(SPARE_SITES + 1) if spare_sites is None else [spare_sites]
+        attempts = [(spare, rounds) for rounds in (ROUNDS, MORE_ROUNDS) for spare in spares]
         error = None
-        for spare in attempts:
+        for spare, rounds in attempts:
             try:
-                drawing, _, _ = generate(circuit, template, primitives, spare)
+                drawing, _, _ = generate(circuit, template, primitives, spare, rounds)
                 break
             except GenerateError as failure:
                 error = failure

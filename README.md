@@ -60,11 +60,13 @@ script `.ci/run` installs the system packages it uses (make, python3, python3-ve
 | `icdualrail build [CELL ...] [--body vbn] [--out build]` | builds the library, or the named cells, into `build/BODY/` |
 | `icdualrail cell CELL [--body vbn] [--out build]` | builds one cell of the library |
 | `icdualrail cell dcvsl --pdn EXPR [--drive 1\|2] [--trees dual\|shared] [--complement EXPR] [--name NAME]` | builds a new static DCVSL cell |
-| `icdualrail check [build] [--config signoff/icdualrail.toml]` | runs the rule-table and pin-access checks on a build, then `signoff run`, whose verdict line comes last |
+| `icdualrail check [build] [--corner typ,slow]` | characterises, routes and signs off every cell that the build holds (see "Your own cells") |
+| `icdualrail check [build] --config CONFIG` | runs the own checks on the cells of a configuration, then `signoff run` on it as it is written |
 | `make pin-access` | the pin-access report of the built library |
-| `icdualrail lib [build] --corner typ\|slow [--vbn=-0.4]` | characterises a build at one corner and body bias and prints its Liberty; with comma-separated lists and `--out FOLDER` it writes one file for each |
+| `icdualrail lib [build] --corner typ\|slow [--vbn=-0.4] [--library]` | extracts every cell of the build from its own layouts, characterises it at one corner and body bias and prints the Liberty; with comma-separated lists and `--out FOLDER` it writes one file for each; `--library` keeps to the library's cells |
 | `icdualrail specify [build] --lib LIB` | writes the build's Verilog models with `specify` delays from a typical Liberty |
 | `make lib specify` | both corners at both ends of the body-bias range into `build/vbn/lib/`, then the Verilog models |
+| `make library views` | stages the library's views in `build/library/vbn/`, then copies them to the committed folders |
 | `make block` | places and routes the adder block with the flow scripts in `$FLOW_HOME` |
 | `make block-timing` | times the routed block at typ in OpenSTA from its SPEF, and fails unless paths pass through complement carry nets |
 | `make ring-check` | the isolation-ring and body-stripe checks of the routed block |
@@ -73,18 +75,49 @@ script `.ci/run` installs the system packages it uses (make, python3, python3-ve
 | `make unit-test`, `make rule-drc-test` | the fast tests, and the rule-table DRC run |
 | `make pending` | prints the pending list |
 
-A build writes `gds/`, `cdl/`, `lef/` and `verilog/` under `build/vbn/`. An unknown cell or
-body stops the command with a one-line error and exit code 2, and leaves every file of an
-earlier build in place. The committed views in `cdl/vbn/`, `lef/vbn/`, `verilog/vbn/` and `lib/vbn/` are
-written by `make` from the build, and `signoff run` checks that they equal a fresh build. The
-same holds for the Liberty in `lib/vbn/`.
+A build writes `gds/`, `cdl/`, `lef/` and `verilog/` under `build/vbn/`. Bad input (an unknown
+cell, body or corner, a name the generator refuses, an empty build folder) stops the command
+with a one-line error and exit code 2, and leaves every file of an earlier build in place. The
+committed views in `cdl/vbn/`, `lef/vbn/`, `verilog/vbn/` and `lib/vbn/` are written by `make`
+from the build, and `signoff run` checks that they equal a fresh build.
+
+## Your own cells
+
+You can build a cell of your own into a build folder and sign it off from there:
+
+    icdualrail cell dcvsl --pdn 'A&B' --drive 2 --out mybuild
+    icdualrail check mybuild --corner typ
+    icdualrail lib mybuild --corner typ > mybuild/icdr_typ.lib
+
+Run these from the project's root. `check` works on every cell in `mybuild/vbn/gds/`. It adds
+`bias_tap`, `endcap`, `fill_1` and `fill_2` where the folder lacks them, because a routed row
+needs them. It extracts each cell from the folder's own layout into `mybuild/vbn/extracted/`,
+characterises the cells at the corners that `--corner` names (both by default) into
+`mybuild/vbn/lib/icdr_vbn_cells_CORNER.lib`, and writes their Verilog models with delays from
+that Liberty. It then routes a small block, `icdr_cells`, with one instance of each cell, in
+`mybuild/vbn/block/`. Then it writes `mybuild/vbn/signoff.toml`, which includes the library's
+locked limits and lists the cells found. The own checks run (rule table, pin access of the
+cells found, isolation rings of the small block), and `signoff run` on that configuration comes
+last, with its reports in `mybuild/vbn/signoff/`. The last line is signoff's verdict. The exit
+code is non-zero when an own check fails or when the flow does not finish, and otherwise it is
+signoff's. A corner that you leave out is noted by signoff as a corner with no Liberty. `lib`
+extracts and characterises in the same way and prints the Liberty.
+
+You may also build your cells into `build/`, beside the library. `make` and `make check` then
+leave them where they are and ignore them. `make lib` and `make specify` take only the
+library's cells, `make library` stages the library's views in `build/library/vbn/`, which the
+`rebuilt` check of `signoff/icdualrail.toml` compares with the committed views, and
+`make views` copies only those. `icdualrail check build` signs off the library and your cells
+together, and its Liberty files have their own names, so the library's files in
+`build/vbn/lib/` stay as `make lib` wrote them.
 
 ## Sign-off
 
-`signoff/icdualrail.toml` lists the cells and includes the locked limits
+`signoff/icdualrail.toml` lists the library's cells and includes the locked limits
 `signoff/icdualrail.limits.toml`. `signoff/icdualrail_rbb.toml` judges the reverse-bias Liberty
-with VBN held at -0.4 V (logic, liberty and arcs on the same extracted netlists). Run both from
-the project's root, after `make lib`:
+with VBN held at -0.4 V (logic, liberty and arcs on the netlists that `make lib` extracts into
+`build/vbn/extracted/`). `make check` runs both through `icdualrail check --config`. To run them
+alone, from the project's root, after `make`, `make block` and `make library`:
 
     signoff run signoff/icdualrail.toml
     signoff run signoff/icdualrail_rbb.toml

@@ -63,9 +63,9 @@ block:
 	$(PY) -m icdualrail.cli block $(BUILD) --body $(BODY) --out $(BLOCK)
 	$(ORFS) finish
 
-# the block's GDS merged again with the cells as now built, for a fault in a cell's layout only
+# the block's GDS merged again with its cells as now built, for a fault in a cell's layout only
 block-merge:
-	cp $(BUILD)/$(BODY)/gds/*.gds $(BLOCK)/platform/gds/
+	for gds in $(BLOCK)/platform/gds/*.gds; do cp $(BUILD)/$(BODY)/gds/$$(basename $$gds) $$gds; done
 	$(ORFS) do-gds
 
 # static timing of the routed block at typ from its SPEF, with paths through complement carry rails

@@ -77,7 +77,7 @@ measures both outputs on both edges. Each such case runs the 7 x 7 grid of input
 output load in one ngspice process, with ``alterparam`` between the points. The largest time
 step is a tenth of the input ramp. Every case of every cell, corner and bias end, and every
 leakage run, is one job in a single pool, so more cores make ``make lib`` faster. Each process
-uses one thread and its own folder under ``build/char/CORNER/CELL/caseN/``, and the waveform
+uses one thread and its own folder under ``build/char/vbn/CORNER/CELL/caseN/``, and the waveform
 files are deleted once they are read.
 
 .. list-table::

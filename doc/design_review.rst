@@ -4,8 +4,9 @@ Design review
 The plan of the library was reviewed before the first cell was drawn, and a second review
 read the plan and the specification again. This page keeps one row for each finding, with
 the fix and the test or run that covers it. Where the part is not built yet, the row names
-the pending entry that holds it open. A second table lists what the first cells showed while
-they were drawn and signed off.
+the pending entry that holds it open. Later sections keep what measuring and using the
+library showed, and the last table lists what the first cells showed while they were drawn and
+signed off.
 
 First review
 ------------

@@ -306,10 +306,9 @@ def write_block(folder, views, body="vbn", bits=BITS, text=None, design=DESIGN, 
 
     # size the core from the cells of the netlist
     text = text if text is not None else netlist(bits, design)
-    used = [line.split()[0] for line in text.splitlines() if line.startswith("  ") and "(" in line
-            and line.split()[0] in cells]
-    unknown = sorted({line.split()[0] for line in text.splitlines() if line.startswith("  ") and "(" in line
-                      and line.split()[0] not in ("input", "output", "wire") and line.split()[0] not in cells})
+    instances = [line.split()[0] for line in text.splitlines() if line.startswith("  ") and "(" in line]
+    used = [name for name in instances if name in cells]
+    unknown = sorted(set(instances) - set(cells))
     if unknown:
         raise BlockError(f"cell {unknown[0]} of the netlist is not in {liberty}")
     die, core = floorplan(t, cell_area(Path(views) / "lef", used))

@@ -33,10 +33,9 @@ def found_cells(build, body):
     return names
 
 
-def missing_helpers(build, body):
-    """Return the helper cells that a routed row needs and the build lacks."""
-    names = set(found_cells(build, body))
-    return [name for name in HELPERS.get(body, ()) if name not in names]
+def missing_helpers(cells, body):
+    """Return the helper cells that a routed row needs and a list of cells lacks."""
+    return [name for name in HELPERS.get(body, ()) if name not in cells]
 
 
 def library_config(path=LIBRARY_CONFIG):

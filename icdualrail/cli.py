@@ -240,7 +240,7 @@ def check_build(build, body, corner_names, pending, jobs):
     corners = corners_of(corner_names)
     try:
         cells = buildconfig.found_cells(build, body)
-        missing = buildconfig.missing_helpers(build, body)
+        missing = buildconfig.missing_helpers(cells, body)
         settings = buildconfig.library_config()["library"]
     except (buildconfig.ConfigError, KeyError) as error:
         raise CommandError(str(error)) from None

@@ -51,7 +51,7 @@ def test_missing_and_garbled_inputs(built, tmp_path):
         buildconfig.text(tmp_path, "vbn", ["x"], [], library={})
     with pytest.raises(buildconfig.ConfigError, match="project's root"):
         buildconfig.library_config(tmp_path / "nokit.toml")
-    assert buildconfig.missing_helpers(built, "vbn") == []
+    assert buildconfig.missing_helpers(buildconfig.found_cells(built, "vbn"), "vbn") == []
 
 
 def test_cells_block_holds_each_cell_once(built):

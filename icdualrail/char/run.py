@@ -12,8 +12,11 @@ import numpy
 
 from icdualrail.char.model import Arc, Cell, Corner, Pin, Power, Table
 
-# grid of input slew (20 to 80 %, ns) and output load (pF), the kit's slews and loads for x1 outputs
-SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+# grid of input slew (20 to 80 %, ns) and output load (pF): the kit's slews and loads for x1 outputs,
+# and one more slew halfway up the last step. Between 1.263 and 2.5074 ns the full adder's output
+# slew bends by 5.3 %, more than signoff's arcs check of the reverse-bias Liberty allows between
+# grid points, and a 5 x 5 grid of the kit's points bends by up to 6.6 %.
+SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.885, 2.5074]
 LOADS = [0.001, 0.004, 0.008, 0.016, 0.032, 0.064, 0.1]
 
 # thresholds, as shares of each pin's swing
@@ -24,14 +27,27 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 RAMP_SHARE = SLEW_HIGH - SLEW_LOW
 
 # time allowed for an output to settle: a fixed part, plus a part per pF of load and per ns of ramp.
-# The fixed part is 2 ns because dcvsl_maj3_x1 at slow with VBN = -0.4 V takes about 1.3 ns to flip
-# its outputs from B at the smallest load, where its stacked tree barely overcomes the pMOS load.
+# The fixed part of 2 ns covers the slowest flip at the smallest load, where a stacked tree barely
+# overcomes its pMOS load: dcvsl_fa_x1 from B to S_N at slow with VBN = -0.4 V takes 0.64 ns to
+# the midpoint. The tree widths are held to a sizing at which every case settles in this window.
 SETTLE_NS = 2.0
 SETTLE_NS_PER_PF = 100.0
 SETTLE_RAMPS = 3.0
 
 # largest time step as a share of the input ramp
 STEP_SHARE = 0.1
+
+# Step finely only where the cell switches. Each edge gets a window from WINDOW_LEAD steps before its
+# ramp to the end of the ramp plus WINDOW_LOADS output times and WINDOW_NS, where an output time is
+# LOAD_NS_PER_PF per pF of load. In the window the largest step is STEP_SHARE of the ramp or of one
+# output time, whichever is longer, and outside it ngspice steps up to a fiftieth of the run. A run
+# that needs no more than WINDOW_STEPS steps of STEP_SHARE of its ramp keeps that step throughout,
+# because the windows save little there.
+LOAD_NS_PER_PF = 10.0
+WINDOW_LOADS = 3.0
+WINDOW_NS = 0.2
+WINDOW_LEAD = 2
+WINDOW_STEPS = 200
 
 # an output has settled within this share of the swing from its rail
 SETTLED = 0.05
@@ -97,6 +113,60 @@ def timeline(slew_index, load_index):
     return ramp, t1, t2, t2 + ramp + settle
 
 
+def ramps(vdd, ramp, t1, t2):
+    """Return the PWL points of a rail that rises at t1 and falls at t2, and those of its complement.
+
+    The times are written in full, so that each corner lies exactly on the time that the measurements
+    take. A corner rounded early lets the leakage read at the end of a half pick up the next edge.
+    """
+    corners = (t1, t1 + ramp, t2, t2 + ramp)
+    up = " ".join(f"{time!r} {level}" for time, level in zip((0.0,) + corners, (0, 0, vdd, vdd, 0)))
+    down = " ".join(f"{time!r} {level}" for time, level in zip((0.0,) + corners, (vdd, vdd, 0, 0, vdd)))
+    return up, down
+
+
+class Steps:
+    """Time steps of one run: at most STEP_SHARE of the ramp over the whole transient."""
+
+    netlist = ()
+
+    def control(self, saved, ramp, t1, t2, stop, load):
+        step = ramp * STEP_SHARE
+        return ["delete all", "save " + " ".join(saved), f"tran {step / 2:.6g} {stop:.6g} 0 {step:.6g}"]
+
+
+class WindowSteps(Steps):
+    """Time steps of one run: short in a window around each input edge and free elsewhere."""
+
+    netlist = ("b_elapsed elapsed 0 v=time",)
+
+    def control(self, saved, ramp, t1, t2, stop, load):
+        if stop <= WINDOW_STEPS * STEP_SHARE * ramp:
+            return super().control(saved, ramp, t1, t2, stop, load)
+        output = LOAD_NS_PER_PF * load * 1e-9
+        step = STEP_SHARE * max(ramp, output)
+        keep = ["delete all", "save " + " ".join(saved + ["v(elapsed)"])]
+
+        # Without a largest step ngspice takes the tran step, or a fiftieth of the run once
+        # nostepsizelimit is set, and it reads both again on each resume. The pauses are conditions on
+        # a source that follows time, because a stop on time itself sets a breakpoint and restarts the step.
+        lead = WINDOW_LEAD * step
+        lines = keep + ["set nostepsizelimit", f"stop when v(elapsed) > {t1 - lead!r}", f"tran {step:.6g} {stop!r}"]
+        for start, pause in ((t1, t2 - lead), (t2, None)):
+            end = start + ramp + WINDOW_LOADS * output + WINDOW_NS * 1e-9
+            lines += keep + ["unset nostepsizelimit", f"stop when v(elapsed) > {end!r}", "resume"]
+            lines += keep + ["set nostepsizelimit"]
+            if pause:
+                lines.append(f"stop when v(elapsed) > {pause!r}")
+            lines.append("resume")
+        return lines
+
+
+# the stepping before the windows, which tests/test_char_steps.py holds the windows to
+REFERENCE_STEPS = Steps()
+STEPS = WindowSteps()
+
+
 def kit_ngspice():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -146,8 +216,9 @@ def supplies(corner):
 class Job:
     """The transients of one cell at one corner: every switching pair and side state over the grid."""
 
-    def __init__(self, circuit, netlist, corner, folder):
+    def __init__(self, circuit, netlist, corner, folder, steps=STEPS):
         self.circuit = circuit
+        self.steps = steps
         self.netlist = netlist
         self.corner = replace(corner, vbn=body_bias(corner.vbn))
         self.folder = Path(folder)
@@ -191,51 +262,50 @@ class Job:
         saved += ["i(vvdd)"] + [f"i(v_{rail.lower()})" for rail in self.inputs]
         return saved + [f"i(v_{rail.lower()}_n)" for rail in self.inputs]
 
-    def deck(self, cases=None):
-        """Return the ngspice deck of some cases (all by default), its runs (case, slew, load) and columns."""
+    def deck(self, cases=None, points=None):
+        """Return the ngspice deck of some cases (all by default) at some grid points (all by default),
+        its runs (case, slew, load) and columns."""
         cases = range(len(self.cases)) if cases is None else cases
+        if points is None:
+            points = list(itertools.product(range(len(SLEWS)), range(len(LOADS))))
         vdd = self.corner.vdd
         lines = header(self.corner, self.netlist, f"{self.circuit.name} arcs")
-        lines.append(".param vdd={} ramp=1e-10 t1=1e-10 t2=1e-9 cl=1e-15".format(vdd))
         lines.append(f"xdut {' '.join(port.lower() for port in self.ports)} {self.circuit.name}")
         lines += supplies(self.corner)
         for output in self.outputs:
-            lines.append(f"cl_{output.lower()} {output.lower()} 0 {{cl}}")
+            lines.append(f"cl_{output.lower()} {output.lower()} 0 1e-15")
+        lines += list(self.steps.netlist)
 
-        # one source per rail; the switching pair follows the ramp parameters, the others hold
-        runs = list(itertools.product(cases, range(len(SLEWS)), range(len(LOADS))))
+        # one source per rail; the switching pair follows the ramps, the others hold
+        runs = [(index, slew_index, load_index) for index in cases for slew_index, load_index in points]
         for rail in self.inputs:
             lines.append(f"v_{rail.lower()} {rail.lower()} 0 pwl(0 0)")
             lines.append(f"v_{rail.lower()}_n {rail.lower()}_n 0 pwl(0 0)")
         saved = self.columns()
-        control = [".control", "save " + " ".join(saved)]
+        control = [".control"]
         for number, (index, slew_index, load_index) in enumerate(runs):
             name, side = self.cases[index]
             ramp, t1, t2, stop = timeline(slew_index, load_index)
-            # alterparam needs a reset, which undoes earlier alters, so the sources come after it
-            control += [f"alterparam cl={LOADS[load_index] * 1e-12:.6g}", "reset"]
+            # alter the loads in place, because alterparam needs a reset, which reloads the models each run
+            control += [f"alter cl_{output.lower()} = {LOADS[load_index] * 1e-12:.6g}" for output in self.outputs]
             for rail in self.inputs:
                 if rail == name:
-                    up = f"0 0 {t1:.6g} 0 {t1 + ramp:.6g} {vdd} {t2:.6g} {vdd} {t2 + ramp:.6g} 0"
-                    down = f"0 {vdd} {t1:.6g} {vdd} {t1 + ramp:.6g} 0 {t2:.6g} 0 {t2 + ramp:.6g} {vdd}"
+                    up, down = ramps(vdd, ramp, t1, t2)
                 else:
                     level = vdd if side[rail] else 0.0
                     up = f"0 {level} 1 {level}"
                     down = f"0 {vdd - level} 1 {vdd - level}"
                 control.append(f"alter @v_{rail.lower()}[pwl] = [ {up} ]")
                 control.append(f"alter @v_{rail.lower()}_n[pwl] = [ {down} ]")
-            control += [
-                f"tran {ramp * STEP_SHARE / 2:.6g} {stop:.6g} 0 {ramp * STEP_SHARE:.6g}",
-                f"wrdata run{number}.txt " + " ".join(saved),
-                "destroy all",
-            ]
+            control += self.steps.control(saved, ramp, t1, t2, stop, LOADS[load_index])
+            control += [f"wrdata run{number}.txt " + " ".join(saved), "destroy all"]
         control += ["quit", ".endc", ".end"]
         return "\n".join(lines + control) + "\n", runs, saved
 
-    def simulate(self, index):
+    def simulate(self, index, points=None):
         """Run the transients of one case in its own folder; return its records by (case, slew, load)."""
         folder = self.folder / f"case{index}"
-        deck, runs, columns = self.deck([index])
+        deck, runs, columns = self.deck([index], points)
         run_ngspice(folder, deck, self.circuit.name)
         records = {run: self.timing(number, *run, columns, folder) for number, run in enumerate(runs)}
 

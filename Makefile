@@ -26,7 +26,7 @@ ORFS := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BL
 
 CORNERS := typ,slow
 
-.PHONY: all library-views venv rules build lib specify library views block block-merge block-timing ring-check pictures check test unit-test rule-drc-test pin-access signoff signoff-vbn signoff-rbb signoff-tied areas pending clean each
+.PHONY: all library-views venv rules build lib specify library views block block-merge block-timing ring-check pictures check test unit-test rule-drc-test pin-access signoff signoff-vbn signoff-rbb signoff-tied areas sizing pending clean each
 
 # every library: vbn, then tied
 all:
@@ -78,7 +78,7 @@ block-merge:
 	$(ORFS) do-gds
 
 # static timing of the routed block at typ from its SPEF, with paths through complement carry rails
-THROUGH := carry_n[1] carry_n[20] carry_n[39]
+THROUGH := carry_n[1] carry_n[10] carry_n[19]
 block-timing:
 	LIBERTY=$(BUILD)/$(BODY)/lib/icdr_$(BODY)_typ.lib NETLIST=$(BLOCK_FINAL).v SPEF=$(BLOCK_FINAL).spef \
 	    SDC=$(BLOCK_FINAL).sdc DESIGN=icdr_adder THROUGH='$(THROUGH)' \
@@ -158,6 +158,10 @@ check:
 # cell areas of both libraries against the nearest kit cells, from the committed LEF
 areas: venv
 	$(PY) scripts/areas.py --lef lef/vbn --lef lef/tied
+
+# sweep of the DCVSL device widths on extracted layouts at typ, and the widths of each drive; outside CI
+sizing: venv
+	$(PY) -m icdualrail.sizing --out $(BUILD)/sizing
 
 pending:
 	@cat signoff/pending

@@ -2,11 +2,19 @@ Routed block
 ============
 
 The routed block shows that the cells abut, take their taps and route in a real layout. It is a
-dual-rail ripple-carry adder of 40 bits, written by the generator as structural Verilog, so that
-no synthesis step changes it. Each bit holds two ``dcvsl_buf_x1`` on its input pairs, a
-``dcvsl_xor2_x1`` for the half sum, a second one for the sum and a ``dcvsl_maj3_x1`` for the
-carry. A ``tie`` gives the carry-in, and the flow adds the ``endcap``, ``bias_tap`` and fill cells,
-so every row cell of the library is placed. Each library has its own block of the same netlist.
+dual-rail ripple-carry adder of 20 bits with a zero flag, written by the generator as structural
+Verilog, so that no synthesis step changes it. Each bit buffers its A pair with a
+``dcvsl_buf_x2``, because A drives the most gates of a full adder, and its B pair with a
+``dcvsl_buf_x1``. Bits 0 to 9 add with a ``dcvsl_xor2_x1`` for the half sum, a second one for
+the sum and a ``dcvsl_maj3_x1`` for the carry, and bits 10 to 19 with one ``dcvsl_fa_x1`` each,
+so the carry ripples through both kinds of bit. The zero flag ``Z`` is high when every sum bit is
+low, from a tree of 19 ``dcvsl_and2_x1`` over the ``S_N`` rails. A ``tie`` gives the carry-in,
+and the flow adds the ``endcap``, ``bias_tap`` and fill cells, so every row cell of the library is
+placed (100 logic cells in all). Each library has its own block of the same netlist.
+
+The block had 40 bits (200 cells) until the full adder came in. It was halved, one of the cuts
+that the plan allows, because the new cells' characterisation took the whole run on 2 cores past
+40 minutes.
 Build them after the libraries and their Liberty with::
 
     make build lib block
@@ -49,8 +57,9 @@ set-up and replaces the standard cells with the library. The platform's ``make_t
        checkerboard puts the taps of one row twice that apart), and in ``vbn`` an ``endcap`` at
        both ends of every row
 
-The library has no single-rail buffer and one drive of each cell, and the block has no clock, so
-the flow's resizer repairs and clock-tree synthesis are turned into notes by
+The library has no single-rail buffer that the resizer could insert, because its two drives of the
+buffer are dual-rail cells, and the block has no clock, so the flow's resizer repairs and
+clock-tree synthesis are turned into notes by
 ``block/no_resize.tcl``. Port buffering and tie splitting are off for the same reason. The
 pending row ``plan:block:repair`` holds this open until the library has its own single-rail
 buffers.
@@ -90,39 +99,16 @@ Timing
 the flow's final netlist, its SPEF and the typical Liberty at 0 V, against a virtual clock of
 20 ns with every input arriving at 0. It reports the worst path, the worst falling path to each
 output, and a path through each complement carry net named in ``THROUGH`` (``carry_n[1]``,
-``carry_n[20]`` and ``carry_n[39]``), and it fails when the block cannot be loaded or a named
-complement net lies on no timed path. ``make check`` runs it after the block, and the report
-lands in ``build/block/BODY/timing.txt``.
+``carry_n[10]``, where the carry passes from the carry gates into the full adders, and
+``carry_n[19]``), and it fails when the block cannot be loaded or a named complement net lies
+on no timed path. ``make check`` runs it after the block, and the report lands in
+``build/block/BODY/timing.txt``.
 
-The worst path is the rising carry ripple from ``B[0]`` to ``S[39]``, because every rising DCVSL
-output waits for its cross-coupled load. The falling carry is the path that the arcs from both
-rails changed: a falling carry output is started by the rising complement rail, which comes from
-the slow rising output of the stage before.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Path at typ
-     - Arcs from true rails only
-     - Arcs from both rails
-   * - Worst path, ``B[0]`` to ``S[39]`` rising
-     - 16.87 ns
-     - 16.87 ns
-   * - Falling ``CO``
-     - 8.74 ns
-     - 16.26 ns
-   * - Worst path through ``carry_n[20]``
-     - none found
-     - 16.56 ns
-
-The first column is OpenSTA on the block that ``.ci/run`` routed at commit 43ff739, with the
-typical Liberty committed there, which had arcs from the true rails only. It comes from
-``block/timing.tcl``, which stops there with "no timed path passes through carry_n[1]", and from
-one more ``report_checks -fall_to [get_ports CO]``. The second column is ``make block-timing``
-in ``.ci/run`` on a clean clone of commit b462e35.
-
-The two libraries' blocks, from ``make block-timing`` for each body in ``.ci/run`` on a clean
-clone of commit 1e4b658, where the ``vbn`` block was first routed with ``tapcell -distance 10``:
+The worst path is the rising carry ripple from ``B_N[0]`` through every bit into the zero flag,
+because every rising DCVSL output waits for its cross-coupled load. A carry stage takes about
+0.24 ns in a ``dcvsl_maj3_x1`` bit and 0.27 ns in a ``dcvsl_fa_x1`` bit. The falling carry is the
+path that the arcs from both rails changed: a falling carry output is started by the rising
+complement rail, which comes from the slow rising output of the stage before.
 
 .. list-table::
    :header-rows: 1
@@ -131,15 +117,18 @@ clone of commit 1e4b658, where the ``vbn`` block was first routed with ``tapcell
      - ``vbn``
      - ``tied``
    * - Worst path
-     - 17.00 ns, ``B_N[0]`` to ``S_N[39]``
-     - 17.57 ns, ``B_N[0]`` to ``CO``
+     - 5.73 ns, ``B_N[0]`` to ``Z``
+     - 5.96 ns, ``B_N[0]`` to ``Z``
    * - Core
-     - 96.48 x 117.60 um (20 rows)
-     - 95.52 x 98.28 um (18 rows)
+     - 76.32 x 82.32 um (14 rows)
+     - 71.04 x 76.44 um (14 rows)
 
-The ``tied`` block has a 17 % smaller core for the same cells. Its worst path is 3 % slower, and
-the cause has not been looked into; the two libraries' cells have the same devices and differ in
-their wiring and parasitics.
+The figures come from ``make block block-timing`` for each body in the working tree of this
+change. The same 40-bit block with the first sizing took 17.00 ns (``vbn``) and 17.57 ns
+(``tied``) from ``B_N[0]``, about 0.40 ns a carry stage, and 11.05 ns (``vbn``) with the present
+widths before it was halved, 0.24 to 0.27 ns a stage. Before the arcs from both rails, OpenSTA
+found no timed path through any complement carry net of that block, and its falling ``CO``
+arrived at 8.74 ns against 16.26 ns with them (commits 43ff739 and b462e35).
 
 Pictures
 --------

@@ -82,29 +82,47 @@ Runs
 
 For every input pair and every side state in which the pair moves an output, one transient
 drives the pair with two complementary ramps that start together, first up and then down, and
-measures both outputs on both edges. Each such case runs the 7 x 7 grid of input slew and
-output load in one ngspice process, with ``alterparam`` between the points. The largest time
-step is a tenth of the input ramp. Every case of every cell, corner and bias end, and every
+measures every output on both edges. Each such case runs the 8 x 7 grid of input slew and
+output load in one ngspice process, with the loads changed by ``alter`` between the points, so
+that the models are loaded once. Every case of every cell, corner and bias end, and every
 leakage run, is one job in a single pool, so more cores make ``make lib`` faster. Each process
 uses one thread and its own folder under ``build/char/vbn/CORNER/CELL/caseN/``, and the waveform
 files are deleted once they are read.
 
+The time step is short only where the cell switches. Around each input edge a window runs from
+two steps before the ramp to its end plus three output times (10 ns per pF of load) plus
+0.2 ns, and in it the largest step is a tenth of the longer of the ramp and one output time.
+Outside the windows ngspice steps freely. A run whose whole length is at most 200 such steps
+keeps the short step throughout, because windows save little there. The corners of the ramps
+are written in full, so that the second edge never starts before the time at which the first
+edge's leakage is read. ``tests/test_char_steps.py`` holds every delay, slew, energy and pin
+capacitance of five cases of the carry and the XOR, at typ, slow and VBN = -0.4 V and at nine
+grid points, within 1 % (0.5 ps for a time under 50 ps) of the same runs with a tenth of the
+ramp as the largest step throughout, and the leakage decks equal. The windows make a case 2.2
+to 2.7 times cheaper on one core (carry and XOR at typ and slow).
+
+The grid is the kit's own for x1 outputs with one more input slew, 1.885 ns, halfway up the
+kit's last step. signoff's arcs check of the reverse-bias Liberty also simulates one point
+between grid points, and on the kit's 7 x 7 grid it found the output slew of ``dcvsl_fa_x1``
+from CI to ``S_N`` 5.3 % off ngspice at 1.885 ns and 12 fF, against its 5 %. The plan allows a
+5 x 5 grid to keep the stage within its share of CI, and one was tried (slews 0.0186, 0.0966,
+0.3294, 1.263 and 2.5074 ns, loads 1, 4, 8, 32 and 100 fF). It halved the stage, but the same
+check found seven output slews 5.1 to 6.6 % off between grid points, in ``dcvsl_xor2_x1``,
+``dcvsl_buf_x2`` and ``dcvsl_fa_x1``, so it was dropped.
+
 .. list-table::
    :header-rows: 1
 
-   * - Cores
-     - Four Liberty files
+   * - Grid
+     - Six Liberty files on 2 cores
      - Run
-   * - 8
-     - 112 s
-     - ``make lib`` in a working tree at commit a18f4e1, with ``build/char`` removed first
-   * - 2
-     - 426 s
-     - the characterisation stage of ``.ci/run`` under ``taskset -c 0,1`` on a clean clone
-       of commit b462e35
-
-Before the cases were split, the two files at 0 V took 246 s on 2 cores and 238 s on 6, because
-each cell and corner was one ngspice process and ``dcvsl_maj3_x1`` alone set the time.
+   * - 7 x 7 (the kit's)
+     - 1120 s
+     - ``taskset -c 0,1 make each TARGET="lib specify library"`` in the working tree of this
+       change, with another job on the other cores
+   * - 5 x 5
+     - 559 s
+     - the same command with the grid above
 
 .. list-table::
    :header-rows: 1
@@ -112,17 +130,129 @@ each cell and corner was one ngspice process and ``dcvsl_maj3_x1`` alone set the
    * - Index
      - Values
    * - Input slew, 20 to 80 % (ns)
-     - 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074
+     - 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.885, 2.5074
    * - Output load (pF)
      - 0.001, 0.004, 0.008, 0.016, 0.032, 0.064, 0.1
 
 A straight ramp from 0 to 100 % lasts the slew divided by 0.6. Delays are taken at 50 % and
 slews at 20 and 80 % of the swing, which is the supply for every cell drawn so far. Each half of
 a transient lasts 2 ns, plus 100 ns per pF of load, plus three ramps, and every output must be
-within 5 % of a rail at both ends of each half, or the cell fails. The fixed 2 ns are set by
-``dcvsl_maj3_x1`` at slow with VBN = -0.4 V: with B switching, A low and C high, its stacked
-tree barely overcomes the pMOS load, and the outputs take about 1.3 ns to flip at the
-smallest load, against about 0.45 ns at 0 V.
+within 5 % of a rail at both ends of each half, or the cell fails. The fixed 2 ns cover the
+slowest flip at the smallest load, where a stacked tree barely overcomes its pMOS load. That is
+now ``dcvsl_fa_x1`` from B, the input at the bottom of its sum tree, to ``S_N`` at slow with
+VBN = -0.4 V, with 638 ps to the midpoint in ``icdr_vbn_slow_rbb.lib``. The sizing sweep picks
+only widths at which every case of every cell settles in this window at that corner.
+
+Device widths
+-------------
+
+The widths of the DCVSL trees and loads come from a sweep on extracted layouts at typ, which you
+run with::
+
+    make sizing
+
+It builds ``dcvsl_buf_x1`` and ``dcvsl_maj3_x1`` in the ``vbn`` library at every point of a grid
+of tree widths (0.6, 0.9, 1.2, 1.8 and 2.4 um, the last two in two fingers), load widths (0.4,
+0.6, 0.8 and 1.2 um) and output inverters (none, 0.6/0.9 um and 1.0/1.5 um), extracts each with
+``signoff extract``, and times a chain of four equal stages in ngspice, so that each stage drives
+the input capacitance of the next. The buffer switches A, and the carry switches C, the input on
+the ripple path, with A and B held at 1 and 0 and at 0 and 1, the slower state counting. The
+delay per stage of each output edge is (t3 - t1) / 2 at 50 %, from the outputs of stages 1 and 3,
+and a cell's figure is the worse of the rise and fall delays over Y and Y_N. Energy per stage
+and input edge and the cell's area are printed beside it, and the table lands in
+``build/sizing/sweep.txt`` and ``sweep.csv``.
+
+Drive 1 takes the least sum of the two cells' figures among the points whose devices are each one
+finger, so that the cells keep the row height without growing in area, and at which two more
+things hold: every DCVSL cell of drive 1 builds in both libraries, and every case of it settles
+within the characteriser's window at slow with VBN = -0.4 V, at both ends of the grid. Drive 2
+takes the drive-1 widths doubled and is held to the same two conditions for its cells. A point
+whose chain does not switch is listed with its reason and never picked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree / load / inverters (um)
+     - Buffer (ps)
+     - Carry (ps)
+     - Buffer, carry energy (fJ)
+     - Buffer, carry area (um²)
+     - Outcome
+   * - 1.2 / 0.6 / 1.0, 1.5
+     - 67.6
+     - 96.9
+     - 33.8, 39.4
+     - 25.40, 47.98
+     - fastest; passed over, the ``tied`` buffer does not route
+   * - 1.2 / 0.6 / 0.6, 0.9
+     - 66.0
+     - 99.1
+     - 26.9, 32.8
+     - 28.22, 47.98
+     - passed over, the ``tied`` XOR does not route
+   * - 1.2 / 0.8 / none
+     - 80.4
+     - 134.3
+     - 21.5, 29.8
+     - 16.93, 36.69
+     - fastest without inverters; passed over, the full adder's S has not settled (0.609 V)
+       after B rises at slow with VBN = -0.4 V
+   * - 1.2 / 0.6 / none
+     - 83.9
+     - 134.4
+     - 17.9, 24.0
+     - 14.11, 36.69
+     - drive 1
+   * - 2.4 / 1.2 / none
+     - 71.6
+     - 129.8
+     - 30.2, 44.9
+     - 19.76, 67.74
+     - drive 2
+   * - 0.6 / 0.4 / none
+     - 113.7
+     - 179.7
+     - 15.5, 20.4
+     - 16.93, 36.69
+     - the widths before the sweep
+
+Every one of the ten points with output inverters that beat drive 1 was passed over because a
+``tied`` cell (the buffer or the XOR) does not route. Nine carry points with a load of 0.8 um or more over a 0.6 or 0.9 um tree do not
+switch at all. The figures come from ``make sizing`` in the working tree of this change, on 4
+workers, which took 73 minutes, most of it in the route searches of the points that do not route.
+Note that these are delays inside a chain of equal stages, not the Liberty's delays at 8 fF.
+
+At the Liberty point of 96.6 ps input slew and 8 fF on each output (``icdr_vbn_typ.lib`` of this
+change against the one before it), with the kit's figures at the same point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Before (rise / fall)
+     - After
+     - Kit
+     - Worst edge over the kit's, before and after
+   * - ``dcvsl_buf_x1`` A to Y
+     - 222 / 86 ps
+     - 152 / 65 ps
+     - ``sg13g2_buf_1`` 104 / 103 ps
+     - 2.1, 1.5
+   * - ``dcvsl_maj3_x1`` C to Y
+     - 382 / 156 ps
+     - 220 / 89 ps
+     - ``sg13g2_a22oi_1`` with ``sg13g2_inv_1``, 144 / 169 ps
+     - 2.3, 1.3
+   * - ``dcvsl_buf_x2`` A to Y
+     - new cell
+     - 114 / 55 ps
+     - ``sg13g2_buf_2`` 104 / 107 ps
+     - 1.1
+
+The kit's buffers are read from its typical Liberty. The kit's carry pair (C on B1) is a
+schematic ngspice figure that was not run again for this table.
+Wider trees double the leakage (``dcvsl_buf_x1`` 42.6 pW before, 77.7 pW after) and raise the
+input capacitance (A of ``dcvsl_buf_x1`` 1.81 fF before, 2.91 fF after).
 
 Arcs from both rails
 --------------------

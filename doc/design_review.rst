@@ -460,13 +460,94 @@ the kit's DRC deck on small structures. Rows 1 to 5 are the findings. Rows 6 to 
        bench does. The ``vbn`` bias tap's leakage is now 0 pW in every Liberty file.
      - signoff liberty and spec of both configurations.
    * - 9
-     - At 13 tracks ``dcvsl_xor2_x1`` routes only in the longer rip-up run at one spare site,
-       which the generator's full search reaches after 19 s, over the 10 s that a cell build may
+     - At 13 tracks ``dcvsl_xor2_x1`` routed only in the longer rip-up run at one spare site,
+       which the generator's full search reached after 19 s, over the 10 s that a cell build may
        take.
      - minor
-     - The library builds it at that spare site directly.
-     - ``tests/test_tied_height.py`` compares the layout from the full search with the
-       library's.
+     - The library built it at that spare site directly. With the drive-1 widths of the sizing
+       sweep (1.20 um trees) it routes in the first run at its least width, and the hint is gone.
+     - ``tests/test_tied_height.py`` builds it with the whole search at 13 tracks.
+
+DCVSL sizing and the full adder
+-------------------------------
+
+Before ``dcvsl_fa_x1`` was drawn and the sizes were fixed, a reviewer who had no part in the plan
+read it with the requirements and worked cases through it. The reviewer built the full adder with
+the generator, ran schematic benches of the sum and carry gates with the kit's models (0.5 fF on
+each inner node, 1 fF on each output, 96.6 ps input slew, 8 fF loads) and timed single
+characterisation cases, and stopped at five faults. Rows 1 to 5 are the findings, and row 6 is
+what drawing the cells showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The full adder did not route in either library at any tried width (tree and load
+       0.6/0.4, 1.0/0.6 and 1.29/0.8 um) or spare-site count up to 12, each try taking over five
+       minutes, because all six input rails must cross the cell over the dense sum tree.
+     - serious
+     - The cell is drawn as two parts, carry then sum, each placed and routed alone, with the
+       input pins of the first running to its right edge and those of the second coming in on
+       the same tracks, the sum part's loads to the right of its trees and up to two empty sites
+       at its left (see *Cell generator*). The library keeps the sites at which each body's cell
+       routes, so a build takes under 10 s. A sizing counts only where every DCVSL cell of its
+       drive builds in both libraries.
+     - ``tests/test_dcvsl.py::test_full_adder_builds_in_time`` and ``test_pins_have_two_points``,
+       signoff drc, lvs, lef and abutment of both libraries, and the sweep's own check
+       (``tests/test_sizing.py::test_pick_passes_over_an_unusable_point``).
+   * - 2
+     - The sum gate's B input sits at VSS under two more devices in series and loses the ratio
+       fight against the loads. At tree 0.6 and load 0.4 um, B to S took 861 ps at typ and
+       5819 ps at slow with VBN = -0.4 V, and with the load as wide as the tree B never flipped.
+       The sweep timed only the carry's C, which still flips at those points.
+     - serious
+     - The sweep passes over any point at which a case of a library cell does not settle within
+       the characteriser's window at slow with VBN = -0.4 V, at the ends of the grid. At tree 1.2
+       and load 0.8 um the full adder's S did not settle (0.609 V) after B rose with A high, so
+       that point, the fastest without output inverters, was passed over for 1.2 and 0.6 um.
+     - ``tests/test_sizing.py::test_settle_check`` (a carry that settles and one that does not),
+       and the characterisation of the full adder at slow with VBN = -0.4 V, which refuses an
+       output that has not settled.
+   * - 3
+     - The new cells, the full adder's 12 cases a corner among them, made characterisation about
+       four times as costly, against a stage already over its 10-minute share on 2 cores.
+     - serious
+     - The characteriser steps finely only in a window around each input edge and sets the loads
+       without reloading the models, which makes a case 2.2 to 2.7 times cheaper. The plan's
+       5 x 5 grid was tried and dropped, because the reverse-bias arcs check then failed between
+       grid points. The stage stays over its share, and ``signoff/pending`` lists it with the
+       measured time (see *Characterisation*).
+     - ``tests/test_char_steps.py`` holds every figure of five cases at nine grid points within
+       1 % (0.5 ps under 50 ps) of the old stepping, and CI's stage-time table.
+   * - 4
+     - Writing the carry as ``C&(A|B)|A&B`` put its ports in the order C, A, B in every view, and
+       two fault patches no longer applied to the generator.
+     - moderate
+     - ``Dcvsl`` takes the port order, A, B and C for the carry, and both patches were cut again.
+     - ``tests/test_dcvsl.py::test_port_order_is_kept`` and ``test_bad_port_order``, and the
+       faults of both configurations.
+   * - 5
+     - No test timed the full adder's ripple, although each CI rail of it drives three gates,
+       where the carry gate's C drives one, and the upper half of the block ripples through it.
+     - moderate
+     - The chain tool takes the outputs of each stage, the driving pair first.
+     - ``tests/test_chain.py::test_full_adder_ripple`` (A and B held both ways) and
+       ``test_full_adder_late_carry`` (CI_N 120 ps late).
+   * - 6
+     - Output inverters gave the ten fastest one-finger points of the sweep on a chain of equal
+       stages, but at every one of them the ``tied`` buffer or XOR does not route, and at the two
+       that were also tried on the full adder (tree 1.2 and load 0.6 um, with 1.0/1.5 and
+       0.6/0.9 um inverters) it does not route in either library.
+     - moderate
+     - The sweep records why each faster point was passed over and picks the first that builds
+       and settles in every cell: tree 1.2 and load 0.6 um without inverters.
+     - ``make sizing`` lists the passed-over points with their reasons.
 
 Found while drawing the first cells
 -----------------------------------

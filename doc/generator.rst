@@ -36,7 +36,8 @@ The generator refuses, with a one-line error and exit code 2, and writes nothing
      - a constant, more than six inputs, any operator but ``&``, ``|`` and ``!``
      - up to six inputs
    * - input name
-     - ``Y``, ``VDD``, ``VSS``, ``VBN``, ``VREF``, and ``Q`` and ``QN`` (the inner nodes of drive 2)
+     - ``Y``, ``VDD``, ``VSS``, ``VBN``, ``VREF``, and ``Q`` and ``QN`` (the inner nodes of a cell
+       with output inverters)
      - any other, such as ``YA`` or ``VDDX``
    * - ``--complement``
      - an expression that is not the complement, or that names an input the PDN lacks
@@ -57,9 +58,32 @@ Static DCVSL
 ------------
 
 The true tree pulls ``Y_N`` low when the expression holds, and the complement tree pulls ``Y``
-low otherwise. Two cross-coupled PMOS loads (0.40 um) restore the high side. At drive 1 the
-outputs are these two nodes, and at drive 2 inverters (0.80 um and 1.20 um) drive them. Tree
-devices are 0.60 um wide, which leaves Metal1 tracks 2 to 4 free under the NMOS zone.
+low otherwise. Two cross-coupled PMOS loads restore the high side, and the outputs are these two
+nodes. The widths come from the sizing sweep (see *Characterisation*):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drive
+     - Each tree NMOS
+     - Each PMOS load
+     - Drawn as
+   * - 1
+     - 1.20 um
+     - 0.60 um
+     - one finger each
+   * - 2
+     - 2.40 um
+     - 1.20 um
+     - two 1.20 um NMOS fingers, one PMOS finger
+
+A device taller than its zone of the template (1.29 um for NMOS and 1.94 um for PMOS in
+``vbn``, 1.40 um and 1.94 um in ``tied``) is drawn as equal parallel fingers, each a device of
+its own in the schematic, and a width that does not split into equal fingers on the 5 nm grid is
+refused. From Python you can give other widths, output inverters included, with
+``Dcvsl(..., sizing=Sizing(tree=1.2, load=0.6, inverter_nmos=0.6, inverter_pmos=0.9))``. With
+inverters the trees pull the inner nodes ``QN`` and ``Q``, and the inverters drive ``Y`` and
+``Y_N``.
 
 The complement tree is one of:
 
@@ -72,14 +96,57 @@ The complement tree is one of:
    * - ``dual``
      - the De Morgan dual of the expression, or the ``complement`` expression you give, which is
        checked to be the complement
-     - ``dcvsl_buf_x1``, ``dcvsl_maj3_x1`` (given as ``!A&(!B|!C)|!B&!C``, so both trees are
-       two devices deep)
+     - ``dcvsl_buf_x1``, ``dcvsl_and2_x1``, ``dcvsl_buf_x2``, ``dcvsl_maj3_x1`` (written
+       ``C&(A|B)|A&B`` and given as ``!C&(!A|!B)|!A&!B``, so both trees are two devices deep and
+       the carry input, which arrives last in a ripple adder, is the device next to the output)
    * - ``shared``
      - both trees as one decision network rooted at VSS, which shares the devices near VSS
      - ``dcvsl_xor2_x1`` (six devices instead of eight)
 
+The ports follow the order in which the expression first names the inputs, or the order you
+give with ``inputs``, as ``dcvsl_maj3_x1`` does to keep A, B and C in that order.
+
 Before anything is drawn, a switch-level check runs every input vector and requires that
 exactly the right tree reaches VSS and that no path joins ``Y`` and ``Y_N``.
+
+Cells of several gates
+----------------------
+
+``DcvslGates`` draws several DCVSL gates on one set of input pairs as one cell. Each gate has its
+own trees and its own pair of loads, and the gates share only the input rails and the supplies.
+The library's full adder is built this way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Outputs
+     - Trees
+     - NMOS devices
+   * - sum
+     - ``S``, ``S_N``
+     - shared, ``CI&(A&B|!A&!B)|!CI&(A&!B|!A&B)``, so ``B`` splits at VSS and ``CI`` is next to
+       the outputs
+     - 10, three in series
+   * - carry
+     - ``CO``, ``CO_N``
+     - dual, ``CI&(A|B)|A&B`` with the complement ``!CI&(!A|!B)|!A&!B``
+     - 10, two in series
+
+Its 24 transistors do not route as one placement, because all six input rails cross the cell
+over the dense sum tree. The cell is therefore drawn as two parts side by side, each placed and
+routed alone:
+
+#. The carry gate is routed first, with each input's pin running to its right edge on a track
+   above the lowest channel track.
+#. The sum gate is routed with the same six rails coming in at its left edge on the same tracks.
+   Its PMOS loads stand to the right of its trees, so that no load and no VDD tap is in the
+   rails' way, and up to two empty sites at its left give the rails room to turn down. It has no
+   VBN ptap of its own, because the carry part's ptap is within reach of the cell's left edge.
+#. The rails are bridged across the join, so each input is one Metal1 pin over both parts.
+
+The library keeps, for each body, the spare and empty sites at which the second part first
+routes, so that a build takes a few seconds instead of the half minute of the whole search.
 
 Placement
 ---------

@@ -13,7 +13,10 @@ PLATFORM_FILES = ["lef/sg13g2_tech.lef", "sg13g2.lyt", "sg13g2.lyp", "sg13g2.map
                   "fastroute.tcl", "rcx_patterns.rules", "IHP_rcx_patterns.rules", "drc", "lvs"]
 
 DESIGN = "icdr_adder"
-BITS = 40
+
+# bits of the adder: 20 bits (100 cells) keep the routed blocks and their checks within CI's time,
+# where 40 bits (200 cells) were routed before the full adder and its characterisation came in
+BITS = 20
 
 # core aspect and utilisation, and the margin from die to core (um)
 UTILISATION = 0.45
@@ -35,18 +38,22 @@ class BlockError(Exception):
 
 
 def netlist(bits=BITS, name=DESIGN, body="vbn"):
-    """Return a structural dual-rail ripple adder: input buffers, two XORs and a carry per bit.
+    """Return a structural dual-rail ripple adder with a zero flag.
 
-    The carry-in is a constant zero from the tie cell, so every row cell of the library appears.
-    Internal nets never differ from a port only in case, because SPICE and netgen ignore case.
+    Each bit buffers its A pair with a dcvsl_buf_x2 and its B pair with a dcvsl_buf_x1. The lower
+    half of the bits adds with two XORs and a carry gate, the upper half with one full adder, so
+    the carry ripples through both kinds of bit. Z is high when every sum bit is low, from a tree
+    of AND gates over the S_N rails. The carry-in is a constant zero from the tie cell, so every
+    row cell of the library appears. Internal nets never differ from a port only in case, because
+    SPICE and netgen ignore case.
     """
     lines = [
-        f"// {name}: dual-rail ripple-carry adder of {bits} bits from icdr_{body} cells",
+        f"// {name}: dual-rail ripple-carry adder of {bits} bits with a zero flag, from icdr_{body} cells",
         "// Written by icdualrail from its block generator.",
-        f"module {name} (A, A_N, B, B_N, S, S_N, CO, CO_N);",
+        f"module {name} (A, A_N, B, B_N, S, S_N, CO, CO_N, Z, Z_N);",
         f"  input [{bits - 1}:0] A, A_N, B, B_N;",
         f"  output [{bits - 1}:0] S, S_N;",
-        "  output CO, CO_N;",
+        "  output CO, CO_N, Z, Z_N;",
         f"  wire [{bits - 1}:0] carry, carry_n;",
         f"  wire [{bits - 1}:0] buffered_a, buffered_a_n, buffered_b, buffered_b_n, half, half_n;",
         "  tie carry_in (.HI(carry_n[0]), .LO(carry[0]));",
@@ -57,13 +64,40 @@ def netlist(bits=BITS, name=DESIGN, body="vbn"):
         c, c_n, h, h_n = f"carry{i}", f"carry_n{i}", f"half{i}", f"half_n{i}"
         out, out_n = ("CO", "CO_N") if bit == bits - 1 else (f"carry[{bit + 1}]", f"carry_n[{bit + 1}]")
         lines += [
-            f"  dcvsl_buf_x1 buffer_a{bit} (.A(A{i}), .A_N(A_N{i}), .Y({a}), .Y_N({a_n}));",
+            f"  dcvsl_buf_x2 buffer_a{bit} (.A(A{i}), .A_N(A_N{i}), .Y({a}), .Y_N({a_n}));",
             f"  dcvsl_buf_x1 buffer_b{bit} (.A(B{i}), .A_N(B_N{i}), .Y({b}), .Y_N({b_n}));",
-            f"  dcvsl_xor2_x1 half{bit} (.A({a}), .A_N({a_n}), .B({b}), .B_N({b_n}), .Y({h}), .Y_N({h_n}));",
-            f"  dcvsl_xor2_x1 sum{bit} (.A({h}), .A_N({h_n}), .B({c}), .B_N({c_n}), .Y(S{i}), .Y_N(S_N{i}));",
-            f"  dcvsl_maj3_x1 carry{bit} (.A({a}), .A_N({a_n}), .B({b}), .B_N({b_n}), .C({c}), .C_N({c_n}), "
-            f".Y({out}), .Y_N({out_n}));",
         ]
+        if bit < bits // 2:
+            lines += [
+                f"  dcvsl_xor2_x1 half{bit} (.A({a}), .A_N({a_n}), .B({b}), .B_N({b_n}), .Y({h}), .Y_N({h_n}));",
+                f"  dcvsl_xor2_x1 sum{bit} (.A({h}), .A_N({h_n}), .B({c}), .B_N({c_n}), .Y(S{i}), .Y_N(S_N{i}));",
+                f"  dcvsl_maj3_x1 carry{bit} (.A({a}), .A_N({a_n}), .B({b}), .B_N({b_n}), .C({c}), .C_N({c_n}), "
+                f".Y({out}), .Y_N({out_n}));",
+            ]
+        else:
+            lines.append(
+                f"  dcvsl_fa_x1 adder{bit} (.A({a}), .A_N({a_n}), .B({b}), .B_N({b_n}), .CI({c}), .CI_N({c_n}), "
+                f".S(S{i}), .S_N(S_N{i}), .CO({out}), .CO_N({out_n}));")
+
+    # zero flag: a tree of AND gates over the S_N rails, the S rails as their complements
+    level = [(f"S_N[{bit}]", f"S[{bit}]") for bit in range(bits)]
+    wires, gates = [], []
+    while len(level) > 1:
+        upper = []
+        for index in range(0, len(level) - 1, 2):
+            (a, a_n), (b, b_n) = level[index], level[index + 1]
+            if len(level) == 2:
+                y, y_n = "Z", "Z_N"
+            else:
+                y, y_n = f"zero{len(wires)}", f"zero{len(wires)}_n"
+                wires.append(f"{y}, {y_n}")
+            gates.append(f"  dcvsl_and2_x1 flag{len(gates)} (.A({a}), .A_N({a_n}), .B({b}), .B_N({b_n}), "
+                         f".Y({y}), .Y_N({y_n}));")
+            upper.append((y, y_n))
+        if len(level) % 2:
+            upper.append(level[-1])
+        level = upper
+    lines += [f"  wire {pair};" for pair in wires] + gates
     lines += ["endmodule", ""]
     return "\n".join(lines)
 

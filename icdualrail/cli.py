@@ -191,7 +191,8 @@ def make_block(args):
 
     try:
         out = args.out or Path(args.build) / "block" / args.body
-        config, die, core = block.write_block(out, Path(args.build) / args.body, args.body, args.bits)
+        bits = block.BITS if args.bits is None else args.bits
+        config, die, core = block.write_block(out, Path(args.build) / args.body, args.body, bits)
     except (block.BlockError, OSError) as error:
         raise CommandError(str(error)) from None
     print(f"wrote {config}: die {die[2]:g} x {die[3]:g} um, core from ({core[0]:g}, {core[1]:g})")
@@ -368,7 +369,7 @@ def parser():
     blocks.add_argument("build", nargs="?", default="build")
     blocks.add_argument("--out", help="default BUILD/block/BODY")
     blocks.add_argument("--body", default="vbn")
-    blocks.add_argument("--bits", type=int, default=40)
+    blocks.add_argument("--bits", type=int)
     blocks.set_defaults(run=make_block)
 
     rings = commands.add_parser("ring", help="check the isolation rings and bias stripes of a routed block")

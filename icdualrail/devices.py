@@ -21,6 +21,9 @@ class Device:
     length: float = GATE_LENGTH
     fingers: int = 1
 
+    # devices of one group are placed side by side, apart from the other groups
+    group: int = 0
+
 
 class Primitives:
     """Shapes that every cell is drawn from, sized by the rule table."""

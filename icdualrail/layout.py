@@ -1,7 +1,9 @@
 """Cell frame"""
 
+import itertools
 from collections import defaultdict
 
+from icdualrail.circuit import Circuit
 from icdualrail.drawing import Drawing
 from icdualrail.template import SITE_WIDTH
 
@@ -134,10 +136,13 @@ def overlaps_with_gap(box, other, gap):
                 or box[3] + gap <= other[1] or other[3] + gap <= box[1])
 
 
-def generate(circuit, template, primitives, spare_sites=0, rounds=None):
+def generate(circuit, template, primitives, spare_sites=0, rounds=None, edges=None, body_tap=True, lead_sites=0,
+             pmos_after=False):
     """Place, route and draw a logic cell from its circuit.
 
-    A vbn cell carries a VBN ptap at its left edge; a tied cell has its ptap under the VSS rail.
+    A vbn cell carries a VBN ptap at its left edge, unless body_tap is off; a tied cell has its
+    ptap under the VSS rail. edges maps a pin net to (side, track): its pin run then reaches that
+    side edge ("left" or "right"), on the given track or on any pin track where track is None.
     """
     from icdualrail import place as placer
     from icdualrail import route as router
@@ -151,7 +156,7 @@ def generate(circuit, template, primitives, spare_sites=0, rounds=None):
 
     # VBN ptap at the left edge of the NMOS zone, its contact on the lowest device track
     vbn_pad = None
-    if t.body == "vbn":
+    if t.body == "vbn" and body_tap:
         tap_left = t.side_psd + r["pSD.c1"]
         tap_right = tap_left + p.contact + 2 * r["Cnt.c"]
         tap_low = t.y_nmos_low
@@ -164,9 +169,12 @@ def generate(circuit, template, primitives, spare_sites=0, rounds=None):
         origin = round(tap_right + r["pSD.c1"] + r["pSD.d"] + reach, 6)
     else:
         origin = round(t.side_activ + reach, 6)
+
+    # leave empty sites at the left, where a part's pins come in from its neighbour
+    origin = round(origin + lead_sites * t.site_width, 6)
     low = -int((origin - M1_PAD_HALF - m1_margin) // pitch)
     pmos_low = -int((origin - reach - t.side_pmos) // pitch)
-    placement = placer.place(nmos, pmos, origin, pitch, low, pmos_low)
+    placement = placer.place(nmos, pmos, origin, pitch, low, pmos_low, pmos_after=pmos_after)
 
     # device zones: NMOS under the channel, PMOS over it
     zone = {}
@@ -208,9 +216,9 @@ def generate(circuit, template, primitives, spare_sites=0, rounds=None):
 
     # GatPoly may sit where its contact pad keeps Gat.d from every Activ as drawn
     activ = [span[id(strip)] + zone[id(strip)] for strip in placement.strips]
-    if t.body == "vbn":
+    if vbn_pad is not None:
         activ.append((tap_left, tap_right, tap_low, tap_high))
-    else:
+    elif t.body == "tied":
         activ.append((t.side_activ, width - t.side_activ, t.y_ptap_low, t.y_ptap_high))
     clear = POLY_PAD_HALF + r["Gat.d"]
 
@@ -285,6 +293,8 @@ def generate(circuit, template, primitives, spare_sites=0, rounds=None):
     pin_cache = {}
 
     def pin_candidates(net, engine, tree):
+        if edges and net.name in edges:
+            return edge_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree, edges[net.name], pin_cache)
         return pin_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree, pin_cache)
 
     engine = router.Router(grid, nets, reserved, pin_candidates, no_pad, rounds or router.ROUNDS)
@@ -295,7 +305,7 @@ def generate(circuit, template, primitives, spare_sites=0, rounds=None):
 
     # draw
     drawing = frame(circuit.name, t, p, sites(width), ntap=True, pmos=bool(pmos))
-    if t.body == "vbn":
+    if vbn_pad is not None:
         p.tap(drawing, "ptap", tap_left, tap_low, tap_right, tap_high, contacts=False)
         p.cont(drawing, tap_x, tap_y)
         drawing.rect("Metal1", *vbn_pad, net="VBN")
@@ -309,16 +319,81 @@ def generate(circuit, template, primitives, spare_sites=0, rounds=None):
     return drawing, routes, placement
 
 
-def generate_widening(circuit, template, primitives, spares, rounds=(None,)):
+def generate_widening(circuit, template, primitives, spares, rounds=(None,), **options):
     """Return the first layout that routes, trying every spare-site count for each rip-up count in turn."""
     error = None
     for count in rounds:
         for spare in spares:
             try:
-                return generate(circuit, template, primitives, spare, count)
+                return generate(circuit, template, primitives, spare, count, **options)
             except GenerateError as failure:
                 error = failure
     raise error
+
+
+# empty sites tried at the left of a second part, where the first part's input rails come in
+LEAD_SITES = (0, 1, 2)
+
+
+def generate_parts(circuit, template, primitives, spares, rounds=(None,), leads=LEAD_SITES):
+    """Draw a cell of two device groups as two parts side by side, each placed and routed alone.
+
+    The first part is routed with the pin of every input rail running to its right edge, on
+    whatever track it finds above the lowest channel track. The second part is routed with the
+    same rails coming in at its left edge on the same tracks, with its pMOS devices to the right of
+    its nMOS strips, so that no load and no VDD tap stands in the rails' way, and without a VBN
+    ptap of its own. The two runs of each rail meet across the join, so each input is one Metal1
+    pin over both parts. spares may be a pair, giving each part its own spare-site counts.
+    """
+    groups = list(dict.fromkeys(device.group for device in circuit.devices))
+    if len(groups) != 2:
+        raise GenerateError(f"{circuit.name}: a cell in parts needs two device groups, not {len(groups)}")
+    inputs = [port.name for port in circuit.ports if port.direction == "INPUT"]
+    parts = []
+    for group in groups:
+        devices = [device for device in circuit.devices if device.group == group]
+        nets = {net for device in devices for net in (device.drain, device.gate, device.source)}
+        ports = [port for port in circuit.ports
+                 if port.direction == "INPUT" or port.use != "SIGNAL" or port.name in nets]
+        parts.append(Circuit(circuit.name, ports, devices, about=circuit.about))
+    first_spares, second_spares = spares if isinstance(spares, tuple) else (spares, spares)
+
+    # route the first part freely, then the second on the rails' tracks
+    first, first_routes, first_place = generate_widening(
+        parts[0], template, primitives, first_spares, rounds, edges={name: ("right", None) for name in inputs})
+    tracks = {name: first_routes.pins[name][0][2] for name in inputs}
+    edges = {name: ("left", tracks[name]) for name in inputs}
+    second, error = None, None
+    for count, lead in itertools.product(rounds, leads):
+        try:
+            second, second_routes, second_place = generate_widening(
+                parts[1], template, primitives, second_spares, (count,), edges=edges, body_tap=False,
+                lead_sites=lead, pmos_after=True)
+            break
+        except GenerateError as failure:
+            error = failure
+    if second is None:
+        raise error
+
+    # join the parts: the second moves right by the first's width
+    offset = round(first.width * 1000)
+    drawing = Drawing(circuit.name, round(first.width + second.width, 6), template.height)
+    for layer, shapes in first.shapes.items():
+        drawing.shapes[layer].extend(shapes)
+    for layer, shapes in second.shapes.items():
+        drawing.shapes[layer].extend(((box[0] + offset, box[1], box[2] + offset, box[3]), net) for box, net in shapes)
+    drawing.labels = list(first.labels)
+    drawing.labels += [(layer, x + offset, y, net) for layer, x, y, net in second.labels
+                       if net not in inputs and net not in ("VDD", "VSS")]
+
+    # bridge each rail from the last column of the first part to the first column of the second
+    for name in inputs:
+        track = tracks[name]
+        left = first_place.x(first_routes.pins[name][-1][1])
+        right = second_place.x(second_routes.pins[name][0][1]) + first.width
+        y = template.track_y(track)
+        drawing.rect("Metal1", left, y - PIN_HALF, right, y + PIN_HALF, net=name)
+    return drawing, (first_routes, second_routes), (first_place, second_place)
 
 
 def access_count(x_low, x_high, rules, template):
@@ -375,6 +450,52 @@ def pin_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree, cache=None):
         runs.append((round(cost, 6), track, first, steps, nodes))
     runs.sort(key=lambda run: run[:4])
     return [run[4] for run in runs]
+
+
+def edge_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree, edge, cache):
+    """Return Metal1 runs from a side edge's last column inwards, on one track or on any pin track, nearest first.
+
+    A run reaches at least two columns in, so that it meets the net's own wires away from the edge.
+    """
+    side, wanted = edge
+    columns = list(grid.columns)
+    if side not in ("left", "right"):
+        raise GenerateError(f"edge side {side!r} is neither left nor right")
+    key = ("edge", net.name)
+    if key not in cache:
+        fitting = []
+        # leave the lowest channel track to the gate contacts
+        free = [track for track in t.pin_tracks if track > t.channel_tracks[0]]
+        for track in ([wanted] if wanted is not None else free):
+            ordered = columns[::-1] if side == "right" else columns
+            run = []
+            for column in ordered:
+                node = ("m1", column, track)
+                if node not in grid.graph or not engine.fixed_ok(net.name, node):
+                    break
+                if vbn_pad and overlaps_with_gap((x_of(column) - M1_PAD_HALF, y_of(track) - PIN_HALF,
+                                                  x_of(column) + M1_PAD_HALF, y_of(track) + PIN_HALF), vbn_pad, r["M1.b"]):
+                    break
+                run.append(node)
+                if len(run) >= 3:
+                    fitting.append((track, sorted(run)))
+        cache[key] = fitting
+
+    points = []
+    for node in tree:
+        if node[0] in ("m1", "poly"):
+            points.append((x_of(node[1]), y_of(node[2])))
+        elif node[0] == "gate":
+            points += [(x_of(c), y_of(j)) for _, c, j in grid.graph.neighbors(node)]
+
+    runs = []
+    for track, nodes in cache[key]:
+        x_low, x_high, y = x_of(nodes[0][1]), x_of(nodes[-1][1]), y_of(track)
+        distance = min(max(0.0, x_low - x, x - x_high) + abs(y - py) for x, py in points)
+        cost = distance / 0.255 + 0.2 * len(nodes) + engine.run_cost(net.name, nodes)
+        runs.append((round(cost, 6), track, len(nodes), nodes))
+    runs.sort(key=lambda run: run[:3])
+    return [run[3] for run in runs]
 
 
 def draw_routes(drawing, routes, grid, x_of, y_of, t, p, zone, placement, sd_nodes):

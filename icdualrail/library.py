@@ -6,7 +6,7 @@ from pathlib import Path
 
 from icdualrail import template as templates
 from icdualrail.circuits.bias import bias_tap, endcap, tie
-from icdualrail.circuits.dcvsl import Dcvsl, DcvslError
+from icdualrail.circuits.dcvsl import Dcvsl, DcvslError, DcvslGates
 from icdualrail.circuits.fill import fill
 from icdualrail.devices import Primitives
 from icdualrail.drawing import DrawingError
@@ -21,21 +21,43 @@ class BuildError(Exception):
 DCVSL = {
     "dcvsl_buf_x1": dict(pdn="A"),
     "dcvsl_xor2_x1": dict(pdn="A&!B|!A&B", trees="shared"),
-    "dcvsl_maj3_x1": dict(pdn="A&(B|C)|B&C", complement="!A&(!B|!C)|!B&!C"),
+    "dcvsl_maj3_x1": dict(pdn="C&(A|B)|A&B", complement="!C&(!A|!B)|!A&!B", inputs=("A", "B", "C")),
+    "dcvsl_and2_x1": dict(pdn="A&B"),
+    "dcvsl_buf_x2": dict(pdn="A", drive=2),
 }
 
-# spare sites at which a cell first routes, by library, where the generator's own search takes
-# longer than a cell build may: in tied, dcvsl_xor2_x1 routes only with the longer rip-up run, at
-# one spare site, after 19 s of search
-SPARE_SITES = {("dcvsl_xor2_x1", "tied"): 1}
+# DCVSL cells of several gates: name and the arguments of DcvslGates. The carry-in sits next to
+# the outputs in both gates, because it arrives last in a ripple adder.
+DCVSL_GATES = {
+    "dcvsl_fa_x1": dict(
+        inputs=("A", "B", "CI"),
+        outputs={
+            "S": dict(pdn="CI&(A&B|!A&!B)|!CI&(A&!B|!A&B)", trees="shared"),
+            "CO": dict(pdn="CI&(A|B)|A&B", complement="!CI&(!A|!B)|!A&!B"),
+        },
+        about="static DCVSL full adder, S = A ^ B ^ CI, CO = AB + A CI + B CI, drive 1",
+        drawn=("CO", "S"),
+    ),
+}
+
+# layout search values at which a cell first routes, by library, where the generator's own search
+# takes longer than a cell build may: the full adder's second part routes only with empty sites at
+# its left, after 30 s of search in vbn
+HINTS = {
+    ("dcvsl_fa_x1", "vbn"): dict(spare_sites=(0, 0), lead_sites=2),
+    ("dcvsl_fa_x1", "tied"): dict(spare_sites=(0, 0), lead_sites=1),
+}
 
 
 def dcvsl_cell(name):
     """Return the drawing function of a DCVSL cell of the library."""
 
     def draw(template, primitives):
-        cell = Dcvsl(name=name, body=template.body, **DCVSL[name])
-        built = cell.build(primitives.rules, spare_sites=SPARE_SITES.get((name, template.body)))
+        if name in DCVSL_GATES:
+            cell = DcvslGates(name, body=template.body, **DCVSL_GATES[name])
+        else:
+            cell = Dcvsl(name=name, body=template.body, **DCVSL[name])
+        built = cell.build(primitives.rules, **HINTS.get((name, template.body), {}))
         return built.circuit, built.drawing
 
     return draw
@@ -48,7 +70,7 @@ CELLS = {
     "endcap": endcap,
     "fill_1": lambda t, p: fill(t, p, 1),
     "fill_2": lambda t, p: fill(t, p, 2),
-    **{name: dcvsl_cell(name) for name in DCVSL},
+    **{name: dcvsl_cell(name) for name in [*DCVSL, *DCVSL_GATES]},
 }
 
 # a tied row has no isolation ring to close, and every tied cell ties its own substrate, so the

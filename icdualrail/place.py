@@ -88,12 +88,13 @@ def trails(devices):
 
 
 def strips_of(devices, kind):
-    """Return strips of one device kind, one set of trails per device width."""
-    widths = sorted({device.width for device in devices}, reverse=True)
+    """Return strips of one device kind, one set of trails per group and device width, group by group."""
     strips = []
-    for width in widths:
-        for nets, items in trails([device for device in devices if device.width == width]):
-            strips.append(Strip(kind, nets, items, width))
+    for group in dict.fromkeys(device.group for device in devices):
+        members = [device for device in devices if device.group == group]
+        for width in sorted({device.width for device in members}, reverse=True):
+            for nets, items in trails([device for device in members if device.width == width]):
+                strips.append(Strip(kind, nets, items, width))
     return strips
 
 
@@ -115,11 +116,12 @@ def reversed_strip(strip):
     return Strip(strip.kind, strip.nets[::-1], strip.devices[::-1], strip.width, strip.start)
 
 
-def place(nmos_devices, pmos_devices, origin, pitch, low_column, pmos_low_column, spare=0):
+def place(nmos_devices, pmos_devices, origin, pitch, low_column, pmos_low_column, spare=0, pmos_after=False):
     """Place NMOS strips from column 0 to the right and the PMOS strips above them.
 
     Strips of one kind sit two columns apart (Act.b). The PMOS strips take the orientation and
-    shift that put their nets over the same nets of the NMOS strips.
+    shift that put their nets over the same nets of the NMOS strips. In a cell of several device
+    groups, each group's PMOS strips are placed over that group's NMOS strips, left to right.
     """
     nmos = strips_of(nmos_devices, "nmos")
     column = 0
@@ -128,25 +130,44 @@ def place(nmos_devices, pmos_devices, origin, pitch, low_column, pmos_low_column
         column = strip.end + 2
     nmos_end = column - 2
 
-    # try every orientation and shift of the PMOS row, keep the cheapest
-    pmos = strips_of(pmos_devices, "pmos")
-    best = None
-    for flips in range(2 ** len(pmos)):
-        oriented = [reversed_strip(strip) if flips >> index & 1 else strip for index, strip in enumerate(pmos)]
-        span = sum(2 * len(strip.devices) for strip in oriented) + 2 * (len(oriented) - 1)
-        for shift in range(pmos_low_column, max(nmos_end, pmos_low_column + span) + 1):
-            column = shift
-            for strip in oriented:
-                strip.start = column
-                column = strip.end + 2
-            cost = (alignment_cost(nmos, oriented), abs(shift), flips)
-            if best is None or cost < best[0]:
-                best = (cost, [Strip(s.kind, s.nets, s.devices, s.width, s.start) for s in oriented])
-    pmos = best[1] if best else []
+    groups = list(dict.fromkeys(device.group for device in nmos_devices + pmos_devices))
+    if pmos_after:
+        pmos = align(nmos, strips_of(pmos_devices, "pmos"), nmos_end + 2, nmos_end + 2)
+    elif len(groups) < 2:
+        pmos = align(nmos, strips_of(pmos_devices, "pmos"), pmos_low_column, nmos_end)
+    else:
+        pmos = []
+        low = pmos_low_column
+        for group in groups:
+            own = [strip for strip in nmos if strip.devices[0].group == group]
+            members = [device for device in pmos_devices if device.group == group]
+            if not members:
+                continue
+            end = max([strip.end for strip in own], default=low)
+            placed = align(own, strips_of(members, "pmos"), low, end)
+            pmos += placed
+            low = max(strip.end for strip in placed) + 2
 
     strips = nmos + pmos
     high = max(strip.end for strip in strips) + spare
     return Placement(origin, pitch, strips, low=low_column, high=high)
+
+
+def align(nmos, pmos, low, end):
+    """Return PMOS strips side by side from column low on, in the orientation and shift that align them best."""
+    best = None
+    for flips in range(2 ** len(pmos)):
+        oriented = [reversed_strip(strip) if flips >> index & 1 else strip for index, strip in enumerate(pmos)]
+        span = sum(2 * len(strip.devices) for strip in oriented) + 2 * (len(oriented) - 1)
+        for shift in range(low, max(end, low + span) + 1):
+            column = shift
+            for strip in oriented:
+                strip.start = column
+                column = strip.end + 2
+            cost = (alignment_cost(nmos, oriented), abs(shift - low) if low > 0 else abs(shift), flips)
+            if best is None or cost < best[0]:
+                best = (cost, [Strip(s.kind, s.nets, s.devices, s.width, s.start) for s in oriented])
+    return best[1] if best else []
 
 
 def strip_activ(placement, strip, contact_reach):

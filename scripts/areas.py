@@ -10,11 +10,16 @@ from pathlib import Path
 
 KIT_LEF = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
 
-# The carry row pairs a22oi (B2 on the or2 output) for CO_N with an inverter for CO.
+# The carry row pairs a22oi (B2 on the or2 output) for CO_N with an inverter for CO. The full adder
+# row takes h = A ^ B from one xor2, S and S_N from h and CI through an xor2 and an xnor2, CO_N from
+# an a22oi (A with B, h with CI) and CO from an inverter.
 COMPARISONS = [
     ("dcvsl_buf_x1", ["sg13g2_buf_1", "sg13g2_inv_1"]),
     ("dcvsl_xor2_x1", ["sg13g2_xor2_1", "sg13g2_xnor2_1"]),
     ("dcvsl_maj3_x1", ["sg13g2_or2_1", "sg13g2_a22oi_1", "sg13g2_inv_1"]),
+    ("dcvsl_and2_x1", ["sg13g2_and2_1", "sg13g2_nand2_1"]),
+    ("dcvsl_buf_x2", ["sg13g2_buf_2", "sg13g2_inv_2"]),
+    ("dcvsl_fa_x1", ["sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_xnor2_1", "sg13g2_a22oi_1", "sg13g2_inv_1"]),
 ]
 
 SIZE = re.compile(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;$")

@@ -74,7 +74,15 @@ def test_two_libraries_give_two_ratio_columns(capsys, tmp_path):
     code, out, err = run(capsys, "--lef", GOOD, "--lef", library(tmp_path / "tied"), "--kit", KIT)
     assert code == 0, err
     assert "good / kit  tied / kit" in out
-    assert row(out, "total")[-2:] == ["1.43", "1.43"]
+    assert row(out, "total")[-2:] == ["1.40", "1.40"]
+
+    # the full adder row adds two xor2, an xnor2, an a22oi and an inverter of the kit
+    words = row(out, "dcvsl_fa_x1")
+    sizes = {name: areas.macro_area(KIT, name, areas.size_lines(KIT))
+             for name in ("sg13g2_xor2_1", "sg13g2_xnor2_1", "sg13g2_a22oi_1", "sg13g2_inv_1")}
+    kit = 2 * sizes["sg13g2_xor2_1"] + sizes["sg13g2_xnor2_1"] + sizes["sg13g2_a22oi_1"] + sizes["sg13g2_inv_1"]
+    print(f"areas: kit full adder {kit} um2, 14.88 x 5.88 = {Decimal('14.88') * Decimal('5.88')} um2 here")
+    assert (words[1], words[-3]) == ("87.494", str(kit.quantize(Decimal("0.001"))))
 
 
 @pytest.mark.parametrize("case, message", [

@@ -14,11 +14,33 @@ T = build_template("vbn")
 
 
 def test_netlist_uses_every_logic_cell():
-    print("block: the adder uses every logic cell, about 200 of them")
+    print("block: the adder uses every logic cell, about 100 of them")
     text = block.netlist()
     cells = re.findall(r"^  (\w+) \w+ \(", text, re.M)
-    assert set(cells) == {"tie", "dcvsl_buf_x1", "dcvsl_xor2_x1", "dcvsl_maj3_x1"}
-    assert 190 <= len(cells) <= 210
+    assert set(cells) == {"tie", *library.DCVSL, *library.DCVSL_GATES}
+    assert 95 <= len(cells) <= 105
+
+
+def test_zero_flag_tree():
+    print("block: the zero flag joins every S_N rail once through a tree of two-input AND gates")
+    text = block.netlist()
+    gates = re.findall(r"^  dcvsl_and2_x1 \w+ \((.*)\);$", text, re.M)
+    assert len(gates) == block.BITS - 1
+    inputs = [pin for gate in gates for pin in re.findall(r"\.[AB]\(([^)]+)\)", gate)]
+    leaves = sorted(pin for pin in inputs if pin.startswith("S_N["))
+    assert leaves == sorted(f"S_N[{bit}]" for bit in range(block.BITS))
+    complements = [pin for gate in gates for pin in re.findall(r"\.[AB]_N\(([^)]+)\)", gate)]
+    assert sorted(pin for pin in complements if pin.startswith("S[")) == sorted(f"S[{bit}]" for bit in range(block.BITS))
+    assert sum(".Y(Z)" in gate and ".Y_N(Z_N)" in gate for gate in gates) == 1
+
+
+def test_carry_ripples_through_both_kinds_of_bit():
+    print("block: the carry runs from the tie through the maj3 bits into the full adders and out at CO")
+    text = block.netlist()
+    half = block.BITS // 2
+    assert f".C(carry[{half - 1}]), .C_N(carry_n[{half - 1}]), .Y(carry[{half}]), .Y_N(carry_n[{half}])" in text
+    assert f".CI(carry[{half}]), .CI_N(carry_n[{half}])" in text
+    assert f".CO(CO), .CO_N(CO_N)" in text
 
 
 def test_no_net_differs_from_a_port_only_in_case():

@@ -26,7 +26,7 @@ EARLIER = {
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cells")
-    return {name: extracted(folder / name, name)[1] for name in ("dcvsl_buf_x1", "dcvsl_maj3_x1")}
+    return {name: extracted(folder / name, name)[1] for name in ("dcvsl_buf_x1", "dcvsl_maj3_x1", "dcvsl_fa_x1")}
 
 
 @pytest.fixture(scope="module")
@@ -69,6 +69,29 @@ def test_carry_chain(netlists, tmp_path, a, b):
     carry = Chain([Stage("dcvsl_maj3_x1", "C", {"A": a, "B": b}) for _ in range(2)], netlists)
     edges = carry.time(tmp_path, TYPICAL)
     assert len(edges) == 8
+    check(edges)
+
+
+# the full adder's carry drives the next full adder's carry-in; the sum pair is timed unloaded
+ADDER = ("CO", "CO_N", "S", "S_N")
+
+
+@pytest.mark.parametrize("a, b", [(1, 0), (0, 1)])
+def test_full_adder_ripple(netlists, tmp_path, a, b):
+    print(f"chain: dcvsl_fa_x1 CO into the CI pair of a second one, with A={a} and B={b} held in both")
+    ripple = Chain([Stage("dcvsl_fa_x1", "CI", {"A": a, "B": b}, outputs=ADDER) for _ in range(2)], netlists)
+    edges = ripple.time(tmp_path, TYPICAL)
+    assert len(edges) == 16
+    check(edges)
+
+
+def test_full_adder_late_carry(netlists, tmp_path):
+    print("chain: two dcvsl_fa_x1 with the second one's CI_N 120 ps behind the first one's CO_N")
+    late = Chain([Stage("dcvsl_fa_x1", "CI", {"A": 1, "B": 0}, outputs=ADDER),
+                  Stage("dcvsl_fa_x1", "CI", {"A": 1, "B": 0}, late=0.12, outputs=ADDER)], netlists)
+    assert "set_assigned_delay -net -from [get_pins u1/CO_N] -to [get_pins u2/CI_N] 0.12" in late.sta_script(TYPICAL)
+    edges = late.time(tmp_path, TYPICAL)
+    assert len(edges) == 16
     check(edges)
 
 
@@ -232,6 +255,8 @@ def test_failing_simulation(netlists, tmp_path):
     ([Stage("dcvsl_maj3_x1", "C", {"A": 1, "B": 0, "C": 1})], "switched and held"),
     ([Stage("dcvsl_buf_x1", late=0.12)], "no stage before it"),
     ([Stage("dcvsl_xor2_x1", held={"B": 0})], "no extracted netlist"),
+    ([Stage("dcvsl_fa_x1", "CI", {"A": 1, "B": 0})], "neither driven nor held"),
+    ([Stage("dcvsl_fa_x1", "CI", {"A": 1, "B": 0}, outputs=("CO",))], "driving pair"),
 ])
 def test_chain_refused(netlists, stages, message):
     print(f"chain: a chain that cannot be built is refused ({message})")

@@ -25,18 +25,15 @@ def build(name):
 
 
 def first_failure(tracks):
-    """Return (the first central cell that fails at a height in tracks, its error), or None and the
-    shapes of dcvsl_xor2_x1 when all route. Runs in a worker process of its own."""
+    """Return (the first central cell that fails at a height in tracks, its error), or None when all
+    route. Runs in a worker process of its own."""
     templates.TRACKS["tied"] = tracks
-    shapes = None
     for name in CENTRAL:
         try:
-            drawing = build(name)
+            build(name)
         except Exception as error:
-            return (name, str(error)), None
-        if name == "dcvsl_xor2_x1":
-            shapes = (drawing.width, drawing.shapes)
-    return None, shapes
+            return name, str(error)
+    return None
 
 
 @pytest.fixture(scope="module")
@@ -49,18 +46,12 @@ def tried():
 
 def test_every_central_cell_routes_at_the_height(tried):
     print(f"tied height: every central cell routes at {templates.TRACKS['tied']} tracks")
-    failure, shapes = tried[templates.TRACKS["tied"]]
-    assert failure is None
-
-    # the library builds xor2 at its spare-site hint, which must give the searched layout
-    print("tied height: the xor2 built at its spare-site hint equals the searched one")
-    _, hinted, _ = library.make_cell("dcvsl_xor2_x1", "tied")
-    assert shapes == (hinted.width, hinted.shapes)
+    assert tried[templates.TRACKS["tied"]] is None
 
 
 @pytest.mark.parametrize("below", HEIGHTS[:-1])
 def test_no_lower_height_serves(below, tried):
     print(f"tied height: at {below} tracks a central cell fails")
-    failure, _ = tried[below]
+    failure = tried[below]
     assert failure is not None
     print(f"tied height: {failure[0]} fails: {failure[1]}")

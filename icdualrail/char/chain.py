@@ -30,18 +30,24 @@ class ChainError(CharError):
     """A chain that cannot be timed, or a missing or garbled result."""
 
 
+class SwitchError(ChainError):
+    """A stage whose output does not switch, or has not settled, around an input edge."""
+
+
 @dataclass
 class Stage:
     """One cell of a chain, switched through one input pair from the stage before or the chain inputs.
 
     held gives the level of the true rail of every other pair. late delays the complement rail
-    (ns) behind the Y_N of the stage before.
+    (ns) behind the complement output of the stage before. outputs names every output of the cell,
+    the pair that drives the next stage first, true rail then complement.
     """
 
     cell: str
     pin: str = "A"
     held: dict = field(default_factory=dict)
     late: float = 0.0
+    outputs: tuple = OUTPUTS
 
 
 @dataclass
@@ -79,6 +85,9 @@ class Chain:
         if stages[0].late:
             raise ChainError("the first stage has no stage before it to be late against")
         for stage in stages:
+            if len(stage.outputs) < 2 or len(set(stage.outputs)) != len(stage.outputs):
+                raise ChainError(f"{stage.cell}: outputs {stage.outputs} do not name a driving pair once each")
+        for stage in stages:
             if stage.pin in stage.held:
                 raise ChainError(f"{stage.cell}: pin {stage.pin} cannot be switched and held")
         self.nets = [self.connect(index) for index in range(len(stages))]
@@ -87,7 +96,12 @@ class Chain:
         return f"u{index + 1}"
 
     def outputs(self, index):
-        return {output: f"{self.name(index)}_{output.lower()}" for output in OUTPUTS}
+        return {output: f"{self.name(index)}_{output.lower()}" for output in self.stages[index].outputs}
+
+    def driving(self, index):
+        """Return the nets of the pair of one stage that drives the next, true rail first."""
+        nets = self.outputs(index)
+        return [nets[output] for output in self.stages[index].outputs[:2]]
 
     def connect(self, index):
         """Return the net of every port of one stage."""
@@ -95,7 +109,7 @@ class Chain:
         if index == 0:
             true, complement = "in", "in_n"
         else:
-            true, complement = self.outputs(index - 1).values()
+            true, complement = self.driving(index - 1)
         nets = {stage.pin: true, f"{stage.pin}_N": complement}
         nets.update(self.outputs(index))
         for pin in stage.held:
@@ -122,7 +136,7 @@ class Chain:
 
     def pins(self):
         """Return every output pin of the chain as OpenSTA names it."""
-        return [f"{self.name(index)}/{output}" for index in range(len(self.stages)) for output in OUTPUTS]
+        return [f"{self.name(index)}/{output}" for index, stage in enumerate(self.stages) for output in stage.outputs]
 
     def last(self):
         return list(self.outputs(len(self.stages) - 1).values())
@@ -165,7 +179,7 @@ class Chain:
         # stays that of the driver, and the driver keeps the pin's Liberty load.
         for index, stage in enumerate(self.stages):
             if stage.late:
-                source = f"{self.name(index - 1)}/Y_N"
+                source = f"{self.name(index - 1)}/{self.stages[index - 1].outputs[1]}"
                 target = f"{self.name(index)}/{stage.pin}_N"
                 lines.append(f"set_assigned_delay -net -from [get_pins {source}] -to [get_pins {target}] {stage.late}")
 
@@ -206,8 +220,7 @@ class Chain:
         lines += run.supplies(corner)
 
         # drive the pair with two complementary ramps
-        up = f"0 0 {t1:.6g} 0 {t1 + ramp:.6g} {vdd} {t2:.6g} {vdd} {t2 + ramp:.6g} 0"
-        down = f"0 {vdd} {t1:.6g} {vdd} {t1 + ramp:.6g} 0 {t2:.6g} 0 {t2 + ramp:.6g} {vdd}"
+        up, down = run.ramps(vdd, ramp, t1, t2)
         lines += [f"v_in in 0 pwl({up})", f"v_in_n in_n 0 pwl({down})"]
 
         # hold the side pairs
@@ -233,9 +246,9 @@ class Chain:
         return "\n".join(lines + control) + "\n", saved
 
     def late_line(self, index, library, lines):
-        """Append an ideal delay line from the Y_N before a stage to its complement pin; return its far net."""
+        """Append an ideal delay line from the complement output before a stage to its complement pin; return its far net."""
         stage = self.stages[index]
-        source = self.outputs(index - 1)["Y_N"]
+        source = self.driving(index - 1)[1]
         name = self.name(index)
         load = pin_capacitance(library, stage.cell, f"{stage.pin}_N")
 
@@ -269,7 +282,7 @@ class Chain:
         for index, stage in enumerate(self.stages):
             if not stage.late:
                 continue
-            source = f"v({self.outputs(index - 1)['Y_N']})"
+            source = f"v({self.driving(index - 1)[1]})"
             far = f"v({self.name(index)}_late)"
             lines = output_delays(time, wave, {source: "source", far: "far"}, self.corner.vdd)
             for edge in EDGES:
@@ -413,9 +426,9 @@ def output_delays(time, wave, nets, vdd):
             after = numpy.interp(end, time, values)
             for level in (before, after):
                 if min(level, vdd - level) > run.SETTLED * vdd + 1e-9:
-                    raise ChainError(f"{pin} has not settled ({level:.3f} V) around the {cause} edge of the input")
+                    raise SwitchError(f"{pin} has not settled ({level:.3f} V) around the {cause} edge of the input")
             if abs(after - before) < vdd / 2:
-                raise ChainError(f"{pin} does not switch on the {cause} edge of the input")
+                raise SwitchError(f"{pin} does not switch on the {cause} edge of the input")
 
             edge = "rise" if after > before else "fall"
             try:

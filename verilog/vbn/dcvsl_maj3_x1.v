@@ -1,4 +1,4 @@
-// dcvsl_maj3_x1: static DCVSL, Y = A&(B|C)|B&C, drive 1
+// dcvsl_maj3_x1: static DCVSL, Y = C&(A|B)|A&B, drive 1
 // Written by icdualrail from the cell's circuit and the typical Liberty.
 // Each delay is the Liberty entry at the second-smallest input slew and the second-smallest load.
 `timescale 1ns / 1ps
@@ -11,20 +11,20 @@ module dcvsl_maj3_x1 (A, A_N, B, B_N, C, C_N, Y, Y_N);
   input C_N;
   output Y;
   output Y_N;
-  assign Y = A & (B | C) | B & C;
-  assign Y_N = ~(A & (B | C) | B & C);
+  assign Y = C & (A | B) | A & B;
+  assign Y_N = ~(C & (A | B) | A & B);
   specify
-    (A => Y) = (0.266288, 0.121079);
-    (A_N => Y) = (0.266288, 0.121079);
-    (B => Y) = (0.308828, 0.127434);
-    (B_N => Y) = (0.308828, 0.127434);
-    (C => Y) = (0.276557, 0.120659);
-    (C_N => Y) = (0.276557, 0.120659);
-    (A => Y_N) = (0.266294, 0.114647);
-    (A_N => Y_N) = (0.266294, 0.114647);
-    (B => Y_N) = (0.300878, 0.123072);
-    (B_N => Y_N) = (0.300878, 0.123072);
-    (C => Y_N) = (0.278058, 0.118253);
-    (C_N => Y_N) = (0.278058, 0.118253);
+    (A => Y) = (0.192699, 0.079158);
+    (A_N => Y) = (0.192699, 0.079158);
+    (B => Y) = (0.176243, 0.076675);
+    (B_N => Y) = (0.176243, 0.076675);
+    (C => Y) = (0.172524, 0.077997);
+    (C_N => Y) = (0.172524, 0.077997);
+    (A => Y_N) = (0.191099, 0.077498);
+    (A_N => Y_N) = (0.191099, 0.077498);
+    (B => Y_N) = (0.176802, 0.076095);
+    (B_N => Y_N) = (0.176802, 0.076095);
+    (C => Y_N) = (0.172296, 0.076535);
+    (C_N => Y_N) = (0.172296, 0.076535);
   endspecify
 endmodule

@@ -1,0 +1,24 @@
+// dcvsl_and2_x1: static DCVSL, Y = A&B, drive 1
+// Written by icdualrail from the cell's circuit and the typical Liberty.
+// Each delay is the Liberty entry at the second-smallest input slew and the second-smallest load.
+`timescale 1ns / 1ps
+module dcvsl_and2_x1 (A, A_N, B, B_N, Y, Y_N);
+  input A;
+  input A_N;
+  input B;
+  input B_N;
+  output Y;
+  output Y_N;
+  assign Y = A & B;
+  assign Y_N = ~(A & B);
+  specify
+    (A => Y) = (0.167943, 0.058788);
+    (A_N => Y) = (0.167943, 0.058788);
+    (B => Y) = (0.16465, 0.058354);
+    (B_N => Y) = (0.16465, 0.058354);
+    (A => Y_N) = (0.126111, 0.076281);
+    (A_N => Y_N) = (0.126111, 0.076281);
+    (B => Y_N) = (0.137483, 0.073731);
+    (B_N => Y_N) = (0.137483, 0.073731);
+  endspecify
+endmodule

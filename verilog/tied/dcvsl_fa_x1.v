@@ -1,0 +1,82 @@
+// dcvsl_fa_x1: static DCVSL full adder, S = A ^ B ^ CI, CO = AB + A CI + B CI, drive 1
+// Written by icdualrail from the cell's circuit and the typical Liberty.
+// Each delay is the Liberty entry at the second-smallest input slew and the second-smallest load.
+`timescale 1ns / 1ps
+module dcvsl_fa_x1 (A, A_N, B, B_N, CI, CI_N, S, S_N, CO, CO_N);
+  input A;
+  input A_N;
+  input B;
+  input B_N;
+  input CI;
+  input CI_N;
+  output S;
+  output S_N;
+  output CO;
+  output CO_N;
+  assign S = CI & (A & B | ~A & ~B) | ~CI & (A & ~B | ~A & B);
+  assign S_N = ~(CI & (A & B | ~A & ~B) | ~CI & (A & ~B | ~A & B));
+  assign CO = CI & (A | B) | A & B;
+  assign CO_N = ~(CI & (A | B) | A & B);
+  specify
+    if (~B & B_N & ~CI & CI_N) (A => S) = (0.196151, 0.090464);
+    if (~B & B_N & CI & ~CI_N) (A => S) = (0.193002, 0.088964);
+    if (B & ~B_N & ~CI & CI_N) (A => S) = (0.194118, 0.087217);
+    if (B & ~B_N & CI & ~CI_N) (A => S) = (0.177014, 0.088467);
+    if (~B & B_N & ~CI & CI_N) (A_N => S) = (0.196151, 0.090464);
+    if (~B & B_N & CI & ~CI_N) (A_N => S) = (0.193002, 0.088964);
+    if (B & ~B_N & ~CI & CI_N) (A_N => S) = (0.194118, 0.087217);
+    if (B & ~B_N & CI & ~CI_N) (A_N => S) = (0.177014, 0.088467);
+    if (~A & A_N & ~CI & CI_N) (B => S) = (0.29851, 0.112337);
+    if (~A & A_N & CI & ~CI_N) (B => S) = (0.28894, 0.114405);
+    if (A & ~A_N & ~CI & CI_N) (B => S) = (0.296465, 0.115541);
+    if (A & ~A_N & CI & ~CI_N) (B => S) = (0.29088, 0.111376);
+    if (~A & A_N & ~CI & CI_N) (B_N => S) = (0.29851, 0.112337);
+    if (~A & A_N & CI & ~CI_N) (B_N => S) = (0.28894, 0.114405);
+    if (A & ~A_N & ~CI & CI_N) (B_N => S) = (0.296465, 0.115541);
+    if (A & ~A_N & CI & ~CI_N) (B_N => S) = (0.29088, 0.111376);
+    if (~A & A_N & ~B & B_N) (CI => S) = (0.118489, 0.075526);
+    if (~A & A_N & B & ~B_N) (CI => S) = (0.129212, 0.074846);
+    if (A & ~A_N & ~B & B_N) (CI => S) = (0.13605, 0.075054);
+    if (A & ~A_N & B & ~B_N) (CI => S) = (0.117213, 0.074897);
+    if (~A & A_N & ~B & B_N) (CI_N => S) = (0.118489, 0.075526);
+    if (~A & A_N & B & ~B_N) (CI_N => S) = (0.129212, 0.074846);
+    if (A & ~A_N & ~B & B_N) (CI_N => S) = (0.13605, 0.075054);
+    if (A & ~A_N & B & ~B_N) (CI_N => S) = (0.117213, 0.074897);
+    if (~B & B_N & ~CI & CI_N) (A => S_N) = (0.199708, 0.089098);
+    if (~B & B_N & CI & ~CI_N) (A => S_N) = (0.185592, 0.086616);
+    if (B & ~B_N & ~CI & CI_N) (A => S_N) = (0.178541, 0.086769);
+    if (B & ~B_N & CI & ~CI_N) (A => S_N) = (0.193103, 0.085953);
+    if (~B & B_N & ~CI & CI_N) (A_N => S_N) = (0.199708, 0.089098);
+    if (~B & B_N & CI & ~CI_N) (A_N => S_N) = (0.185592, 0.086616);
+    if (B & ~B_N & ~CI & CI_N) (A_N => S_N) = (0.178541, 0.086769);
+    if (B & ~B_N & CI & ~CI_N) (A_N => S_N) = (0.193103, 0.085953);
+    if (~A & A_N & ~CI & CI_N) (B => S_N) = (0.289939, 0.111895);
+    if (~A & A_N & CI & ~CI_N) (B => S_N) = (0.298111, 0.109476);
+    if (A & ~A_N & ~CI & CI_N) (B => S_N) = (0.305425, 0.110706);
+    if (A & ~A_N & CI & ~CI_N) (B => S_N) = (0.283676, 0.110657);
+    if (~A & A_N & ~CI & CI_N) (B_N => S_N) = (0.289939, 0.111895);
+    if (~A & A_N & CI & ~CI_N) (B_N => S_N) = (0.298111, 0.109476);
+    if (A & ~A_N & ~CI & CI_N) (B_N => S_N) = (0.305425, 0.110706);
+    if (A & ~A_N & CI & ~CI_N) (B_N => S_N) = (0.283676, 0.110657);
+    if (~A & A_N & ~B & B_N) (CI => S_N) = (0.135175, 0.073607);
+    if (~A & A_N & B & ~B_N) (CI => S_N) = (0.118232, 0.073794);
+    if (A & ~A_N & ~B & B_N) (CI => S_N) = (0.118745, 0.074032);
+    if (A & ~A_N & B & ~B_N) (CI => S_N) = (0.130068, 0.073687);
+    if (~A & A_N & ~B & B_N) (CI_N => S_N) = (0.135175, 0.073607);
+    if (~A & A_N & B & ~B_N) (CI_N => S_N) = (0.118232, 0.073794);
+    if (A & ~A_N & ~B & B_N) (CI_N => S_N) = (0.118745, 0.074032);
+    if (A & ~A_N & B & ~B_N) (CI_N => S_N) = (0.130068, 0.073687);
+    (A => CO) = (0.192135, 0.080569);
+    (A_N => CO) = (0.192135, 0.080569);
+    (B => CO) = (0.178421, 0.07752);
+    (B_N => CO) = (0.178421, 0.07752);
+    (CI => CO) = (0.175736, 0.079716);
+    (CI_N => CO) = (0.175736, 0.079716);
+    (A => CO_N) = (0.193581, 0.077667);
+    (A_N => CO_N) = (0.193581, 0.077667);
+    (B => CO_N) = (0.179113, 0.075643);
+    (B_N => CO_N) = (0.179113, 0.075643);
+    (CI => CO_N) = (0.17799, 0.076882);
+    (CI_N => CO_N) = (0.17799, 0.076882);
+  endspecify
+endmodule

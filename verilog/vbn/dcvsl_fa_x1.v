@@ -1,0 +1,82 @@
+// dcvsl_fa_x1: static DCVSL full adder, S = A ^ B ^ CI, CO = AB + A CI + B CI, drive 1
+// Written by icdualrail from the cell's circuit and the typical Liberty.
+// Each delay is the Liberty entry at the second-smallest input slew and the second-smallest load.
+`timescale 1ns / 1ps
+module dcvsl_fa_x1 (A, A_N, B, B_N, CI, CI_N, S, S_N, CO, CO_N);
+  input A;
+  input A_N;
+  input B;
+  input B_N;
+  input CI;
+  input CI_N;
+  output S;
+  output S_N;
+  output CO;
+  output CO_N;
+  assign S = CI & (A & B | ~A & ~B) | ~CI & (A & ~B | ~A & B);
+  assign S_N = ~(CI & (A & B | ~A & ~B) | ~CI & (A & ~B | ~A & B));
+  assign CO = CI & (A | B) | A & B;
+  assign CO_N = ~(CI & (A | B) | A & B);
+  specify
+    if (~B & B_N & ~CI & CI_N) (A => S) = (0.198319, 0.090799);
+    if (~B & B_N & CI & ~CI_N) (A => S) = (0.20957, 0.091824);
+    if (B & ~B_N & ~CI & CI_N) (A => S) = (0.177793, 0.08734);
+    if (B & ~B_N & CI & ~CI_N) (A => S) = (0.172927, 0.08685);
+    if (~B & B_N & ~CI & CI_N) (A_N => S) = (0.198319, 0.090799);
+    if (~B & B_N & CI & ~CI_N) (A_N => S) = (0.20957, 0.091824);
+    if (B & ~B_N & ~CI & CI_N) (A_N => S) = (0.177793, 0.08734);
+    if (B & ~B_N & CI & ~CI_N) (A_N => S) = (0.172927, 0.08685);
+    if (~A & A_N & ~CI & CI_N) (B => S) = (0.313201, 0.118368);
+    if (~A & A_N & CI & ~CI_N) (B => S) = (0.321648, 0.117787);
+    if (A & ~A_N & ~CI & CI_N) (B => S) = (0.314607, 0.117497);
+    if (A & ~A_N & CI & ~CI_N) (B => S) = (0.319511, 0.118576);
+    if (~A & A_N & ~CI & CI_N) (B_N => S) = (0.313201, 0.118368);
+    if (~A & A_N & CI & ~CI_N) (B_N => S) = (0.321648, 0.117787);
+    if (A & ~A_N & ~CI & CI_N) (B_N => S) = (0.314607, 0.117497);
+    if (A & ~A_N & CI & ~CI_N) (B_N => S) = (0.319511, 0.118576);
+    if (~A & A_N & ~B & B_N) (CI => S) = (0.126285, 0.076161);
+    if (~A & A_N & B & ~B_N) (CI => S) = (0.128435, 0.075473);
+    if (A & ~A_N & ~B & B_N) (CI => S) = (0.141258, 0.075527);
+    if (A & ~A_N & B & ~B_N) (CI => S) = (0.118715, 0.075789);
+    if (~A & A_N & ~B & B_N) (CI_N => S) = (0.126285, 0.076161);
+    if (~A & A_N & B & ~B_N) (CI_N => S) = (0.128435, 0.075473);
+    if (A & ~A_N & ~B & B_N) (CI_N => S) = (0.141258, 0.075527);
+    if (A & ~A_N & B & ~B_N) (CI_N => S) = (0.118715, 0.075789);
+    if (~B & B_N & ~CI & CI_N) (A => S_N) = (0.202387, 0.08903);
+    if (~B & B_N & CI & ~CI_N) (A => S_N) = (0.203424, 0.09043);
+    if (B & ~B_N & ~CI & CI_N) (A => S_N) = (0.172987, 0.086039);
+    if (B & ~B_N & CI & ~CI_N) (A => S_N) = (0.185461, 0.087792);
+    if (~B & B_N & ~CI & CI_N) (A_N => S_N) = (0.202387, 0.08903);
+    if (~B & B_N & CI & ~CI_N) (A_N => S_N) = (0.203424, 0.09043);
+    if (B & ~B_N & ~CI & CI_N) (A_N => S_N) = (0.172987, 0.086039);
+    if (B & ~B_N & CI & ~CI_N) (A_N => S_N) = (0.185461, 0.087792);
+    if (~A & A_N & ~CI & CI_N) (B => S_N) = (0.302444, 0.11322);
+    if (~A & A_N & CI & ~CI_N) (B => S_N) = (0.339061, 0.120164);
+    if (A & ~A_N & ~CI & CI_N) (B => S_N) = (0.331949, 0.118402);
+    if (A & ~A_N & CI & ~CI_N) (B => S_N) = (0.308176, 0.114887);
+    if (~A & A_N & ~CI & CI_N) (B_N => S_N) = (0.302444, 0.11322);
+    if (~A & A_N & CI & ~CI_N) (B_N => S_N) = (0.339061, 0.120164);
+    if (A & ~A_N & ~CI & CI_N) (B_N => S_N) = (0.331949, 0.118402);
+    if (A & ~A_N & CI & ~CI_N) (B_N => S_N) = (0.308176, 0.114887);
+    if (~A & A_N & ~B & B_N) (CI => S_N) = (0.136953, 0.074549);
+    if (~A & A_N & B & ~B_N) (CI => S_N) = (0.116879, 0.075864);
+    if (A & ~A_N & ~B & B_N) (CI => S_N) = (0.121845, 0.075659);
+    if (A & ~A_N & B & ~B_N) (CI => S_N) = (0.129004, 0.074924);
+    if (~A & A_N & ~B & B_N) (CI_N => S_N) = (0.136953, 0.074549);
+    if (~A & A_N & B & ~B_N) (CI_N => S_N) = (0.116879, 0.075864);
+    if (A & ~A_N & ~B & B_N) (CI_N => S_N) = (0.121845, 0.075659);
+    if (A & ~A_N & B & ~B_N) (CI_N => S_N) = (0.129004, 0.074924);
+    (A => CO) = (0.190343, 0.079668);
+    (A_N => CO) = (0.190343, 0.079668);
+    (B => CO) = (0.176312, 0.076816);
+    (B_N => CO) = (0.176312, 0.076816);
+    (CI => CO) = (0.170462, 0.078086);
+    (CI_N => CO) = (0.170462, 0.078086);
+    (A => CO_N) = (0.19316, 0.077079);
+    (A_N => CO_N) = (0.19316, 0.077079);
+    (B => CO_N) = (0.180173, 0.076082);
+    (B_N => CO_N) = (0.180173, 0.076082);
+    (CI => CO_N) = (0.173545, 0.075534);
+    (CI_N => CO_N) = (0.173545, 0.075534);
+  endspecify
+endmodule

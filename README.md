@@ -26,7 +26,10 @@ The library holds these cells so far:
 |---|---|---|
 | `dcvsl_buf_x1` | A, A_N, Y, Y_N, VBN, VDD, VSS | static DCVSL buffer, Y = A |
 | `dcvsl_xor2_x1` | A, A_N, B, B_N, Y, Y_N, VBN, VDD, VSS | static DCVSL XOR with shared trees, Y = A ^ B |
-| `dcvsl_maj3_x1` | A, A_N, B, B_N, C, C_N, Y, Y_N, VBN, VDD, VSS | static DCVSL carry, Y = AB + AC + BC |
+| `dcvsl_maj3_x1` | A, A_N, B, B_N, C, C_N, Y, Y_N, VBN, VDD, VSS | static DCVSL carry, Y = AB + AC + BC, C next to the outputs |
+| `dcvsl_and2_x1` | A, A_N, B, B_N, Y, Y_N, VBN, VDD, VSS | static DCVSL AND, Y = AB |
+| `dcvsl_buf_x2` | A, A_N, Y, Y_N, VBN, VDD, VSS | static DCVSL buffer of twice the width, Y = A |
+| `dcvsl_fa_x1` | A, A_N, B, B_N, CI, CI_N, S, S_N, CO, CO_N, VBN, VDD, VSS | static DCVSL full adder, S = A ^ B ^ CI, CO = AB + A CI + B CI |
 | `tie` | HI, LO, VBN, VDD, VSS | constant one and zero |
 | `bias_tap` | VBN, VREF, VDD, VSS | VBN and VREF from their Metal3 stripes, VBN ptap, ntap |
 | `endcap` | VDD, VSS | NWell column that closes the ring, substrate tie to VSS (`vbn` only) |
@@ -75,6 +78,7 @@ script `.ci/run` installs the system packages it uses (make, python3, python3-ve
 | `icdualrail check [build] [--corner typ,slow]` | characterises, routes and signs off every cell that the build holds (see "Your own cells") |
 | `icdualrail check [build] --config CONFIG` | runs the own checks on the cells of a configuration, then `signoff run` on it as it is written |
 | `make pin-access` | the pin-access report of the built library |
+| `make sizing` | the sweep of DCVSL device widths that sets the widths of each drive (outside CI, about an hour on 4 cores) |
 | `icdualrail lib [build] --corner typ\|slow [--vbn=-0.4] [--library]` | extracts every cell of the build from its own layouts, characterises it at one corner and body bias and prints the Liberty; with comma-separated lists and `--out FOLDER` it writes one file for each; `--library` keeps to the library's cells |
 | `icdualrail specify [build] --lib LIB` | writes the build's Verilog models with `specify` delays from a typical Liberty |
 | `make lib specify` | both corners at both ends of the body-bias range into `build/vbn/lib/`, then the Verilog models |

@@ -1,6 +1,5 @@
 """icdualrail command"""
 
-import argparse
 import os
 import shutil
 import subprocess
@@ -11,6 +10,7 @@ from icdualrail import check as own_checks
 from icdualrail import library
 from icdualrail import template as templates
 from icdualrail.circuits.dcvsl import Dcvsl, DcvslError
+from icdualrail.commandline import Parser
 from icdualrail.logic import LogicError
 from icdualrail.rules import RuleError
 
@@ -310,14 +310,6 @@ def route_block(config, log):
             print(f"check: the flow could not start: {error.strerror}")
             return False
     return result.returncode == 0
-
-
-class Parser(argparse.ArgumentParser):
-    """Argument parser whose errors are one line."""
-
-    def error(self, message):
-        print(f"icdualrail: {message}", file=sys.stderr)
-        sys.exit(2)
 
 
 def parser():

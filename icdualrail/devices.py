@@ -21,7 +21,7 @@ class Device:
     length: float = GATE_LENGTH
     fingers: int = 1
 
-    # devices of one group are placed side by side, apart from the other groups
+    # the gate of a cell of several gates that the device belongs to; each is drawn as a part of its own
     group: int = 0
 
 

@@ -436,12 +436,7 @@ def pin_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree, cache=None):
                     break
         cache[net.name] = fitting
 
-    points = []
-    for node in tree:
-        if node[0] in ("m1", "poly"):
-            points.append((x_of(node[1]), y_of(node[2])))
-        elif node[0] == "gate":
-            points += [(x_of(c), y_of(j)) for _, c, j in grid.graph.neighbors(node)]
+    points = tree_points(tree, grid, x_of, y_of)
 
     runs = []
     for track, first, steps, x_low, x_high, y, nodes in cache[net.name]:
@@ -450,6 +445,17 @@ def pin_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree, cache=None):
         runs.append((round(cost, 6), track, first, steps, nodes))
     runs.sort(key=lambda run: run[:4])
     return [run[4] for run in runs]
+
+
+def tree_points(tree, grid, x_of, y_of):
+    """Return the (x, y) of every wire node of a net's tree, and of the tracks its gates reach."""
+    points = []
+    for node in tree:
+        if node[0] in ("m1", "poly"):
+            points.append((x_of(node[1]), y_of(node[2])))
+        elif node[0] == "gate":
+            points += [(x_of(c), y_of(j)) for _, c, j in grid.graph.neighbors(node)]
+    return points
 
 
 def edge_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree, edge, cache):
@@ -481,12 +487,7 @@ def edge_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree, edge, cache):
                     fitting.append((track, sorted(run)))
         cache[key] = fitting
 
-    points = []
-    for node in tree:
-        if node[0] in ("m1", "poly"):
-            points.append((x_of(node[1]), y_of(node[2])))
-        elif node[0] == "gate":
-            points += [(x_of(c), y_of(j)) for _, c, j in grid.graph.neighbors(node)]
+    points = tree_points(tree, grid, x_of, y_of)
 
     runs = []
     for track, nodes in cache[key]:

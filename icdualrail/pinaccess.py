@@ -1,6 +1,5 @@
 """Pin access"""
 
-import argparse
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,6 +8,7 @@ import gdstk
 import networkx
 import numpy
 
+from icdualrail.commandline import Parser
 from icdualrail.layers import LAYERS
 from icdualrail.rules import RuleError
 from icdualrail.rules import default as default_rules
@@ -479,16 +479,8 @@ def report(gds_paths, pending_path, rules=None, show=None, scope=None):
 
 # run from the command line
 
-class Parser(argparse.ArgumentParser):
-    """Argument parser whose errors are one line."""
-
-    def error(self, message):
-        print(f"pin-access: {message}", file=sys.stderr)
-        sys.exit(2)
-
-
 def main(argv=None):
-    parser = Parser(prog="python -m icdualrail.pinaccess", description="Pin-access report of the library.")
+    parser = Parser(prefix="pin-access", prog="python -m icdualrail.pinaccess", description="Pin-access report of the library.")
     parser.add_argument("--build", default="build", help="build folder")
     parser.add_argument("--body", default="vbn", help="body of the library")
     parser.add_argument("--pending", default="signoff/pending", help="pending list")

@@ -88,13 +88,12 @@ def trails(devices):
 
 
 def strips_of(devices, kind):
-    """Return strips of one device kind, one set of trails per group and device width, group by group."""
+    """Return strips of one device kind, one set of trails per device width."""
+    widths = sorted({device.width for device in devices}, reverse=True)
     strips = []
-    for group in dict.fromkeys(device.group for device in devices):
-        members = [device for device in devices if device.group == group]
-        for width in sorted({device.width for device in members}, reverse=True):
-            for nets, items in trails([device for device in members if device.width == width]):
-                strips.append(Strip(kind, nets, items, width))
+    for width in widths:
+        for nets, items in trails([device for device in devices if device.width == width]):
+            strips.append(Strip(kind, nets, items, width))
     return strips
 
 
@@ -120,8 +119,8 @@ def place(nmos_devices, pmos_devices, origin, pitch, low_column, pmos_low_column
     """Place NMOS strips from column 0 to the right and the PMOS strips above them.
 
     Strips of one kind sit two columns apart (Act.b). The PMOS strips take the orientation and
-    shift that put their nets over the same nets of the NMOS strips. In a cell of several device
-    groups, each group's PMOS strips are placed over that group's NMOS strips, left to right.
+    shift that put their nets over the same nets of the NMOS strips, or with pmos_after the
+    orientation that does so best to the right of every NMOS strip.
     """
     nmos = strips_of(nmos_devices, "nmos")
     column = 0
@@ -130,23 +129,11 @@ def place(nmos_devices, pmos_devices, origin, pitch, low_column, pmos_low_column
         column = strip.end + 2
     nmos_end = column - 2
 
-    groups = list(dict.fromkeys(device.group for device in nmos_devices + pmos_devices))
+    pmos = strips_of(pmos_devices, "pmos")
     if pmos_after:
-        pmos = align(nmos, strips_of(pmos_devices, "pmos"), nmos_end + 2, nmos_end + 2)
-    elif len(groups) < 2:
-        pmos = align(nmos, strips_of(pmos_devices, "pmos"), pmos_low_column, nmos_end)
+        pmos = align(nmos, pmos, nmos_end + 2, nmos_end + 2)
     else:
-        pmos = []
-        low = pmos_low_column
-        for group in groups:
-            own = [strip for strip in nmos if strip.devices[0].group == group]
-            members = [device for device in pmos_devices if device.group == group]
-            if not members:
-                continue
-            end = max([strip.end for strip in own], default=low)
-            placed = align(own, strips_of(members, "pmos"), low, end)
-            pmos += placed
-            low = max(strip.end for strip in placed) + 2
+        pmos = align(nmos, pmos, pmos_low_column, nmos_end)
 
     strips = nmos + pmos
     high = max(strip.end for strip in strips) + spare
@@ -164,7 +151,7 @@ def align(nmos, pmos, low, end):
             for strip in oriented:
                 strip.start = column
                 column = strip.end + 2
-            cost = (alignment_cost(nmos, oriented), abs(shift - low) if low > 0 else abs(shift), flips)
+            cost = (alignment_cost(nmos, oriented), abs(shift - max(low, 0)), flips)
             if best is None or cost < best[0]:
                 best = (cost, [Strip(s.kind, s.nets, s.devices, s.width, s.start) for s in oriented])
     return best[1] if best else []

@@ -1,6 +1,5 @@
 """DCVSL sizing sweep"""
 
-import argparse
 import csv
 import math
 import os
@@ -22,6 +21,7 @@ from icdualrail.char.chain import Chain, ChainError, Stage, SwitchError
 from icdualrail.char.run import CharError
 from icdualrail.circuits import dcvsl
 from icdualrail.circuits.dcvsl import Dcvsl, DcvslError, Sizing
+from icdualrail.commandline import Parser
 
 # sweep grid (um): each tree NMOS, each cross-coupled PMOS, output inverters as (nmos, pmos)
 TREES = (0.6, 0.9, 1.2, 1.8, 2.4)
@@ -156,12 +156,7 @@ class SupplyChain(Chain):
 
     def measure(self, folder, library):
         """Run ngspice in its own folder; return the delays of every stage output and the energy of each input edge."""
-        folder = Path(folder)
-        deck, _ = self.deck(library)
-        try:
-            run.run_ngspice(folder, deck, "chain")
-        except CharError as error:
-            raise ChainError(str(error)) from None
+        folder, _ = self.simulate(folder, library)
         return self.read(folder / "waves.txt")
 
     def read(self, path):
@@ -571,16 +566,8 @@ def summary(name, point, cells):
 
 # command line
 
-class Parser(argparse.ArgumentParser):
-    """Argument parser whose errors are one line."""
-
-    def error(self, message):
-        print(f"sizing: {message}", file=sys.stderr)
-        sys.exit(2)
-
-
 def arguments(argv=None):
-    parser = Parser(prog="python -m icdualrail.sizing", description="Sweep the device widths of the DCVSL cells.")
+    parser = Parser(prefix="sizing", prog="python -m icdualrail.sizing", description="Sweep the device widths of the DCVSL cells.")
     parser.add_argument("--out", default="build/sizing")
     parser.add_argument("--jobs", type=int)
     parser.add_argument("--cells", nargs="+", choices=list(CELLS), metavar="CELL")

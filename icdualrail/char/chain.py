@@ -265,14 +265,19 @@ class Chain:
         ]
         return f"{name}_late"
 
-    def run_spice(self, folder, library):
-        """Run ngspice in its own folder and return {(pin, edge): (delay, cause)}."""
+    def simulate(self, folder, library):
+        """Run the chain's deck in ngspice in its own folder; return the folder and the saved vectors."""
         folder = Path(folder)
         deck, saved = self.deck(library)
         try:
             run.run_ngspice(folder, deck, "chain")
         except CharError as error:
             raise ChainError(str(error)) from None
+        return folder, saved
+
+    def run_spice(self, folder, library):
+        """Run ngspice in its own folder and return {(pin, edge): (delay, cause)}."""
+        folder, saved = self.simulate(folder, library)
         nets = {f"v({net})": f"{self.name(index)}/{output}" for index in range(len(self.stages))
                 for output, net in self.outputs(index).items()}
         time, wave = load_waves(folder / "waves.txt", saved)

@@ -116,6 +116,10 @@ check found seven output slews 5.1 to 6.6 % off between grid points, in ``dcvsl_
    * - Grid
      - Six Liberty files on 2 cores
      - Run
+   * - 8 x 7 (this grid)
+     - 1315 s
+     - the characterisation stage of ``.ci/run`` under ``taskset -c 0,1`` on a clean clone of
+       commit 877e134, with another job on four of the other cores
    * - 7 x 7 (the kit's)
      - 1120 s
      - ``taskset -c 0,1 make each TARGET="lib specify library"`` in the working tree of this
@@ -123,6 +127,10 @@ check found seven output slews 5.1 to 6.6 % off between grid points, in ``dcvsl_
    * - 5 x 5
      - 559 s
      - the same command with the grid above
+
+The stage is over its 10-minute share, and ``signoff/pending`` lists it. The full adder's 12 cases
+at each of the six corners and bias ends take about 70 % of it. ``make check`` characterises the
+two libraries side by side, so that neither pool's last runs leave a core idle.
 
 .. list-table::
    :header-rows: 1

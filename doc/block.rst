@@ -123,11 +123,12 @@ complement rail, which comes from the slow rising output of the stage before.
      - 76.32 x 82.32 um (14 rows)
      - 71.04 x 76.44 um (14 rows)
 
-The figures come from ``make block block-timing`` for each body in the working tree of this
-change. The same 40-bit block with the first sizing took 17.00 ns (``vbn``) and 17.57 ns
-(``tied``) from ``B_N[0]``, about 0.40 ns a carry stage, and 11.05 ns (``vbn``) with the present
-widths before it was halved, 0.24 to 0.27 ns a stage. Before the arcs from both rails, OpenSTA
-found no timed path through any complement carry net of that block, and its falling ``CO``
+The figures come from ``make block block-timing`` for each body on the tree of commit 877e134.
+The 40-bit block of the first three logic cells and their first widths took 17.00 ns (``vbn``)
+and 17.57 ns (``tied``) from ``B_N[0]`` (commit 1e4b658), about 0.40 ns a carry stage. The 40-bit
+form of the present netlist, routed with the present widths before the block was halved, took
+11.05 ns in ``vbn``, 0.24 to 0.27 ns a carry stage. Before the arcs from both rails, OpenSTA found
+no timed path through any complement carry net of the first block, and its falling ``CO``
 arrived at 8.74 ns against 16.26 ns with them (commits 43ff739 and b462e35).
 
 Pictures

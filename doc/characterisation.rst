@@ -122,8 +122,8 @@ check found seven output slews 5.1 to 6.6 % off between grid points, in ``dcvsl_
        commit 877e134, with another job on four of the other cores
    * - 7 x 7 (the kit's)
      - 1120 s
-     - ``taskset -c 0,1 make each TARGET="lib specify library"`` in the working tree of this
-       change, with another job on the other cores
+     - ``taskset -c 0,1 make each TARGET="lib specify library"`` on the cells of commit 877e134
+       with the kit's grid, with another job on the other cores
    * - 5 x 5
      - 559 s
      - the same command with the grid above
@@ -225,13 +225,15 @@ whose chain does not switch is listed with its reason and never picked.
      - the widths before the sweep
 
 Every one of the ten points with output inverters that beat drive 1 was passed over because a
-``tied`` cell (the buffer or the XOR) does not route. Nine carry points with a load of 0.8 um or more over a 0.6 or 0.9 um tree do not
-switch at all. The figures come from ``make sizing`` in the working tree of this change, on 4
-workers, which took 73 minutes, most of it in the route searches of the points that do not route.
-Note that these are delays inside a chain of equal stages, not the Liberty's delays at 8 fF.
+``tied`` cell (the buffer or the XOR) does not route. Nine carry points with a load of 0.8 um or
+more over a 0.6 or 0.9 um tree do not switch at all. The figures come from ``make sizing`` on the
+generator of commit 877e134, with 4 workers, which took 73 minutes, most of it in the route
+searches of the points that do not route. Note that these are delays inside a chain of equal
+stages, not the Liberty's delays at 8 fF.
 
-At the Liberty point of 96.6 ps input slew and 8 fF on each output (``icdr_vbn_typ.lib`` of this
-change against the one before it), with the kit's figures at the same point:
+At the Liberty point of 96.6 ps input slew and 8 fF on each output, ``icdr_vbn_typ.lib`` of commit
+e93f471 (before) against that of commit 877e134 (after), with the kit's figures at the same
+point:
 
 .. list-table::
    :header-rows: 1
@@ -258,8 +260,7 @@ change against the one before it), with the kit's figures at the same point:
      - 1.1
 
 The kit's buffers are read from its typical Liberty. The kit's carry pair (C on B1) is a
-schematic ngspice figure that was not run again for this table.
-Wider trees double the leakage (``dcvsl_buf_x1`` 42.6 pW before, 77.7 pW after) and raise the
+schematic ngspice figure that was not run again for this table. Wider trees double the leakage (``dcvsl_buf_x1`` 42.6 pW before, 77.7 pW after) and raise the
 input capacitance (A of ``dcvsl_buf_x1`` 1.81 fF before, 2.91 fF after).
 
 Arcs from both rails

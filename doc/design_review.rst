@@ -476,7 +476,7 @@ read it with the requirements and worked cases through it. The reviewer built th
 the generator, ran schematic benches of the sum and carry gates with the kit's models (0.5 fF on
 each inner node, 1 fF on each output, 96.6 ps input slew, 8 fF loads) and timed single
 characterisation cases, and stopped at five faults. Rows 1 to 5 are the findings, and row 6 is
-what drawing the cells showed.
+what the sizing sweep showed.
 
 .. list-table::
    :header-rows: 1
@@ -489,8 +489,9 @@ what drawing the cells showed.
      - Test or run
    * - 1
      - The full adder did not route in either library at any tried width (tree and load
-       0.6/0.4, 1.0/0.6 and 1.29/0.8 um) or spare-site count up to 12, each try taking over five
-       minutes, because all six input rails must cross the cell over the dense sum tree.
+       0.6/0.4, 1.0/0.6 and 1.29/0.8 um) with up to four spare sites, nor in ``vbn`` at 0.6/0.4 um
+       with 8 or 12, each build taking over five minutes, because all six input rails must cross
+       the cell over the dense sum tree.
      - serious
      - The cell is drawn as two parts, carry then sum, each placed and routed alone, with the
        input pins of the first running to its right edge and those of the second coming in on

@@ -142,7 +142,8 @@ routed alone:
 #. The sum gate is routed with the same six rails coming in at its left edge on the same tracks.
    Its PMOS loads stand to the right of its trees, so that no load and no VDD tap is in the
    rails' way, and up to two empty sites at its left give the rails room to turn down. It has no
-   VBN ptap of its own, because the carry part's ptap is within reach of the cell's left edge.
+   VBN ptap of its own, because the two parts share one p-well, which the carry part's ptap at the
+   cell's left edge feeds, so the cell has one VBN pin.
 #. The rails are bridged across the join, so each input is one Metal1 pin over both parts.
 
 The library keeps, for each body, the spare and empty sites at which the second part first

@@ -26,7 +26,7 @@ ORFS := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BL
 
 CORNERS := typ,slow
 
-.PHONY: all library-views venv rules build lib characterise-vbn characterise-tied specify library views block block-merge block-timing ring-check pictures check test unit-test rule-drc-test pin-access signoff signoff-vbn signoff-rbb signoff-tied areas sizing pending clean each
+.PHONY: all library-views venv rules build lib specify library views block block-merge block-timing ring-check pictures check test unit-test rule-drc-test pin-access signoff signoff-vbn signoff-rbb signoff-tied areas sizing pending clean each
 
 # every library: vbn, then tied
 all:
@@ -61,10 +61,6 @@ BIAS_ENDS_tied := 0
 BIAS_ENDS ?= $(BIAS_ENDS_$(BODY))
 lib:
 	$(PY) -m icdualrail.cli lib $(BUILD) --library --corner $(CORNERS) --vbn $(BIAS_ENDS) --body $(BODY) --out $(BUILD)/$(BODY)/lib
-
-# both libraries' Liberty side by side, so that neither pool's last runs leave a core idle
-characterise-vbn characterise-tied:
-	$(MAKE) --no-print-directory lib specify library BODY=$(@:characterise-%=%)
 
 # Verilog models with specify delays from the typical Liberty
 specify:
@@ -150,7 +146,7 @@ signoff-tied:
 check:
 	$(STAGE) install $(MAKE) --no-print-directory venv
 	$(STAGE) build $(MAKE) --no-print-directory each TARGET=build
-	$(STAGE) characterisation $(MAKE) --no-print-directory -j 2 characterise-vbn characterise-tied
+	$(STAGE) characterisation $(MAKE) --no-print-directory each TARGET="lib specify library"
 	$(STAGE) block $(MAKE) --no-print-directory each TARGET=block
 	$(STAGE) block-timing $(MAKE) --no-print-directory each TARGET=block-timing
 	$(STAGE) unit-tests $(MAKE) --no-print-directory unit-test

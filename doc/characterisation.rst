@@ -129,8 +129,10 @@ check found seven output slews 5.1 to 6.6 % off between grid points, in ``dcvsl_
      - the same command with the grid above
 
 The stage is over its 10-minute share, and ``signoff/pending`` lists it. The full adder's 12 cases
-at each of the six corners and bias ends take about 70 % of it. ``make check`` characterises the
-two libraries side by side, so that neither pool's last runs leave a core idle.
+at each of the six corners and bias ends take about 70 % of it. Characterising the two libraries
+side by side, each with its own pool of two workers on the same two cores, took 1379 s in
+``.ci/run`` of commit 611cdae, against 1315 s for one after the other in that of commit 877e134,
+so ``make check`` characterises them in turn.
 
 .. list-table::
    :header-rows: 1

@@ -77,12 +77,16 @@ block-merge:
 	for gds in $(BLOCK)/platform/gds/*.gds; do cp $(BUILD)/$(BODY)/gds/$$(basename $$gds) $$gds; done
 	$(ORFS) do-gds
 
-# static timing of the routed block at typ from its SPEF, with paths through complement carry rails
+# static timing of the routed block from its SPEF at every corner and bias end of the library,
+# with paths through complement carry rails; each must meet the stated clock of the flow's SDC
 THROUGH := carry_n[1] carry_n[10] carry_n[19]
 block-timing:
-	LIBERTY=$(BUILD)/$(BODY)/lib/icdr_$(BODY)_typ.lib NETLIST=$(BLOCK_FINAL).v SPEF=$(BLOCK_FINAL).spef \
-	    SDC=$(BLOCK_FINAL).sdc DESIGN=icdr_adder THROUGH='$(THROUGH)' \
-	    sta -no_init -no_splash -exit block/timing.tcl | tee $(BLOCK)/timing.txt
+	for label in $(LIBERTY_LABELS); do \
+	    echo "block-timing: $(BODY) at $$label"; \
+	    LIBERTY=$(BUILD)/$(BODY)/lib/icdr_$(BODY)_$$label.lib NETLIST=$(BLOCK_FINAL).v SPEF=$(BLOCK_FINAL).spef \
+	        SDC=$(BLOCK_FINAL).sdc DESIGN=icdr_adder THROUGH='$(THROUGH)' \
+	        sta -no_init -no_splash -exit block/timing.tcl | tee $(BLOCK)/timing_$$label.txt; \
+	done
 
 ring-check:
 	$(PY) -m icdualrail.cli ring $(BLOCK_FINAL).gds $(BLOCK_FINAL).def --body $(BODY)

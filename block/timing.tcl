@@ -36,3 +36,21 @@ foreach net $::env(THROUGH) {
   report_checks -path_delay max -through $found -format end -digits 3
 }
 puts "timing: paths pass through [llength $::env(THROUGH)] complement nets"
+
+# hold the block to its clock
+set clocks [all_clocks]
+if { [llength $clocks] != 1 } {
+  puts "timing: the constraints give [llength $clocks] clocks, not one"
+  exit 1
+}
+set period [get_property [lindex $clocks 0] period]
+set slack [worst_slack -max]
+if { $slack == "" || ![string is double -strict $slack] } {
+  puts "timing: no worst slack could be read"
+  exit 1
+}
+puts [format "timing: worst slack %.3f ns at a clock of %.3f ns" $slack $period]
+if { $slack < 0 } {
+  puts "timing: the block misses its clock"
+  exit 1
+}

@@ -604,3 +604,145 @@ Found while drawing the first cells
        overlapping pads.
      - The offset is the stripe's centre, and the stripes run to the die edge.
      - The stripe check of ``icdualrail check``, and ``tests/test_block.py``.
+
+Single-rail helpers and the repaired block
+------------------------------------------
+
+Before ``inv_x1`` and ``buf_x2`` were characterised and the block's repair steps were switched on,
+a reviewer who had no part in the plan read it with the requirements and worked cases through it.
+The reviewer ran OpenROAD's repair commands on the ``vbn`` block's placed database at slow, with
+stand-in Liberty for the two new cells taken from the arcs of ``dcvsl_buf_x2``, ran OpenSTA on the
+routed block at every corner, and tried the flow's settings on a small chain of kit cells. Row 1
+is finding 12 of *Design review of the architecture*, and rows 2 to 13 are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With the repair steps on, ``repair_timing`` swaps pins that OpenROAD lists as swappable.
+       It sees A and B of ``dcvsl_xor2_x1`` as swappable one rail at a time, which leaves
+       A = A_N and B = B_N, so neither tree conducts, while the routed LVS compares against the
+       flow's own swapped netlist and passes. On the ``vbn`` block without the setting,
+       ``SwapPinsMove`` was tried on the dual-rail cells (18 swaps in one iteration) and undone
+       only because the slack got worse.
+     - serious
+     - ``SKIP_PIN_SWAP = 1``, with ``SKIP_GATE_CLONING = 1`` and ``SKIP_BUFFER_REMOVAL = 1``.
+       They reach every ``repair_timing`` of the floorplan, clock-tree and global-route steps,
+       and they override the floorplan step's own move sequence (its log then shows
+       ``Repair move sequence: SizeUpMove`` only).
+     - The netlist comparison of the routed block with the generator's
+       (``tests/test_netcompare.py``, swapped pins fail), and the flow check of the repair
+       moves (``tests/test_flowcheck.py``), both run on each block in CI.
+   * - 2
+     - At slow with an 8 ns clock, ``repair_timing`` put 43 ``buf_x2`` in series on the true
+       rail of ``carry[6]`` alone. That added 23 % area for 40 ps of slack and left
+       ``sum6/B`` arriving about 5 ns after ``sum6/B_N``, so both trees of the XOR conducted.
+       The Liberty arcs, measured with both rails switching together, do not describe that
+       state, and LVS and STA both passed.
+     - serious
+     - Every net of a dual-rail pair is marked ``dont_touch`` before the floorplan's repair
+       (``pairs.tcl``, written with the block), so the resizer buffers only single-rail nets.
+       The netlist comparison refuses an inserted buffer on a rail of a pair.
+     - ``tests/test_block.py::test_pair_nets`` and ``test_pairs_hook_escapes_bus_bits``;
+       ``tests/test_netcompare.py`` (a buffer on one rail fails).
+   * - 3
+     - The comparison rule as planned traced only instance inputs. It would pass ``Z`` wired to
+       ``Y_N`` of the last AND, ``Y`` and ``Y_N`` exchanged on one instance, the generator's
+       own splitter bypassed, and a net with two drivers. Resizes taken from equal Liberty
+       functions would take a cell with its rails crossed as equivalent, because the functions
+       name the true rails only.
+     - serious
+     - Every input pin of a generator instance and every output port must reach the same
+       driver pin or input port as in the generator's netlist, traced through inserted buffers
+       only. Multiple drivers and inserted instances without a load are refused. Resizes come
+       from a fixed list of drive families (``dcvsl_buf_x1`` and ``dcvsl_buf_x2``).
+     - ``tests/test_netcompare.py``.
+   * - 4
+     - The unrepaired 20-bit ``vbn`` block took 5.73 ns at typ, 9.32 ns at slow and 10.68 ns at
+       slow with VBN = -0.4 V, so a clock held only at slow and 0 V would break at the other end
+       of the bias range. A period "chosen after repair" is circular, because it must be in the
+       constraints before repair runs.
+     - moderate
+     - The period is a fixed 12 ns, stated in ``block.py`` and the block's SDC. The flow repairs
+       and reports at slow, and ``make block-timing`` holds the block to the clock at every
+       corner and bias end of the library.
+     - ``tests/test_block_timing.py::test_clock_held`` (a clock 1 ps past the path passes, 1 ps
+       short fails); the flow check of the final slack and period.
+   * - 5
+     - At a clock with margin, ``repair_timing`` finds no violating endpoint, so CI never sees a
+       repair move. Below it the resizer can only size ``dcvsl_buf_x1`` up and buffer
+       single-rail nets.
+     - moderate
+     - Left as it is: the clock is met without moves. The checks of rows 1 to 3 still run on
+       every routed block.
+     - Not covered by a run with moves; see the closing note of the issue.
+   * - 6
+     - The first plan padded the odd branch of each level of the zero-flag tree with the tie's
+       constant one. The odd branch carries the latest sums, so the padding added two AND
+       stages (about 0.5 to 0.8 ns at slow) to the block's worst path.
+     - moderate
+     - The constant one enters beside ``S_N[0]``, whose sum settles first, and the latest sums
+       keep the short way to the root.
+     - ``tests/test_block.py::test_zero_flag_tree``; ``make block-timing``.
+   * - 7
+     - The characteriser wrote the leakage condition of ``inv_x1`` as ``A&!A_N``, a pin the
+       cell does not have. OpenSTA warns, and signoff's Liberty check would refuse it.
+     - moderate
+     - A condition names the complement rail only of an input that has one.
+     - ``tests/test_char.py`` (single-rail conditions), and signoff's liberty check.
+   * - 8
+     - Timing-driven global placement calls ``remove_buffers`` whatever the skip settings, and
+       removed a splitter buffer after an input port in a trial. Tie fan-out repair would copy
+       the tie. The flow's separate ``place_repair_timing`` target calls ``repair_timing``
+       without the skip settings.
+     - moderate
+     - ``GPL_TIMING_DRIVEN = 0``, ``SKIP_REPAIR_TIE_FANOUT = 1`` and ``REMOVE_ABC_BUFFERS = 0``
+       are set with their reasons in ``block.py``, and ``place_repair_timing`` is not used.
+     - ``tests/test_block.py::test_flow_settings``; the netlist comparison refuses a removed
+       buffer and a copied tie.
+   * - 9
+     - Without a single-rail buffer in its Liberty, clock-tree synthesis stops (RSZ-0110) and
+       ``repair_timing`` stops (RSZ-0022). That also holds for the small block that
+       ``icdualrail check`` routes from a user's build.
+     - minor
+     - The block refuses a Liberty without ``buf_x2``, and ``icdualrail check`` builds
+       ``buf_x2`` into a build that lacks it, as it does the tap, ends and fill.
+     - ``tests/test_block.py::test_tied_cell_in_a_vbn_row_is_refused``;
+       ``tests/test_user_build.py``.
+   * - 10
+     - The Liberty given to the flow was always copied under the typical name, and the platform
+       kept 1.2 V for its supply, so a slow Liberty would have been reported as typ at the wrong
+       voltage. A stale 20 ns SDC would pass a slack check by a wide margin.
+     - minor
+     - The copy keeps its own name, the supply comes from the Liberty's ``nom_voltage``, and
+       the flow check reads the period from the final SDC and fails when it differs from the
+       stated one.
+     - ``tests/test_block.py::test_flow_settings`` and ``test_bad_voltage_stops``;
+       ``tests/test_flowcheck.py`` (a period that differs fails).
+   * - 11
+     - The two cells and the second STA corners add to a CI run already over its limits.
+     - moderate
+     - Measured on 2 cores in the issue's last CI run; the ``miss:ci`` rows of
+       ``signoff/pending`` carry the figures.
+     - CI's stage-time table.
+   * - 12
+     - The carry-in splitter gives ``carry[0]`` through two stages and ``carry_n[0]`` through
+       one, so the pair is skewed by about one inverter delay by design.
+     - minor
+     - Accepted. The skew is one fixed stage, small against the 120 ps of skew that the chain
+       test of *Timing of both rails* holds within 10 %, and static timing takes the later
+       rail.
+     - Not measured on the routed block.
+   * - 13
+     - Whether ``SKIP_PIN_SWAP`` and ``SKIP_BUFFER_REMOVAL`` override an explicit
+       ``-sequence`` may change with the OpenROAD version.
+     - minor
+     - The flow check reads every ``Repair move sequence`` line of the floorplan, placement,
+       clock-tree and global-route logs and fails on a swap, unbuffer or clone move.
+     - ``tests/test_flowcheck.py``.

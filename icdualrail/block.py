@@ -22,8 +22,15 @@ BITS = 20
 UTILISATION = 0.45
 CORE_MARGIN = 10.0
 
-# flow hook that turns the resizer's repairs into notes, relative to the project's root
-HOOK = "block/no_resize.tcl"
+# stated clock of the block (ns), held at the slow corner and at both ends of the body bias: the
+# unrepaired slow path at VBN -0.4 V was 10.68 ns in the 20-bit vbn block
+PERIOD = 12.0
+
+# single-rail buffer that the flow's repair and clock-tree steps insert
+BUFFER = "buf_x2"
+
+# Liberty corner that the flow times and repairs at
+FLOW_CORNER = "slow"
 
 # vertical supply stripes on Metal4 that join the rails and the body stripes of all rows (um)
 STRIPE_WIDTH = 0.8
@@ -42,21 +49,27 @@ def netlist(bits=BITS, name=DESIGN, body="vbn"):
 
     Each bit buffers its A pair with a dcvsl_buf_x2 and its B pair with a dcvsl_buf_x1. The lower
     half of the bits adds with two XORs and a carry gate, the upper half with one full adder, so
-    the carry ripples through both kinds of bit. Z is high when every sum bit is low, from a tree
-    of AND gates over the S_N rails. The carry-in is a constant zero from the tie cell, so every
-    row cell of the library appears. Internal nets never differ from a port only in case, because
-    SPICE and netgen ignore case.
+    the carry ripples through both kinds of bit. The carry-in CI is a single rail, split into the
+    carry pair by a buf_x2 and an inv_x1. Z is high when every sum bit is low, from a tree of AND
+    gates over the S_N rails. The tie's constant one enters the tree beside bit 0, whose sum settles
+    first, so that every row cell of the library appears off the carry path; the latest sums enter
+    nearest the root. Internal nets never differ from a port only in case, because SPICE and
+    netgen ignore case.
     """
     lines = [
         f"// {name}: dual-rail ripple-carry adder of {bits} bits with a zero flag, from icdr_{body} cells",
         "// Written by icdualrail from its block generator.",
-        f"module {name} (A, A_N, B, B_N, S, S_N, CO, CO_N, Z, Z_N);",
+        f"module {name} (A, A_N, B, B_N, CI, S, S_N, CO, CO_N, Z, Z_N);",
         f"  input [{bits - 1}:0] A, A_N, B, B_N;",
+        "  input CI;",
         f"  output [{bits - 1}:0] S, S_N;",
         "  output CO, CO_N, Z, Z_N;",
         f"  wire [{bits - 1}:0] carry, carry_n;",
         f"  wire [{bits - 1}:0] buffered_a, buffered_a_n, buffered_b, buffered_b_n, half, half_n;",
-        "  tie carry_in (.HI(carry_n[0]), .LO(carry[0]));",
+        "  wire one, one_n;",
+        "  buf_x2 carry_in (.A(CI), .Y(carry[0]));",
+        "  inv_x1 carry_in_n (.A(CI), .Y(carry_n[0]));",
+        "  tie constant (.HI(one), .LO(one_n));",
     ]
     for bit in range(bits):
         i = f"[{bit}]"
@@ -79,9 +92,12 @@ def netlist(bits=BITS, name=DESIGN, body="vbn"):
                 f"  dcvsl_fa_x1 adder{bit} (.A({a}), .A_N({a_n}), .B({b}), .B_N({b_n}), .CI({c}), .CI_N({c_n}), "
                 f".S(S{i}), .S_N(S_N{i}), .CO({out}), .CO_N({out_n}));")
 
-    # zero flag: a tree of AND gates over the S_N rails, the S rails as their complements
-    level = [(f"S_N[{bit}]", f"S[{bit}]") for bit in range(bits)]
-    wires, gates = [], []
+    # zero flag: a tree of AND gates over the S_N rails, the S rails as their complements, with bit 0
+    # gated by the constant one
+    level = [("zero_first", "zero_first_n")] + [(f"S_N[{bit}]", f"S[{bit}]") for bit in range(1, bits)]
+    wires = ["zero_first, zero_first_n"]
+    gates = ["  dcvsl_and2_x1 flag_first (.A(S_N[0]), .A_N(S[0]), .B(one), .B_N(one_n), "
+             ".Y(zero_first), .Y_N(zero_first_n));"]
     while len(level) > 1:
         upper = []
         for index in range(0, len(level) - 1, 2):
@@ -91,7 +107,7 @@ def netlist(bits=BITS, name=DESIGN, body="vbn"):
             else:
                 y, y_n = f"zero{len(wires)}", f"zero{len(wires)}_n"
                 wires.append(f"{y}, {y_n}")
-            gates.append(f"  dcvsl_and2_x1 flag{len(gates)} (.A({a}), .A_N({a_n}), .B({b}), .B_N({b_n}), "
+            gates.append(f"  dcvsl_and2_x1 flag{len(gates) - 1} (.A({a}), .A_N({a_n}), .B({b}), .B_N({b_n}), "
                          f".Y({y}), .Y_N({y_n}));")
             upper.append((y, y_n))
         if len(level) % 2:
@@ -139,6 +155,21 @@ def liberty_cells(path):
     if not names:
         raise BlockError(f"{path} holds no cell")
     return names
+
+
+def liberty_voltage(path):
+    """Return the nominal supply of a Liberty file (V)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BlockError(f"cannot read {path}: {error.strerror}") from None
+    found = re.findall(r"^\s*nom_voltage\s*:\s*([0-9.eE+-]+)\s*;", text, re.M)
+    if len(found) != 1:
+        raise BlockError(f"{path} gives no single nom_voltage")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BlockError(f"{path} gives nom_voltage '{found[0]}', not a number") from None
 
 
 def cell_area(lef_folder, names):
@@ -248,14 +279,14 @@ def tapcell(t):
     ])
 
 
-def platform_config(t, views):
-    """Return the platform's config.mk for the library of the template's body."""
+def platform_config(t, liberty_name, vdd):
+    """Return the platform's config.mk for the library of the template's body and one Liberty file."""
     return "\n".join([
         f"# ihp-sg13g2 platform with the icdr_{t.body} library, written by icdualrail",
         "export PROCESS = ihp-sg13g2",
         "export TECH_LEF = $(PLATFORM_DIR)/lef/sg13g2_tech.lef",
         f"export SC_LEF = $(PLATFORM_DIR)/lef/icdr_{t.body}.lef",
-        f"export LIB_FILES = $(PLATFORM_DIR)/lib/icdr_{t.body}_typ.lib",
+        f"export LIB_FILES = $(PLATFORM_DIR)/lib/{liberty_name}",
         "export TYP_LIB_FILES = $(LIB_FILES)",
         "export GDS_FILES = $(wildcard $(PLATFORM_DIR)/gds/*.gds)",
         f"export PLACE_SITE = {t.site}",
@@ -273,7 +304,7 @@ def platform_config(t, views):
         "export FASTROUTE_TCL = $(PLATFORM_DIR)/fastroute.tcl",
         "export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/sg13g2.lyt",
         "export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules",
-        "export PWR_NETS_VOLTAGES = VDD 1.2",
+        f"export PWR_NETS_VOLTAGES = VDD {vdd:g}",
         "export GND_NETS_VOLTAGES = VSS 0.0",
         "export IR_DROP_LAYER = Metal1",
         "export PLACE_DENSITY ?= 0.55",
@@ -305,6 +336,8 @@ def write_platform(folder, views, body, liberty):
     # the site first, the Liberty and each cell's GDS
     views = Path(views)
     names = sorted(liberty_cells(liberty))
+    if BUFFER not in names:
+        raise BlockError(f"{liberty} has no {BUFFER}, which the flow's repair and clock-tree steps insert")
     site = views / "lef" / f"{t.site}.lef"
     missing = [path for path in [site] + [views / kind / f"{name}.{kind}" for name in names for kind in ("lef", "gds")]
                if not path.is_file()]
@@ -322,18 +355,18 @@ def write_platform(folder, views, body, liberty):
     parts += [text.split("\n", 3)[3].replace("END LIBRARY\n", "") for text in macros.values()]
     (folder / "lef" / f"icdr_{body}.lef").write_text("".join(parts) + "END LIBRARY\n")
     (folder / "lib").mkdir()
-    shutil.copy(liberty, folder / "lib" / f"icdr_{body}_typ.lib")
+    shutil.copy(liberty, folder / "lib" / Path(liberty).name)
     (folder / "gds").mkdir()
     for name in names:
         shutil.copy(views / "gds" / f"{name}.gds", folder / "gds" / f"{name}.gds")
     return t, names
 
 
-def constraints(name=DESIGN):
-    """Return the block's SDC: a virtual clock for the paths from the input pairs to the outputs."""
+def constraints(name=DESIGN, period=PERIOD):
+    """Return the block's SDC: a virtual clock for the paths from the inputs to the outputs."""
     return "\n".join([
         f"# Constraints of {name}, written by icdualrail",
-        "create_clock -name virtual_clock -period 20",
+        f"create_clock -name virtual_clock -period {period:g}",
         "set_input_delay 0 -clock virtual_clock [all_inputs]",
         "set_output_delay 0 -clock virtual_clock [all_outputs]",
         "set_load 0.004 [all_outputs]",
@@ -341,17 +374,53 @@ def constraints(name=DESIGN):
     ])
 
 
+def pair_nets(text):
+    """Return the nets of a structural netlist that carry a rail of a dual-rail pair.
+
+    A pin P of an instance belongs to a pair when the same instance also connects P_N.
+    """
+    nets = set()
+    for line in text.splitlines():
+        connections = dict(re.findall(r"\.(\w+)\(\s*([^()\s]+)\s*\)", line))
+        for pin, net in connections.items():
+            if f"{pin}_N" in connections:
+                nets |= {net, connections[f"{pin}_N"]}
+    return sorted(nets)
+
+
+def pairs_hook(nets, design=DESIGN):
+    """Return the flow hook that marks every rail of a pair dont_touch before the floorplan's repair."""
+    lines = [
+        f"# Dual-rail nets of {design}, written by icdualrail",
+        "# Keep the resizer off both rails of every pair, because a buffer on one rail skews the pair and",
+        "# leaves both trees of a DCVSL gate conducting until the late rail arrives.",
+        "foreach name {",
+        *[f"  {{{net.replace('[', chr(92) + '[').replace(']', chr(92) + ']')}}}" for net in nets],
+        "} {",
+        "  set found [get_nets -quiet $name]",
+        "  if { [llength $found] != 1 } {",
+        '    error "icdualrail: no single net $name to keep"',
+        "  }",
+        "  set_dont_touch $found",
+        "}",
+        f'puts "icdualrail: {len(nets)} rails of dual-rail pairs kept from the resizer"',
+        "",
+    ]
+    return "\n".join(lines)
+
+
 def write_block(folder, views, body="vbn", bits=BITS, text=None, design=DESIGN, liberty=None):
     """Write the platform copy, the netlist, the constraints and the flow's design configuration.
 
     The netlist is the adder of the given bits unless text gives another, and the cells are those
-    of the Liberty file, the build's typical one unless liberty names another.
+    of the Liberty file, the build's slow one unless liberty names another. The flow times and
+    repairs the block with that Liberty.
     """
     # paths stay relative to the project's root, where the flow runs, so that a copy of the project
     # writes into its own build folder
     folder = Path(folder)
     platform = folder / "platform"
-    liberty = Path(liberty) if liberty else Path(views) / "lib" / f"icdr_{body}_typ.lib"
+    liberty = Path(liberty) if liberty else Path(views) / "lib" / f"icdr_{body}_{FLOW_CORNER}.lib"
     t, cells = write_platform(platform, views, body, liberty)
 
     # size the core from the cells of the netlist
@@ -365,11 +434,18 @@ def write_block(folder, views, body="vbn", bits=BITS, text=None, design=DESIGN, 
     (platform / "make_tracks.tcl").write_text(tracks(t))
     (platform / "pdn.tcl").write_text(pdn(t, core))
     (platform / "tapcell.tcl").write_text(tapcell(t))
-    (platform / "config.mk").write_text(platform_config(t, views))
+    (platform / "config.mk").write_text(platform_config(t, Path(liberty).name, liberty_voltage(liberty)))
 
     # design
     (folder / f"{design}.v").write_text(text)
     (folder / "constraint.sdc").write_text(constraints(design))
+    (folder / "pairs.tcl").write_text(pairs_hook(pair_nets(text), design))
+
+    # Repairs may resize and buffer, never swap pins, clone gates or remove the netlist's own
+    # buffers (SKIP_PIN_SWAP and the others reach every repair_timing of floorplan, CTS and global
+    # route). Timing-driven placement and tie fan-out repair would remove buffers or copy the tie,
+    # so both stay off, and the flow's separate place_repair_timing target must not be used,
+    # because it runs repair_timing without these settings.
     (folder / "config.mk").write_text("\n".join([
         f"# Flow configuration of {design}, written by icdualrail",
         f"export DESIGN_NAME = {design}",
@@ -382,15 +458,18 @@ def write_block(folder, views, body="vbn", bits=BITS, text=None, design=DESIGN, 
         f"export DIE_AREA = {' '.join(f'{value:g}' for value in die)}",
         f"export CORE_AREA = {' '.join(f'{value:g}' for value in core)}",
         "export USE_FILL = 0",
+        "export SKIP_PIN_SWAP = 1",
+        "export SKIP_GATE_CLONING = 1",
+        "export SKIP_BUFFER_REMOVAL = 1",
         "export SKIP_REPAIR_TIE_FANOUT = 1",
-        "export REMOVE_ABC_BUFFERS = 1",
+        "export REMOVE_ABC_BUFFERS = 0",
         "export DONT_BUFFER_PORTS = 1",
-        "export SKIP_CTS_REPAIR_TIMING = 1",
-        "export SKIP_INCREMENTAL_REPAIR = 1",
+        "export SKIP_CTS_REPAIR_TIMING = 0",
+        "export SKIP_INCREMENTAL_REPAIR = 0",
         "export GPL_TIMING_DRIVEN = 0",
         "export GPL_ROUTABILITY_DRIVEN = 1",
         "export OR_SEED = 1",
-        *(f"export PRE_{step}_TCL = {HOOK}" for step in ("RESIZE", "REPAIR_TIMING_POST_PLACE", "CTS", "GLOBAL_ROUTE")),
+        f"export PRE_FLOORPLAN_TCL = {folder / 'pairs.tcl'}",
         "",
     ]))
     return folder / "config.mk", die, core

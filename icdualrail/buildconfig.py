@@ -8,8 +8,10 @@ from pathlib import Path
 # the library's configuration, whose limits, helper entries and benches a build's configuration takes
 LIBRARY_CONFIG = {"vbn": Path("signoff/icdualrail.toml"), "tied": Path("signoff/icdualrail_tied.toml")}
 
-# cells that a row of each body needs besides its logic: tap, ends and fill
-HELPERS = {"vbn": ("bias_tap", "endcap", "fill_1", "fill_2"), "tied": ("bias_tap", "fill_1", "fill_2")}
+# cells that a routed row of each body needs besides its logic: tap, ends, fill, and the buffer that
+# the flow's repair and clock-tree steps insert
+HELPERS = {"vbn": ("bias_tap", "endcap", "fill_1", "fill_2", "buf_x2"),
+           "tied": ("bias_tap", "fill_1", "fill_2", "buf_x2")}
 
 # the small routed block of a build
 BLOCK_DESIGN = "icdr_cells"

@@ -8,6 +8,7 @@ from icdualrail import template as templates
 from icdualrail.circuits.bias import bias_tap, endcap, tie
 from icdualrail.circuits.dcvsl import Dcvsl, DcvslError, DcvslGates
 from icdualrail.circuits.fill import fill
+from icdualrail.circuits.static import StaticError, helper
 from icdualrail.devices import Primitives
 from icdualrail.drawing import DrawingError
 from icdualrail.views import cdl, lef, verilog
@@ -71,6 +72,8 @@ CELLS = {
     "fill_1": lambda t, p: fill(t, p, 1),
     "fill_2": lambda t, p: fill(t, p, 2),
     **{name: dcvsl_cell(name) for name in [*DCVSL, *DCVSL_GATES]},
+    "inv_x1": helper("inv_x1"),
+    "buf_x2": helper("buf_x2"),
 }
 
 # a tied row has no isolation ring to close, and every tied cell ties its own substrate, so the
@@ -97,7 +100,7 @@ def make_cell(name, body="vbn", rules=None):
         raise BuildError(str(error)) from None
     try:
         circuit, drawing = CELLS[name](template, Primitives(rules))
-    except (ValueError, DrawingError, DcvslError) as error:
+    except (ValueError, DrawingError, DcvslError, StaticError) as error:
         raise BuildError(f"{name}: {error}") from None
     return circuit, drawing, template
 

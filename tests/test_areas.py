@@ -69,12 +69,16 @@ def test_table_by_hand(capsys):
     assert "sg13g2_or2_1 + sg13g2_a22oi_1 + sg13g2_inv_1" in " ".join(words)
     assert (words[1], words[-2], words[-1]) == ("50.803", "25.402", "2.00")
 
+    # check the static inverter row (1.92 x 5.88 against 1.44 x 3.78)
+    _, area, *_, kit_area, ratio = row(out, "inv_x1")
+    assert (area, kit_area, ratio) == ("11.290", "5.443", "2.07")
+
 
 def test_two_libraries_give_two_ratio_columns(capsys, tmp_path):
     code, out, err = run(capsys, "--lef", GOOD, "--lef", library(tmp_path / "tied"), "--kit", KIT)
     assert code == 0, err
     assert "good / kit  tied / kit" in out
-    assert row(out, "total")[-2:] == ["1.40", "1.40"]
+    assert row(out, "total")[-2:] == ["1.46", "1.46"]
 
     # the full adder row adds two xor2, an xnor2, an a22oi and an inverter of the kit
     words = row(out, "dcvsl_fa_x1")

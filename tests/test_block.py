@@ -17,15 +17,18 @@ def test_netlist_uses_every_logic_cell():
     print("block: the adder uses every logic cell, about 100 of them")
     text = block.netlist()
     cells = re.findall(r"^  (\w+) \w+ \(", text, re.M)
-    assert set(cells) == {"tie", *library.DCVSL, *library.DCVSL_GATES}
+    assert set(cells) == {"tie", "inv_x1", "buf_x2", *library.DCVSL, *library.DCVSL_GATES}
     assert 95 <= len(cells) <= 105
 
 
 def test_zero_flag_tree():
-    print("block: the zero flag joins every S_N rail once through a tree of two-input AND gates")
+    print("block: the zero flag joins every S_N rail and the constant one once through a tree of AND gates")
     text = block.netlist()
     gates = re.findall(r"^  dcvsl_and2_x1 \w+ \((.*)\);$", text, re.M)
-    assert len(gates) == block.BITS - 1
+    assert len(gates) == block.BITS
+    assert "  tie constant (.HI(one), .LO(one_n));" in text
+    assert [gate for gate in gates if ".B(one), .B_N(one_n)" in gate] == [
+        ".A(S_N[0]), .A_N(S[0]), .B(one), .B_N(one_n), .Y(zero_first), .Y_N(zero_first_n)"]
     inputs = [pin for gate in gates for pin in re.findall(r"\.[AB]\(([^)]+)\)", gate)]
     leaves = sorted(pin for pin in inputs if pin.startswith("S_N["))
     assert leaves == sorted(f"S_N[{bit}]" for bit in range(block.BITS))
@@ -35,8 +38,12 @@ def test_zero_flag_tree():
 
 
 def test_carry_ripples_through_both_kinds_of_bit():
-    print("block: the carry runs from the tie through the maj3 bits into the full adders and out at CO")
+    print("block: the carry runs from the CI splitter through the maj3 bits into the full adders and out at CO")
     text = block.netlist()
+    assert "  input CI;" in text
+    assert "  buf_x2 carry_in (.A(CI), .Y(carry[0]));" in text
+    assert "  inv_x1 carry_in_n (.A(CI), .Y(carry_n[0]));" in text
+    assert ".C(carry[0]), .C_N(carry_n[0])" in text
     half = block.BITS // 2
     assert f".C(carry[{half - 1}]), .C_N(carry_n[{half - 1}]), .Y(carry[{half}]), .Y_N(carry_n[{half}])" in text
     assert f".CI(carry[{half}]), .CI_N(carry_n[{half}])" in text
@@ -299,7 +306,7 @@ def test_tied_cell_in_a_vbn_row_is_refused(tmp_path, monkeypatch):
     (flow / "platforms" / "ihp-sg13g2" / "lef" / "sg13g2_tech.lef").write_text("")
     monkeypatch.setenv("FLOW_HOME", str(flow))
     views = tmp_path / "views"
-    cells = library.write_views(library.make_cells(["dcvsl_buf_x1", "fill_1"], "vbn"), tmp_path / "built")
+    cells = library.write_views(library.make_cells(["dcvsl_buf_x1", "buf_x2", "fill_1"], "vbn"), tmp_path / "built")
     library.write_views(library.make_cells(["tie"], "tied"), tmp_path / "built")
     for kind in ("lef", "gds"):
         (views / kind).mkdir(parents=True)
@@ -307,11 +314,70 @@ def test_tied_cell_in_a_vbn_row_is_refused(tmp_path, monkeypatch):
             shutil.copy(path, views / kind / path.name)
         shutil.copy(tmp_path / "built" / "tied" / kind / f"tie.{kind}", views / kind / f"tie.{kind}")
     liberty = tmp_path / "cells.lib"
-    liberty.write_text("library (x) {\n  cell (dcvsl_buf_x1) {\n  }\n  cell (tie) {\n  }\n}\n")
+    liberty.write_text("library (x) {\n  cell (dcvsl_buf_x1) {\n  }\n  cell (buf_x2) {\n  }\n  cell (tie) {\n  }\n}\n")
     assert cells
     with pytest.raises(block.BlockError, match="cell tie is drawn on site icdr_tied_site, not on icdr_vbn_site"):
         block.write_platform(tmp_path / "platform", views, "vbn", liberty)
 
-    # the vbn cells alone are taken
-    liberty.write_text("library (x) {\n  cell (dcvsl_buf_x1) {\n  }\n}\n")
+    # the vbn cells alone are taken, and only with the buffer that the repair steps insert
+    liberty.write_text("library (x) {\n  cell (dcvsl_buf_x1) {\n  }\n  cell (buf_x2) {\n  }\n}\n")
     block.write_platform(tmp_path / "platform", views, "vbn", liberty)
+    liberty.write_text("library (x) {\n  cell (dcvsl_buf_x1) {\n  }\n}\n")
+    with pytest.raises(block.BlockError, match="has no buf_x2, which the flow's repair and clock-tree steps insert"):
+        block.write_platform(tmp_path / "platform", views, "vbn", liberty)
+
+
+def test_pair_nets():
+    print("block: every rail of a pair is kept from the resizer, the single-rail carry-in is not")
+    text = block.netlist(bits=2)
+    nets = block.pair_nets(text)
+    assert {"carry[0]", "carry_n[0]", "one", "one_n", "A[0]", "A_N[0]", "Z", "Z_N", "CO", "CO_N"} <= set(nets)
+    assert "CI" not in nets
+    single = "  inv_x1 extra (.A(CI), .Y(spare));\n  dcvsl_buf_x1 pair (.A(x), .A_N(x_n), .Y(y), .Y_N(y_n));\n"
+    assert block.pair_nets(single) == ["x", "x_n", "y", "y_n"]
+
+
+def test_pairs_hook_escapes_bus_bits():
+    print("block: the hook names bus bits with escaped brackets and stops on a net it cannot find")
+    hook = block.pairs_hook(["A[0]", "Z"])
+    assert "  {A\\[0\\]}" in hook and "  {Z}" in hook
+    assert "error" in hook and "set_dont_touch $found" in hook and "2 rails" in hook
+
+
+def test_flow_settings(tmp_path, monkeypatch):
+    print("block: the flow repairs at the slow corner without pin swaps, cloning or buffer removal")
+    views = tmp_path / "views"
+    library.write_views(library.make_cells(["dcvsl_buf_x1", "buf_x2", "tie", "fill_1", "fill_2", "bias_tap", "endcap"],
+                                           "vbn"), tmp_path)
+    shutil.move(tmp_path / "vbn", views)
+    (views / "lib").mkdir()
+    liberty = views / "lib" / "icdr_vbn_slow.lib"
+    liberty.write_text("library (x) {\n  nom_voltage : 1.08;\n  cell (dcvsl_buf_x1) {\n  }\n  cell (buf_x2) {\n  }\n"
+                       "  cell (tie) {\n  }\n  cell (fill_1) {\n  }\n  cell (fill_2) {\n  }\n"
+                       "  cell (bias_tap) {\n  }\n  cell (endcap) {\n  }\n}\n")
+    text = ("module icdr_adder (A, A_N, Y, Y_N);\n  input A, A_N;\n  output Y, Y_N;\n"
+            "  dcvsl_buf_x1 only (.A(A), .A_N(A_N), .Y(Y), .Y_N(Y_N));\nendmodule\n")
+    config, _, _ = block.write_block(tmp_path / "block", views, "vbn", text=text)
+    settings = dict(re.findall(r"^export (\w+) = (.*)$", config.read_text(), re.M))
+    for name, value in [("SKIP_PIN_SWAP", "1"), ("SKIP_GATE_CLONING", "1"), ("SKIP_BUFFER_REMOVAL", "1"),
+                        ("REMOVE_ABC_BUFFERS", "0"), ("GPL_TIMING_DRIVEN", "0"), ("SKIP_REPAIR_TIE_FANOUT", "1")]:
+        assert settings[name] == value, name
+    assert not any(name.startswith("PRE_") and name != "PRE_FLOORPLAN_TCL" for name in settings)
+    assert settings["PRE_FLOORPLAN_TCL"].endswith("pairs.tcl")
+    platform = (tmp_path / "block" / "platform" / "config.mk").read_text()
+    assert "export LIB_FILES = $(PLATFORM_DIR)/lib/icdr_vbn_slow.lib" in platform
+    assert "export PWR_NETS_VOLTAGES = VDD 1.08" in platform
+    assert f"-period {block.PERIOD:g}" in (tmp_path / "block" / "constraint.sdc").read_text()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("library (x) {\n}\n", "gives no single nom_voltage"),
+    ("library (x) {\n  nom_voltage : 1.2;\n  nom_voltage : 1.08;\n}\n", "gives no single nom_voltage"),
+    ("library (x) {\n  nom_voltage : 1.2.1;\n}\n", "not a number"),
+])
+def test_bad_voltage_stops(tmp_path, text, message):
+    print(f"block: a Liberty whose supply cannot be read is refused ({message})")
+    path = tmp_path / "bad.lib"
+    path.write_text(text)
+    with pytest.raises(block.BlockError, match=message):
+        block.liberty_voltage(path)

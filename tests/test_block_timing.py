@@ -21,7 +21,7 @@ NETLIST = """module chain (A, A_N, Y, Y_N);
 endmodule
 """
 
-SDC = """create_clock -name virtual_clock -period 2
+SDC = """create_clock -name virtual_clock -period {period}
 set_input_delay 0 -clock virtual_clock [all_inputs]
 set_output_delay 0 -clock virtual_clock [all_outputs]
 set_input_transition 0.0966 [all_inputs]
@@ -61,11 +61,11 @@ SPEF = """*SPEF "IEEE 1481-1998"
 """
 
 
-def timing(folder, liberty=LIBERTY, through="middle_n", spef=True, **unset):
+def timing(folder, liberty=LIBERTY, through="middle_n", spef=True, period=2, **unset):
     """Run the block's timing script on a chain of two buffers and return (exit code, output)."""
     assert shutil.which("sta"), "OpenSTA (sta) must be on PATH"
     (folder / "chain.v").write_text(NETLIST)
-    (folder / "chain.sdc").write_text(SDC)
+    (folder / "chain.sdc").write_text(SDC.format(period=period))
     if spef:
         (folder / "chain.spef").write_text(SPEF)
     env = {"LIBERTY": str(liberty), "NETLIST": str(folder / "chain.v"), "SPEF": str(folder / "chain.spef"),
@@ -83,6 +83,23 @@ def test_path_through_complement_rail(tmp_path):
     assert code == 0, output
     assert "timing: paths pass through 1 complement nets" in output
     assert re.search(r"^Y \(output\)\s+2\.000\s+[0-9.]+\s+[0-9.]+ \(MET\)$", output, re.M), output
+
+
+def test_clock_held(tmp_path):
+    print("timing: the chain meets a clock 1 ps longer than its path and misses one 1 ps shorter")
+    code, output = timing(tmp_path)
+    slack = float(re.search(r"timing: worst slack ([0-9.-]+) ns at a clock of 2.000 ns", output).group(1))
+    path = 2 - slack
+    code, output = timing(tmp_path, period=round(path + 0.001, 3))
+    assert code == 0 and "timing: worst slack 0.001 ns" in output, output
+    code, output = timing(tmp_path, period=round(path - 0.001, 3))
+    assert code == 1 and "timing: worst slack -0.001 ns" in output and "misses its clock" in output, output
+
+
+def test_two_clocks_fail(tmp_path):
+    print("timing: constraints with a second clock are refused")
+    code, output = timing(tmp_path, period="2\ncreate_clock -name other_clock -period 3")
+    assert code == 1 and "give 2 clocks, not one" in output, output
 
 
 def test_true_rails_only_fails(tmp_path):

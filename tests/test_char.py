@@ -176,6 +176,7 @@ def test_crossing_thresholds():
 class FakeJob:
     def __init__(self, cases):
         self.cases = cases
+        self.paired = {"A", "B"}
         self.circuit = type("circuit", (), {"name": "fake"})
 
 
@@ -417,3 +418,22 @@ def test_lib_writes_nothing_when_a_cell_fails(tmp_path):
     result = lib_command(str(build), "--corner", "typ", "--config", str(tmp_path / "signoff" / "icdualrail.toml"))
     assert result.returncode == 2
     assert result.stdout == ""
+
+
+def test_single_rail_inverter(tmp_path):
+    print("char: inv_x1 has one negative arc from A and names no complement rail anywhere")
+    circuit, netlist = extracted(tmp_path, "inv_x1")
+    job = run.Job(circuit, netlist, TYP, tmp_path / "char")
+    deck, _, columns = job.deck()
+    assert job.paired == set() and "a_n" not in deck and "i(v_a_n)" not in columns
+    cell = run.characterise(circuit, netlist, TYP, tmp_path / "char", 11.29)
+    assert [(item.related, item.output, item.sense, item.when) for item in cell.arcs] == [
+        ("A", "Y", "negative_unate", "")]
+    assert [condition for condition, _ in cell.leakage] == ["!A", "A"]
+    assert [pin.name for pin in cell.pins] == ["A", "Y"]
+
+
+@pytest.mark.parametrize("paired, expected", [(None, "A&!A_N&!B&B_N"), ({"A"}, "A&!A_N&!B"), (set(), "A&!B")])
+def test_condition_names_only_rails_that_exist(paired, expected):
+    print(f"char: the condition of A=1, B=0 with pairs {paired} is {expected}")
+    assert run.when({"A": True, "B": False}, ["A", "B"], paired) == expected

@@ -227,8 +227,13 @@ class Job:
         if set(self.ports) != names:
             raise CharError(f"{circuit.name}: the netlist's ports {self.ports} differ from the cell's")
         self.inputs = [port.name for port in circuit.ports if port.direction == "INPUT" and not port.name.endswith("_N")]
+        self.paired = {name for name in self.inputs if f"{name}_N" in names}
         self.outputs = [port.name for port in circuit.ports if port.direction == "OUTPUT"]
         self.cases = list(self.switching_cases())
+
+    def rails(self, name):
+        """Return the rails of one input: the pair of a dual-rail input, or the single rail of a static cell."""
+        return [name, f"{name}_N"] if name in self.paired else [name]
 
     def switching_cases(self):
         """Yield (input, side state) for every side state in which the input moves an output."""
@@ -257,10 +262,10 @@ class Job:
 
     def columns(self):
         """Return the vectors that each run saves, in the order of its output file."""
-        saved = [f"v({port.lower()})" for port in self.inputs + [f"{name}_N" for name in self.inputs]]
+        rails = self.inputs + [f"{name}_N" for name in self.inputs if name in self.paired]
+        saved = [f"v({rail.lower()})" for rail in rails]
         saved += [f"v({output.lower()})" for output in self.outputs]
-        saved += ["i(vvdd)"] + [f"i(v_{rail.lower()})" for rail in self.inputs]
-        return saved + [f"i(v_{rail.lower()}_n)" for rail in self.inputs]
+        return saved + ["i(vvdd)"] + [f"i(v_{rail.lower()})" for rail in rails]
 
     def deck(self, cases=None, points=None):
         """Return the ngspice deck of some cases (all by default) at some grid points (all by default),
@@ -278,9 +283,8 @@ class Job:
 
         # one source per rail; the switching pair follows the ramps, the others hold
         runs = [(index, slew_index, load_index) for index in cases for slew_index, load_index in points]
-        for rail in self.inputs:
-            lines.append(f"v_{rail.lower()} {rail.lower()} 0 pwl(0 0)")
-            lines.append(f"v_{rail.lower()}_n {rail.lower()}_n 0 pwl(0 0)")
+        for name in self.inputs:
+            lines += [f"v_{rail.lower()} {rail.lower()} 0 pwl(0 0)" for rail in self.rails(name)]
         saved = self.columns()
         control = [".control"]
         for number, (index, slew_index, load_index) in enumerate(runs):
@@ -296,7 +300,8 @@ class Job:
                     up = f"0 {level} 1 {level}"
                     down = f"0 {vdd - level} 1 {vdd - level}"
                 control.append(f"alter @v_{rail.lower()}[pwl] = [ {up} ]")
-                control.append(f"alter @v_{rail.lower()}_n[pwl] = [ {down} ]")
+                if rail in self.paired:
+                    control.append(f"alter @v_{rail.lower()}_n[pwl] = [ {down} ]")
             control += self.steps.control(saved, ramp, t1, t2, stop, LOADS[load_index])
             control += [f"wrdata run{number}.txt " + " ".join(saved), "destroy all"]
         control += ["quit", ".endc", ".end"]
@@ -336,7 +341,7 @@ class Job:
             middle = start + ramp / 2
 
             # both arcs of the pair take this midpoint, so the rails must have moved in opposite directions
-            for rail, direction in ((name, 1 if edge == "rise" else -1), (f"{name}_N", -1 if edge == "rise" else 1)):
+            for rail, direction in zip(self.rails(name), (1 if edge == "rise" else -1, -1 if edge == "rise" else 1)):
                 values = wave[f"v({rail.lower()})"]
                 moved = numpy.interp(end, time, values) - numpy.interp(start, time, values)
                 if direction * moved <= 0.5 * vdd:
@@ -364,7 +369,7 @@ class Job:
             rising = sum(direction == "rise" for direction, _, _ in record["outputs"].values())
             record["energy"] = (supply - leak - rising * LOADS[load_index] * 1e-12 * vdd ** 2) * 1e12
             record["charge"] = {rail: -numpy.trapezoid(wave[f"i(v_{rail.lower()})"][window], time[window])
-                                for rail in (name, f"{name}_N")}
+                                for rail in self.rails(name)}
             results.append(record)
         return results
 
@@ -444,11 +449,17 @@ def run_ngspice(folder, deck, name):
         raise CharError(f"{name}: ngspice failed in {folder}: {last[0]}")
 
 
-def when(state, inputs):
-    """Return the Liberty condition of an input state, both rails named."""
+def when(state, inputs, paired=None):
+    """Return the Liberty condition of an input state, both rails of each pair named.
+
+    paired names the inputs that have a complement rail; all of them by default. A single-rail
+    input is named alone.
+    """
     terms = []
     for name in inputs:
-        terms += [name if state[name] else f"!{name}", f"!{name}_N" if state[name] else f"{name}_N"]
+        terms.append(name if state[name] else f"!{name}")
+        if paired is None or name in paired:
+            terms.append(f"!{name}_N" if state[name] else f"{name}_N")
     return "&".join(terms)
 
 
@@ -518,7 +529,7 @@ def rail_arcs(records, job, name, output):
         return [], None
     groups = [("", list(senses))]
     if len(set(senses.values())) > 1:
-        groups = [(when(job.cases[index][1], [other for other in job.inputs if other != name]), [index])
+        groups = [(when(job.cases[index][1], [other for other in job.inputs if other != name], job.paired), [index])
                   for index in senses]
     arcs = []
     for condition, indices in groups:
@@ -528,7 +539,8 @@ def rail_arcs(records, job, name, output):
                       rise_transition=table({key: value[1] for key, value in grids["rise"].items()}),
                       fall_transition=table({key: value[1] for key, value in grids["fall"].items()}))
         arcs.append(Arc(name, output, sense, when=condition, **tables))
-        arcs.append(Arc(f"{name}_N", output, OPPOSITE[sense], when=condition, **tables))
+        if name in job.paired:
+            arcs.append(Arc(f"{name}_N", output, OPPOSITE[sense], when=condition, **tables))
     _, _, energy = worst(records, job, name, output, list(senses))
     return arcs, energy
 
@@ -579,7 +591,7 @@ def assemble(job, records, leak, area):
 
     # leakage in every legal input state
     if job.inputs:
-        leakage = [(when(state, job.inputs), round(value, 6)) for state, value in zip(job.states(), leak)]
+        leakage = [(when(state, job.inputs, job.paired), round(value, 6)) for state, value in zip(job.states(), leak)]
     else:
         leakage = [("", round(leak[0], 6))]
 

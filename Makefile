@@ -26,7 +26,7 @@ ORFS := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BL
 
 CORNERS := typ,slow
 
-.PHONY: all library-views venv rules build lib specify library views block block-merge block-timing ring-check pictures check test unit-test rule-drc-test pin-access signoff signoff-vbn signoff-rbb signoff-tied areas sizing pending clean each
+.PHONY: all library-views venv rules build lib specify library views block block-merge block-timing baseline ring-check pictures check test unit-test rule-drc-test pin-access signoff signoff-vbn signoff-rbb signoff-tied areas sizing pending clean each
 
 # every library: vbn, then tied
 all:
@@ -83,6 +83,16 @@ block-timing:
 	LIBERTY=$(BUILD)/$(BODY)/lib/icdr_$(BODY)_typ.lib NETLIST=$(BLOCK_FINAL).v SPEF=$(BLOCK_FINAL).spef \
 	    SDC=$(BLOCK_FINAL).sdc DESIGN=icdr_adder THROUGH='$(THROUGH)' \
 	    sta -no_init -no_splash -exit block/timing.tcl | tee $(BLOCK)/timing.txt
+
+# the same adder in kit cells through the kit's own ihp-sg13g2 platform, timed and summed up beside
+# the library's block when LIBRARY_BLOCK holds one; outside CI
+BASELINE = $(BUILD)/baseline
+LIBRARY_BLOCK ?= $(BUILD)/block/vbn
+baseline:
+	rm -rf $(BASELINE)
+	$(PY) -m icdualrail.baseline write --out $(BASELINE)
+	$(STAGE) baseline-flow $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BASELINE)/config.mk finish
+	$(PY) -m icdualrail.baseline summary --work $(BASELINE) --library-block $(LIBRARY_BLOCK) --out $(BASELINE)/summary.txt
 
 ring-check:
 	$(PY) -m icdualrail.cli ring $(BLOCK_FINAL).gds $(BLOCK_FINAL).def --body $(BODY)

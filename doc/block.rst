@@ -131,6 +131,95 @@ form of the present netlist, routed with the present widths before the block was
 no timed path through any complement carry net of the first block, and its falling ``CO``
 arrived at 8.74 ns against 16.26 ns with them (commits 43ff739 and b462e35).
 
+Kit-cell baseline
+-----------------
+
+The baseline block is the same adder in the kit's own standard cells, routed through the kit's
+ihp-sg13g2 platform of the flow scripts as it is shipped, so that you can set the library's block
+beside a single-rail design of the same function. Run it after the library's block with::
+
+    make baseline
+    make baseline LIBRARY_BLOCK=path/to/block/vbn
+
+The baseline is not part of ``make check``. ``icdualrail.baseline`` translates the netlist of
+``icdualrail.block`` instance by instance, so it follows any change there, and refuses a cell that
+it has no kit version for ("cell dcvsl_nand3_x1 of instance flag0 has no kit version"). Each
+dual-rail cell becomes gates on its true rails, and the complement inputs ``A_N`` and ``B_N`` are
+dropped:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dual-rail cell
+     - Kit cells
+   * - ``dcvsl_buf_x1``, ``dcvsl_buf_x2``
+     - ``sg13g2_buf_1``
+   * - ``dcvsl_xor2_x1``
+     - ``sg13g2_xor2_1``
+   * - ``dcvsl_maj3_x1``
+     - ``sg13g2_and2_1`` (A and B) and ``sg13g2_a21o_1`` (CO = CI & half | A & B), sharing the
+       bit's half-sum XOR
+   * - ``dcvsl_fa_x1``
+     - two ``sg13g2_xor2_1``, ``sg13g2_and2_1`` and ``sg13g2_a21o_1``
+   * - ``dcvsl_and2_x1``
+     - ``sg13g2_and2_1``
+   * - ``tie``
+     - ``sg13g2_tielo`` for the carry-in
+
+A complement output is made by an ``sg13g2_inv_1`` from its true rail, and every inverter that
+nothing reads is removed again. What is left are the inverters of ``S_N``, ``CO_N`` and ``Z_N``.
+The zero flag keeps the structure of the dual-rail block: the ``S_N`` inverters feed the same tree
+of 19 ``sg13g2_and2_1``, so the kit path has one inverter more than the dual-rail one before the
+tree. The 20-bit netlist holds 162 kit cells against 100 dual-rail cells.
+
+The design's ``config.mk`` in ``build/baseline/`` names ``PLATFORM = ihp-sg13g2`` with no platform
+copy and no hook. The netlist is handed over through ``SYNTH_NETLIST_FILES`` as in the library's
+block, with the same constraints (a 20 ns virtual clock, input and output delays of 0 and a load
+of 4 fF on every output). ``CORE_UTILIZATION = 45`` sizes the core from the netlist's cell area,
+and ``PLACE_DENSITY`` is 0.55 as in the library's block. The platform's repair steps and pin
+swapping are left as the kit sets them. Note that they change the netlist: the flow removes the
+40 input buffers, puts an ``sg13g2_buf_1`` on each of the 40 inputs and 44 outputs, and gives
+the tie's two loads a ``sg13g2_tielo`` each, so the routed block holds 207 cells. Because of the
+port buffers, the global placer raises the density to 0.60.
+
+After ``finish``, the target times ``6_final.v`` in OpenSTA with the flow's ``6_final.spef`` and
+``6_final.sdc``, against the platform's typ (1.20 V, 25 C) and slow (1.08 V, 125 C) Liberty. It
+takes the core from the DEF's rows and the flow's core area, and the wire length and its DRC count
+from the detailed router's metrics. When ``LIBRARY_BLOCK`` (default ``build/block/vbn``) holds a
+routed block, the same summary is made for it with ``lib/vbn/icdr_vbn_typ.lib`` and
+``icdr_vbn_slow.lib``. The summary is printed and written to ``build/baseline/summary.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Kit cells, kit platform
+     - ``vbn`` library
+   * - Worst path at typ
+     - 3.03 ns, ``B[0]`` to ``Z_N``
+     - 5.73 ns, ``B_N[0]`` to ``Z``
+   * - Worst path at slow
+     - 4.79 ns, ``B[0]`` to ``Z_N``
+     - 9.32 ns, ``B_N[0]`` to ``Z``
+   * - Core
+     - 3347.6 um2, 59.04 x 56.70 um (15 rows)
+     - 6282.7 um2, 76.32 x 82.32 um (14 rows)
+   * - Routed wire length
+     - 3526 um
+     - 5166 um
+   * - Cells in the final netlist
+     - 207
+     - 100
+   * - Detailed-route DRC errors
+     - 0
+     - 0
+
+The figures come from ``make baseline`` on the tree of commit 1b7e6d6, with ``LIBRARY_BLOCK``
+set to the ``vbn`` block behind the timing figures above (commit 877e134). The flow took 89 s on
+4 cores, and both blocks routed without a DRC error. In the kit block a carry stage (one
+``sg13g2_a21o_1``) takes about 0.125 ns at typ, against 0.24 to 0.27 ns for a DCVSL stage, and
+its worst path ends in an output buffer of 0.065 ns that the library's block does not have.
+
 Pictures
 --------
 

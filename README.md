@@ -78,6 +78,7 @@ script `.ci/run` installs the system packages it uses (make, python3, python3-ve
 | `icdualrail check [build] [--corner typ,slow]` | characterises, routes and signs off every cell that the build holds (see "Your own cells") |
 | `icdualrail check [build] --config CONFIG` | runs the own checks on the cells of a configuration, then `signoff run` on it as it is written |
 | `make pin-access` | the pin-access report of the built library |
+| `make baseline [LIBRARY_BLOCK=build/block/vbn]` | the same adder in kit cells, routed on the kit's own platform, with its worst path, core area and wire length beside the library's block (outside CI) |
 | `make sizing` | the sweep of DCVSL device widths that sets the widths of each drive (outside CI, about an hour on 4 cores) |
 | `icdualrail lib [build] --corner typ\|slow [--vbn=-0.4] [--library]` | extracts every cell of the build from its own layouts, characterises it at one corner and body bias and prints the Liberty; with comma-separated lists and `--out FOLDER` it writes one file for each; `--library` keeps to the library's cells |
 | `icdualrail specify [build] --lib LIB` | writes the build's Verilog models with `specify` delays from a typical Liberty |

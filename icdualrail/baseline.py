@@ -95,7 +95,16 @@ def full_adder(name, pins):
 
 
 def tie(name, pins):
-    return [("sg13g2_tielo", name, {"L_LO": pins["LO"]})]
+    # give each constant its own kit tie; the one that nothing reads is dropped below
+    return [("sg13g2_tiehi", f"{name}_high", {"L_HI": pins["HI"]}), ("sg13g2_tielo", f"{name}_low", {"L_LO": pins["LO"]})]
+
+
+def single_buffer(name, pins):
+    return [("sg13g2_buf_2", name, {"A": pins["A"], "X": pins["Y"]})]
+
+
+def inverter(name, pins):
+    return [("sg13g2_inv_1", name, {"A": pins["A"], "Y": pins["Y"]})]
 
 
 # kit gates of each dual-rail cell, and its complement outputs with their true rails
@@ -106,11 +115,13 @@ CELLS = {
     "dcvsl_maj3_x1": (maj3, {"Y_N": "Y"}),
     "dcvsl_and2_x1": (and2, {"Y_N": "Y"}),
     "dcvsl_fa_x1": (full_adder, {"S_N": "S", "CO_N": "CO"}),
-    "tie": (tie, {"HI": "LO"}),
+    "tie": (tie, {}),
+    "buf_x2": (single_buffer, {}),
+    "inv_x1": (inverter, {}),
 }
 
 # output pins of the kit gates above
-KIT_OUTPUTS = {"X", "Y", "L_LO"}
+KIT_OUTPUTS = {"X", "Y", "L_LO", "L_HI"}
 
 
 def translate(text, name=DESIGN):

@@ -1,5 +1,6 @@
 """Kit-cell baseline netlist"""
 
+import itertools
 import re
 from collections import Counter
 
@@ -7,15 +8,18 @@ import pytest
 
 from icdualrail import baseline, block, library
 
-KIT_CELLS = {"sg13g2_buf_1", "sg13g2_xor2_1", "sg13g2_and2_1", "sg13g2_a21o_1", "sg13g2_inv_1", "sg13g2_tielo"}
+KIT_CELLS = {"sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_xor2_1", "sg13g2_and2_1", "sg13g2_a21o_1", "sg13g2_inv_1",
+             "sg13g2_tiehi"}
 
 FUNCTIONS = {
     "sg13g2_buf_1": lambda p: p["A"],
+    "sg13g2_buf_2": lambda p: p["A"],
     "sg13g2_inv_1": lambda p: 1 - p["A"],
     "sg13g2_xor2_1": lambda p: p["A"] ^ p["B"],
     "sg13g2_and2_1": lambda p: p["A"] & p["B"],
     "sg13g2_a21o_1": lambda p: p["A1"] & p["A2"] | p["B1"],
     "sg13g2_tielo": lambda p: 0,
+    "sg13g2_tiehi": lambda p: 1,
 }
 
 
@@ -44,46 +48,45 @@ def simulate(text, values):
 
 def test_every_cell_maps_to_kit_cells():
     print("baseline: every dual-rail cell of the adder becomes kit cells, and every library logic cell has a kit version")
-    assert set(baseline.CELLS) == {"tie", *library.DCVSL, *library.DCVSL_GATES}
+    assert set(baseline.CELLS) == {"tie", "inv_x1", "buf_x2", *library.DCVSL, *library.DCVSL_GATES}
     text = baseline.netlist()
     assert set(cells(text)) == KIT_CELLS
-    assert not re.search(r"dcvsl_|\btie\b|\b[AB]_N\b|carry_n", text)
+    assert not re.search(r"dcvsl_|\btie\b|\b[AB]_N\b|carry_n|one_n|\b(inv|buf)_x", text)
 
 
 def test_ports_are_single_rail():
-    print("baseline: A and B stay as inputs without their complements, and S_N, CO_N and Z_N come from inverters")
+    print("baseline: A, B and CI stay as inputs without complements, and S_N, CO_N and Z_N come from inverters")
     header = re.search(r"module \w+ \(([^)]*)\);", baseline.netlist()).group(1)
-    assert header.split(", ") == ["A", "B", "S", "S_N", "CO", "CO_N", "Z", "Z_N"]
+    assert header.split(", ") == ["A", "B", "CI", "S", "S_N", "CO", "CO_N", "Z", "Z_N"]
     inverted = re.findall(r"sg13g2_inv_1 \w+ \(\.A\(([^)]+)\), \.Y\(([^)]+)\)\);", baseline.netlist())
     assert {output for _, output in inverted} == {*(f"S_N[{bit}]" for bit in range(block.BITS)), "CO_N", "Z_N"}
 
 
 @pytest.mark.parametrize("bits", [4, 7, block.BITS])
 def test_cell_count_follows_bits(bits):
-    print(f"baseline: a {bits}-bit adder has two buffers, two XORs, an AND and an a21o for each bit")
+    print(f"baseline: a {bits}-bit adder has two buffers, two XORs, an AND and an a21o for each bit, and the flag tree")
     text = baseline.netlist(bits)
     assert f"input [{bits - 1}:0] A;" in text
     assert cells(text) == Counter({
-        "sg13g2_buf_1": 2 * bits, "sg13g2_xor2_1": 2 * bits, "sg13g2_a21o_1": bits,
-        "sg13g2_and2_1": bits + bits - 1, "sg13g2_inv_1": bits + 2, "sg13g2_tielo": 1,
+        "sg13g2_buf_1": 2 * bits, "sg13g2_buf_2": 1, "sg13g2_xor2_1": 2 * bits, "sg13g2_a21o_1": bits,
+        "sg13g2_and2_1": bits + bits, "sg13g2_inv_1": bits + 2, "sg13g2_tiehi": 1,
     })
 
 
 def test_kit_adder_adds():
-    print("baseline: the 4-bit kit adder gives every sum, carry-out and zero flag of all 256 input pairs")
+    print("baseline: the 4-bit kit adder gives every sum, carry-out and zero flag of all 512 inputs")
     bits = 4
     text = baseline.netlist(bits)
-    for a in range(2 ** bits):
-        for b in range(2 ** bits):
-            values = {f"A[{bit}]": a >> bit & 1 for bit in range(bits)}
-            values.update({f"B[{bit}]": b >> bit & 1 for bit in range(bits)})
-            nets = simulate(text, values)
-            total = a + b
-            assert [nets[f"S[{bit}]"] for bit in range(bits)] == [total >> bit & 1 for bit in range(bits)]
-            assert [nets[f"S_N[{bit}]"] for bit in range(bits)] == [1 - (total >> bit & 1) for bit in range(bits)]
-            assert (nets["CO"], nets["CO_N"]) == (total >> bits, 1 - (total >> bits))
-            zero = int(total % 2 ** bits == 0)
-            assert (nets["Z"], nets["Z_N"]) == (zero, 1 - zero)
+    for a, b, carry_in in itertools.product(range(2 ** bits), range(2 ** bits), range(2)):
+        values = {f"A[{bit}]": a >> bit & 1 for bit in range(bits)}
+        values.update({f"B[{bit}]": b >> bit & 1 for bit in range(bits)}, CI=carry_in)
+        nets = simulate(text, values)
+        total = a + b + carry_in
+        assert [nets[f"S[{bit}]"] for bit in range(bits)] == [total >> bit & 1 for bit in range(bits)]
+        assert [nets[f"S_N[{bit}]"] for bit in range(bits)] == [1 - (total >> bit & 1) for bit in range(bits)]
+        assert (nets["CO"], nets["CO_N"]) == (total >> bits, 1 - (total >> bits))
+        zero = int(total % 2 ** bits == 0)
+        assert (nets["Z"], nets["Z_N"]) == (zero, 1 - zero)
 
 
 def test_unknown_cell_is_refused():

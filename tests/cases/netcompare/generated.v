@@ -1,0 +1,10 @@
+// pair: two buffered inputs into an XOR and an AND
+module pair (A, A_N, Y, Y_N, Z, Z_N);
+  input [1:0] A, A_N;
+  output Y, Y_N, Z, Z_N;
+  wire [1:0] buffered, buffered_n;
+  dcvsl_buf_x1 buffer0 (.A(A[0]), .A_N(A_N[0]), .Y(buffered[0]), .Y_N(buffered_n[0]));
+  dcvsl_buf_x1 buffer1 (.A(A[1]), .A_N(A_N[1]), .Y(buffered[1]), .Y_N(buffered_n[1]));
+  dcvsl_xor2_x1 gate (.A(buffered[0]), .A_N(buffered_n[0]), .B(buffered[1]), .B_N(buffered_n[1]), .Y(Y), .Y_N(Y_N));
+  dcvsl_and2_x1 flag (.A(buffered[0]), .A_N(buffered_n[0]), .B(buffered[1]), .B_N(buffered_n[1]), .Y(Z), .Y_N(Z_N));
+endmodule

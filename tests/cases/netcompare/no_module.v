@@ -1,0 +1,1 @@
+// pair: the module was cut off before its header

@@ -92,6 +92,34 @@ also runs alone:
 * The tap gaps: in every row of the DEF, no gap between two bias taps, or between a row end and
   its nearest tap, is longer than 20 um.
 
+Netlist comparison
+------------------
+
+Once the resizer's repairs are on, the flow's final netlist can differ from the generator's. You
+can compare the two with::
+
+    python -m icdualrail.netcompare build/block/vbn/icdr_adder.v \
+        build/block/vbn/results/ihp-sg13g2/icdr_adder/base/6_final.v --lib lib/vbn/icdr_vbn_typ.lib
+
+It prints one line per problem and a summary, and exits with 0 only when there is none (1 for
+differences, 2 for input it cannot read). The routed netlist may differ only as follows:
+
+* Cells without a signal pin in the Liberty (``fill_1``, ``fill_2``, ``endcap``, ``bias_tap``)
+  are ignored, and so are connections to supply and body pins.
+* An instance that the generator did not write must be a buffer, which is a cell with one input
+  and one output whose Liberty function is that input (``Y = A``). Give ``--buffer CELL`` to name
+  the buffers instead. The dual-rail ``dcvsl_buf`` cells are not buffers in this sense.
+* Every generator instance must keep its name and either its cell or another drive of it, which
+  has the same pin names and directions and the same function on every output.
+* Every input pin of a generator instance, and every output port, must be driven by the same
+  instance pin or input port as in the generator's netlist, once inserted buffers are passed
+  through. Swapped pins or rails, a missing or extra gate and a removed ``dcvsl_buf`` all fail.
+
+The reader takes the structural Verilog that both writers use: bus and escaped names (``\carry[3]``
+and ``carry[3]`` are the same net), named connections, constants and ``assign`` between nets.
+Anything else, such as a second module or a connection by position, stops the comparison. Note that
+a tie cell cloned by the flow's tie repair counts as an extra gate and fails.
+
 Timing
 ------
 

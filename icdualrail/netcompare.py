@@ -228,7 +228,8 @@ class Reader:
             if name not in header:
                 self.fail(f"{name} has a direction but is not a port of module {netlist.name}")
 
-        # net references to bit names
+        # Name a bit "name[index]", the same as an escaped \name[index]. Verilog keeps the two apart,
+        # but a writer that drops a bus declares its bits as escaped scalars of the same name.
         def resolve(reference, line):
             if reference is None or isinstance(reference, Constant):
                 return reference

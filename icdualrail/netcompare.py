@@ -13,6 +13,13 @@ class NetcompareError(Exception):
     """A netlist or Liberty file that cannot be compared."""
 
 
+# Drives that may replace each other. The Liberty functions name only the true rails, so a cell with
+# crossed complement rails would match its neighbour on pins and functions, and only listed cells count.
+DRIVE_FAMILIES = [("dcvsl_buf_x1", "dcvsl_buf_x2")]
+
+DRIVE = re.compile(r"(?P<stem>.+)_x(?P<drive>\d+)")
+
+
 # library
 
 @dataclass
@@ -45,8 +52,25 @@ class CellView:
         return function == inputs[0]
 
     def same_function(self, other):
-        """Return True when another cell can stand in for this one as a different drive."""
+        """Return True when another cell has the same pin names, directions and output functions."""
         return self.pins == other.pins and self.functions == other.functions
+
+    def rails(self):
+        """Return the pins that belong to a dual-rail pair, P together with P_N."""
+        return {pin for pin in self.pins
+                if f"{pin}_N" in self.pins or (pin.endswith("_N") and pin[:-2] in self.pins)}
+
+
+def resize_problem(cells, old, new):
+    """Return why cell new cannot replace cell old as another drive, or None when it can."""
+    stems = [DRIVE.fullmatch(name) for name in (old, new)]
+    if not all(stems) or stems[0]["stem"] != stems[1]["stem"]:
+        return "which is not another drive of it"
+    if not any(old in family and new in family for family in DRIVE_FAMILIES):
+        return "which is not in the table of drive families"
+    if not cells[old].same_function(cells[new]):
+        return "which differs in pins or function"
+    return None
 
 
 def read_cells(paths):
@@ -435,15 +459,38 @@ class Drivers:
         return sorted(found)[0] if found else None
 
     def trace(self, net, inserted):
-        """Return the driver of a net seen back through the inserted buffers."""
-        driver, seen = self.of(net), set()
+        """Return the driver of a net seen back through the inserted buffers, and those buffers."""
+        driver, seen = self.of(net), []
         while driver and driver[0] == "pin" and driver[1] in inserted:
             if driver[1] in seen:
-                return ("loop", driver[1])
-            seen.add(driver[1])
+                return ("loop", driver[1]), seen
+            seen.append(driver[1])
             instance = self.netlist.instances[driver[1]]
             driver = self.of(instance.connections.get(inserted[driver[1]]))
-        return driver
+        return driver, seen
+
+
+def rail_nets(netlist, cells, drivers):
+    """Return the roots of the nets that carry one rail of a dual-rail pair."""
+    found = set()
+
+    # port X together with port X_N
+    for bit in netlist.ports:
+        stem, index = re.fullmatch(r"(.*?)(\[\d+\])?", bit).groups()
+        index = index or ""
+        if f"{stem}_N{index}" in netlist.ports or (stem.endswith("_N") and f"{stem[:-2]}{index}" in netlist.ports):
+            found.add(drivers.root(bit))
+
+    # pin P or P_N of a cell that has both
+    for instance in netlist.instances.values():
+        cell = cells.get(instance.cell)
+        if cell is None:
+            continue
+        rails = cell.rails()
+        for pin, net in instance.connections.items():
+            if pin in rails and net is not None and not isinstance(net, Constant):
+                found.add(drivers.root(net))
+    return found
 
 
 # comparison
@@ -514,12 +561,22 @@ def compare(generated, routed, cells, buffers=None):
     source = Drivers(generated, cells, problems, "generated")
     target = Drivers(routed, cells, problems, "routed")
 
+    # A buffer on one rail delays it against its complement, and while the two rails disagree both
+    # trees of a DCVSL gate conduct. One repair_timing run put 43 buf_x2 in series on carry[6].
+    pairs = rail_nets(generated, cells, source)
+    buffered_rails, used = {}, set()
+
     def check(where, generated_net, routed_net):
         expected = source.of(generated_net)
-        found = target.trace(routed_net, inserted)
+        found, passed = target.trace(routed_net, inserted)
+        used.update(passed)
         if found != expected:
             problems.append(f"{where}: driven by {describe(expected)} in the generated netlist "
                             f"but by {describe(found)} in the routed one")
+        if passed and not isinstance(generated_net, Constant) and generated_net is not None:
+            root = source.root(generated_net)
+            if root in pairs:
+                buffered_rails.setdefault(root, set()).update(passed)
 
     # generated instances and their inputs
     for name, instance in generated.instances.items():
@@ -533,9 +590,9 @@ def compare(generated, routed, cells, buffers=None):
         if other.cell != instance.cell:
             if other.cell not in cells:
                 continue
-            if not cell.same_function(cells[other.cell]):
-                problems.append(f"instance {name}: {instance.cell} became {other.cell}, "
-                                f"which differs in pins or function")
+            reason = resize_problem(cells, instance.cell, other.cell)
+            if reason:
+                problems.append(f"instance {name}: {instance.cell} became {other.cell}, {reason}")
                 continue
             result.resized += 1
         result.matched += 1
@@ -546,6 +603,14 @@ def compare(generated, routed, cells, buffers=None):
     for bit, direction in generated.ports.items():
         if direction != "input" and bit in routed.ports:
             check(f"port {bit}", bit, bit)
+
+    # buffered rails and buffers that nothing reads
+    for root, passed in sorted(buffered_rails.items()):
+        problems.append(f"net {root}: {count(len(passed), 'inserted buffer')} on one rail of a dual-rail pair "
+                        f"({', '.join(sorted(passed))})")
+    for name in sorted(set(inserted) - used):
+        problems.append(f"instance {name}: inserted {routed.instances[name].cell} drives no input pin "
+                        f"or output port of the generated netlist")
     return result
 
 

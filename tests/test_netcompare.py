@@ -1,5 +1,6 @@
 """Block netlist comparison"""
 
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "netcompare"
 LIBERTY = [ROOT / "lib" / "vbn" / "icdr_vbn_typ.lib", CASES / "buffers.lib"]
 GENERATED = CASES / "generated.v"
+CARRY = CASES / "generated_carry.v"
 
 
 @pytest.fixture(scope="module")
@@ -19,8 +21,9 @@ def cells():
 
 
 def compare(cells, routed, buffers=None):
-    print(f"netcompare: generated.v against {routed}")
-    result = netcompare.compare(netcompare.read(GENERATED), netcompare.read(CASES / routed), cells, buffers)
+    generated = CARRY if routed.startswith("routed_carry") else GENERATED
+    print(f"netcompare: {generated.name} against {routed}")
+    result = netcompare.compare(netcompare.read(generated), netcompare.read(CASES / routed), cells, buffers)
     for problem in result.problems:
         print(f"netcompare:   {problem}")
     return result
@@ -33,20 +36,67 @@ def test_library_classes(cells):
     assert cells["dcvsl_buf_x1"].same_function(cells["dcvsl_buf_x2"])
     assert not cells["dcvsl_xor2_x1"].same_function(cells["dcvsl_and2_x1"])
     assert not cells["inv_x1"].buffer() and not cells["dcvsl_buf_x1"].buffer()
+    assert cells["dcvsl_fa_x1"].rails() == {"A", "A_N", "B", "B_N", "CI", "CI_N", "S", "S_N", "CO", "CO_N"}
+    assert cells["buf_x2"].rails() == set() and cells["tie"].rails() == set()
+
+
+def test_drive_families(cells):
+    print("netcompare: every family in the table is one cell in several drives")
+    for family in netcompare.DRIVE_FAMILIES:
+        stems = {netcompare.DRIVE.fullmatch(name)["stem"] for name in family}
+        assert len(stems) == 1 and len(family) > 1, family
+        assert all(name in cells for name in family), family
+
+    print("netcompare: dcvsl_buf_x1 and dcvsl_buf_x2 replace each other in both orders")
+    assert netcompare.resize_problem(cells, "dcvsl_buf_x1", "dcvsl_buf_x2") is None
+    assert netcompare.resize_problem(cells, "dcvsl_buf_x2", "dcvsl_buf_x1") is None
+
+    print("netcompare: xor2 and and2 have the same pins but are not drives of one cell")
+    assert netcompare.resize_problem(cells, "dcvsl_xor2_x1", "dcvsl_and2_x1") == "which is not another drive of it"
+    assert netcompare.resize_problem(cells, "dcvsl_and2_x1", "dcvsl_xor2_x1") == "which is not another drive of it"
+
+    # copy xor2 as a second drive, as a cell with crossed complement rails would read in the Liberty
+    print("netcompare: a look-alike second drive outside the table is refused")
+    crossed = dict(cells, dcvsl_xor2_x2=dataclasses.replace(cells["dcvsl_xor2_x1"], name="dcvsl_xor2_x2"))
+    assert crossed["dcvsl_xor2_x1"].same_function(crossed["dcvsl_xor2_x2"])
+    assert netcompare.resize_problem(crossed, "dcvsl_xor2_x1", "dcvsl_xor2_x2") == \
+        "which is not in the table of drive families"
+
+    print("netcompare: a listed drive whose function differs is refused")
+    changed = dataclasses.replace(cells["dcvsl_buf_x2"], functions={"Y": "!A", "Y_N": "A"})
+    assert netcompare.resize_problem(dict(cells, dcvsl_buf_x2=changed), "dcvsl_buf_x1", "dcvsl_buf_x2") == \
+        "which differs in pins or function"
 
 
 @pytest.mark.parametrize("routed, inserted, resized, physical", [
     ("routed.v", 0, 0, 0),
-    ("routed_buffered.v", 2, 0, 4),
-    ("routed_one_rail.v", 1, 0, 0),
     ("routed_resized.v", 0, 1, 0),
     ("routed_assign.v", 0, 0, 0),
+    ("routed_carry_in.v", 1, 0, 4),
+    ("routed_carry_out.v", 1, 0, 0),
 ])
 def test_allowed_changes_pass(cells, routed, inserted, resized, physical):
     result = compare(cells, routed)
     print(result.summary())
     assert result.passed, result.problems
     assert (result.matched, result.inserted, result.resized, result.physical) == (4, inserted, resized, physical)
+
+
+# These cases passed while any buffer was allowed. A buffer on one rail of a pair skews it against its
+# complement, so routed_one_rail.v and routed_buffered.v now fail, on the input pin, the input port and
+# the output rail of a pair in turn.
+@pytest.mark.parametrize("routed, messages", [
+    ("routed_one_rail.v", ["net buffered_n[1]: 1 inserted buffer on one rail of a dual-rail pair (rebuffer3)"]),
+    ("routed_buffered.v", ["net A[1]: 1 inserted buffer on one rail of a dual-rail pair (input2)",
+                           "net Y: 1 inserted buffer on one rail of a dual-rail pair (output1)"]),
+    ("routed_carry_rail.v", ["net carry[0]: 2 inserted buffers on one rail of a dual-rail pair "
+                             "(rebuffer3, rebuffer4)"]),
+    ("routed_carry_open.v", ["instance split5: inserted buf_x2 drives no input pin or output port "
+                             "of the generated netlist"]),
+])
+def test_buffered_rails_fail(cells, routed, messages):
+    result = compare(cells, routed)
+    assert result.problems == messages
 
 
 @pytest.mark.parametrize("routed, message", [
@@ -57,7 +107,7 @@ def test_allowed_changes_pass(cells, routed, inserted, resized, physical):
     ("routed_cloned.v", "instance flag_clone6: extra dcvsl_and2_x1"),
     ("routed_dual_buffer.v", "instance output8: extra dcvsl_buf_x1"),
     ("routed_unbuffered.v", "instance buffer0: dcvsl_buf_x1 is missing"),
-    ("routed_function_changed.v", "instance gate: dcvsl_xor2_x1 became dcvsl_and2_x1"),
+    ("routed_function_changed.v", "instance gate: dcvsl_xor2_x1 became dcvsl_and2_x1, which is not another drive"),
 ])
 def test_other_changes_fail(cells, routed, message):
     result = compare(cells, routed)
@@ -75,27 +125,32 @@ def test_buffer_set_is_a_parameter(cells):
         compare(cells, "routed_buffered.v", buffers=["dcvsl_buf_x1"])
 
 
-def test_generator_netlist_with_inserted_buffers(cells):
-    print("netcompare: a 2-bit adder from the block generator, against itself and with two buf_x2 inserted")
+def test_generator_netlist(cells):
+    print("netcompare: a 2-bit adder from the block generator, against itself and with its A buffers resized")
     text = block.netlist(bits=2)
     generated = netcompare.parse(text, "generated")
     assert netcompare.compare(generated, netcompare.parse(text, "routed"), cells).passed
+    resized = text.replace("dcvsl_buf_x2 buffer_a", "dcvsl_buf_x1 buffer_a")
+    result = netcompare.compare(generated, netcompare.parse(resized, "resized"), cells)
+    print(result.summary())
+    assert result.passed and result.resized == 2, result.problems
 
-    # buffer the A input of half0 and the CO port
+    print("netcompare: two buf_x2 on the A rail of half0 and on the CO port, then with half0 on the B rail")
     routed = text.replace("half0 (.A(buffered_a[0])", "half0 (.A(net1)").replace(".CO(CO)", ".CO(net2)")
     routed = routed.replace("endmodule", "  wire net1, net2;\n  buf_x2 rebuffer1 (.A(buffered_a[0]), .Y(net1));\n"
                                          "  buf_x2 output2 (.A(net2), .Y(CO));\nendmodule")
     assert routed.count("net1") == 3 and routed.count("net2") == 3
+    rails = ["net CO: 1 inserted buffer on one rail of a dual-rail pair (output2)",
+             "net buffered_a[0]: 1 inserted buffer on one rail of a dual-rail pair (rebuffer1)"]
     result = netcompare.compare(generated, netcompare.parse(routed, "routed"), cells)
     print(result.summary())
-    assert result.passed, result.problems
+    assert result.problems == rails
     assert result.inserted == 2 and result.matched == len(generated.instances)
 
-    # drive half0 from the B rail instead, past the buffer
     swapped = routed.replace("rebuffer1 (.A(buffered_a[0])", "rebuffer1 (.A(buffered_b[0])")
     result = netcompare.compare(generated, netcompare.parse(swapped, "swapped"), cells)
     assert result.problems == ["instance half0 pin A: driven by buffer_a0/Y in the generated netlist "
-                               "but by buffer_b0/Y in the routed one"]
+                               "but by buffer_b0/Y in the routed one", rails[0], rails[1]]
 
 
 @pytest.mark.parametrize("routed, message", [
@@ -129,10 +184,14 @@ def run(capsys, *args):
 
 def test_command_line(capsys):
     libraries = [word for path in LIBERTY for word in ("--lib", path)]
-    code, out, err = run(capsys, GENERATED, CASES / "routed_buffered.v", *libraries)
+    code, out, err = run(capsys, CARRY, CASES / "routed_carry_in.v", *libraries)
     assert code == 0 and not err
-    assert out == ["netcompare: 4 instances matched, 0 resized, 2 buffers inserted, 4 physical cells ignored, "
+    assert out == ["netcompare: 4 instances matched, 0 resized, 1 buffer inserted, 4 physical cells ignored, "
                    "0 problems; PASS"]
+
+    code, out, err = run(capsys, GENERATED, CASES / "routed_one_rail.v", *libraries)
+    assert code == 1 and not err
+    assert out[0].startswith("netcompare: net buffered_n[1]: ") and out[-1].endswith("1 problem; FAIL")
 
     code, out, err = run(capsys, GENERATED, CASES / "routed_missing.v", *libraries)
     assert code == 1 and not err

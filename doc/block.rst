@@ -109,16 +109,51 @@ differences, 2 for input it cannot read). The routed netlist may differ only as 
 * An instance that the generator did not write must be a buffer, which is a cell with one input
   and one output whose Liberty function is that input (``Y = A``). Give ``--buffer CELL`` to name
   the buffers instead. The dual-rail ``dcvsl_buf`` cells are not buffers in this sense.
-* Every generator instance must keep its name and either its cell or another drive of it, which
-  has the same pin names and directions and the same function on every output.
+* Every generator instance must keep its name and either its cell or another drive of it. Another
+  drive has the same name apart from its ``_x<N>`` suffix, is listed with it in
+  ``DRIVE_FAMILIES`` in ``icdualrail/netcompare.py`` (today only ``dcvsl_buf_x1`` and
+  ``dcvsl_buf_x2``), and has the same pin names, directions and output functions. The table is
+  needed because the Liberty functions name only the true rails, so a cell with crossed complement
+  rails would look the same as the cell it replaced.
 * Every input pin of a generator instance, and every output port, must be driven by the same
   instance pin or input port as in the generator's netlist, once inserted buffers are passed
   through. Swapped pins or rails, a missing or extra gate and a removed ``dcvsl_buf`` all fail.
+* An inserted buffer may sit only on a single-rail net. A net of the generator's netlist is one
+  rail of a pair when it reaches a pin ``P`` or ``P_N`` of a cell that has both, or when it is a
+  port ``X`` and ``X_N`` is also a port. A buffer on one rail delays it against its complement,
+  and while the two disagree both trees of a DCVSL gate conduct. One ``repair_timing`` run put
+  43 ``buf_x2`` in series on ``carry[6]``. A single-rail carry-in port that the generator splits
+  into a pair with its own ``buf_x2`` and ``inv_x1`` can be buffered before the split.
+* An inserted buffer must drive an input pin or an output port of the generator's netlist,
+  directly or through further inserted buffers.
 
 The reader takes the structural Verilog that both writers use: bus and escaped names (``\carry[3]``
 and ``carry[3]`` are the same net), named connections, constants and ``assign`` between nets.
 Anything else, such as a second module or a connection by position, stops the comparison. Note that
 a tie cell cloned by the flow's tie repair counts as an extra gate and fails.
+
+Flow check
+----------
+
+The flow's resizer sees ``A`` and ``B`` of a dual-rail cell as swappable one rail at a time, so
+the block sets ``SKIP_PIN_SWAP``, ``SKIP_GATE_CLONING`` and ``SKIP_BUFFER_REMOVAL``. You can check
+that they took effect, and that the block meets its clock, on a finished run folder with::
+
+    python -m icdualrail.flowcheck build/block/vbn --design icdr_adder --period 20
+
+It prints the worst setup slack and the clock period, one line per problem and a summary, and
+exits with 0 only when there is no problem (1 for problems, 2 for a run folder or a report it
+cannot read). The following must hold:
+
+* The logs ``2_1_floorplan.log``, ``4_1_cts.log`` and ``5_1_grt.log`` exist, and so may
+  ``3_4_place_resized.log``. Each one ends with the flow's ``Elapsed time`` line.
+* No ``Repair move sequence`` line of these logs names ``SwapPinsMove``, ``UnbufferMove`` or
+  ``CloneMove``, and no log counts swapped pins, cloned instances or buffers removed by a repair
+  (``RSZ-0059``) above zero.
+* A log in which ``repair_timing`` ran but printed no move sequence must show that it had nothing
+  to repair (``No setup violations found``) or was skipped by ``block/no_resize.tcl``.
+* ``finish__timing__setup__ws`` in ``6_report.json`` is a number of at least 0 ns.
+* Every ``create_clock`` of ``6_final.sdc`` has a ``-period`` within 1e-6 ns of ``--period``.
 
 Timing
 ------

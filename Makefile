@@ -26,7 +26,7 @@ ORFS := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BL
 
 CORNERS := typ,slow
 
-.PHONY: all library-views venv rules build lib specify library views block block-merge block-timing baseline ring-check pictures check test unit-test rule-drc-test pin-access signoff signoff-vbn signoff-rbb signoff-tied areas sizing pending clean each
+.PHONY: all library-views venv rules build lib specify library views block block-merge block-timing block-check baseline ring-check pictures check test unit-test rule-drc-test pin-access signoff signoff-vbn signoff-rbb signoff-tied areas sizing pending clean each
 
 # every library: vbn, then tied
 all:
@@ -98,6 +98,11 @@ baseline:
 	$(STAGE) baseline-flow $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BASELINE)/config.mk finish
 	$(PY) -m icdualrail.baseline summary --work $(BASELINE) --library-block $(LIBRARY_BLOCK) --out $(BASELINE)/summary.txt
 
+# the routed netlist against the generator's, and the flow's repair moves and its hold on the clock
+block-check:
+	$(PY) -m icdualrail.netcompare $(BLOCK)/icdr_adder.v $(BLOCK_FINAL).v --lib $(BUILD)/$(BODY)/lib/icdr_$(BODY)_slow.lib
+	$(PY) -m icdualrail.flowcheck $(BLOCK)
+
 ring-check:
 	$(PY) -m icdualrail.cli ring $(BLOCK_FINAL).gds $(BLOCK_FINAL).def --body $(BODY)
 
@@ -162,7 +167,7 @@ check:
 	$(STAGE) build $(MAKE) --no-print-directory each TARGET=build
 	$(STAGE) characterisation $(MAKE) --no-print-directory each TARGET="lib specify library"
 	$(STAGE) block $(MAKE) --no-print-directory each TARGET=block
-	$(STAGE) block-timing $(MAKE) --no-print-directory each TARGET=block-timing
+	$(STAGE) block-checks $(MAKE) --no-print-directory each TARGET="block-check block-timing"
 	$(STAGE) unit-tests $(MAKE) --no-print-directory unit-test
 	$(STAGE) rule-table-drc $(MAKE) --no-print-directory rule-drc-test
 	$(STAGE) signoff-vbn $(MAKE) --no-print-directory signoff-vbn

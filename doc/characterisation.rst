@@ -141,8 +141,17 @@ so ``make check`` characterises them in turn.
      - Values
    * - Input slew, 20 to 80 % (ns)
      - 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.885, 2.5074
+   * - Input slew of a static cell (ns)
+     - the same with 0.0576
    * - Output load (pF)
      - 0.001, 0.004, 0.008, 0.016, 0.032, 0.064, 0.1
+
+A static cell, which has no input pair (``inv_x1``, ``buf_x2``), takes one more slew, 0.0576 ns,
+halfway up the kit's first step. Its output slew at light loads follows the input ramp closely,
+and on the 8 x 7 grid signoff's arcs check found the rising output slew of ``inv_x1`` at slow with
+VBN = -0.4 V 5.4 % off ngspice at 57.6 ps and 6 fF, against its 5 %. The two cells have one case
+each, so the ninth slew costs little, where one more slew for every cell would add an eighth to
+the stage.
 
 A straight ramp from 0 to 100 % lasts the slew divided by 0.6. Delays are taken at 50 % and
 slews at 20 and 80 % of the swing, which is the supply for every cell drawn so far. Each half of
@@ -291,7 +300,7 @@ the leakage at its settled ends and less C V² of the load on the output that ri
 once per input pair, related to the true rail and on the first output that the pair moves
 (Y), as ``rise_power`` and ``fall_power`` in pJ. The complement rail carries none, because one
 event switches both rails and would otherwise be counted twice. Pin capacitance is the charge that the input source delivers over its
-swing, at the second slew and the smallest load, for each edge. Leakage is the static power from
+swing, at a slew of 0.0966 ns and the smallest load, for each edge. Leakage is the static power from
 VDD at an operating point in every legal input state, and ``cell_leakage_power`` is their mean.
 
 Checks of the characteriser

@@ -649,7 +649,7 @@ is finding 12 of *Design review of the architecture*, and rows 2 to 13 are the r
      - Every net of a dual-rail pair is marked ``dont_touch`` before the floorplan's repair
        (``pairs.tcl``, written with the block), so the resizer buffers only single-rail nets.
        The netlist comparison refuses an inserted buffer on a rail of a pair.
-     - ``tests/test_block.py::test_pair_nets`` and ``test_pairs_hook_escapes_bus_bits``;
+     - ``tests/test_block.py::test_pair_nets`` and ``test_pairs_hook_names_bus_bits``;
        ``tests/test_netcompare.py`` (a buffer on one rail fails).
    * - 3
      - The comparison rule as planned traced only instance inputs. It would pass ``Z`` wired to

@@ -7,6 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from icdualrail import block
 from icdualrail.commandline import Parser
 
 PLATFORM = "ihp-sg13g2"
@@ -28,7 +29,7 @@ COUNTS = [(re.compile(r"Swapped pins on (\d+) instances"), "pins swapped"),
 
 # lines that show a log without a move sequence had nothing to repair
 REPAIR_COMMAND = re.compile(r"^repair_timing(\s|$)", re.M)
-NOTHING_TO_REPAIR = ("No setup violations found", "icdualrail: repair_timing skipped")
+NOTHING_TO_REPAIR = ("No setup violations found",)
 
 # last line that the flow writes to a step's log, so that a cut log is not read as a clean one
 FINISHED = "Elapsed time:"
@@ -182,8 +183,9 @@ def main(argv=None):
     parser = Parser(prefix="flowcheck", prog="python -m icdualrail.flowcheck",
                     description="Check the repair moves and the clock of a finished block run.")
     parser.add_argument("block", help="run folder of the block (its WORK_HOME)")
-    parser.add_argument("--design", required=True, help="design name, such as icdr_adder")
-    parser.add_argument("--period", required=True, type=positive, help="stated clock period (ns)")
+    parser.add_argument("--design", default=block.DESIGN, help="design name (default: %(default)s)")
+    parser.add_argument("--period", default=block.PERIOD, type=positive,
+                        help="stated clock period in ns (default: the block's, %(default)s)")
     args = parser.parse_args(argv)
 
     try:

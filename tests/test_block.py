@@ -337,10 +337,10 @@ def test_pair_nets():
     assert block.pair_nets(single) == ["x", "x_n", "y", "y_n"]
 
 
-def test_pairs_hook_escapes_bus_bits():
-    print("block: the hook names bus bits with escaped brackets and stops on a net it cannot find")
+def test_pairs_hook_names_bus_bits():
+    print("block: the hook names bus bits as the database does and stops on a net it cannot find")
     hook = block.pairs_hook(["A[0]", "Z"])
-    assert "  {A\\[0\\]}" in hook and "  {Z}" in hook
+    assert "  {A[0]}" in hook and "  {Z}" in hook and "[get_full_name $found] != $name" in hook
     assert "error" in hook and "set_dont_touch $found" in hook and "2 rails" in hook
 
 

@@ -177,6 +177,7 @@ class FakeJob:
     def __init__(self, cases):
         self.cases = cases
         self.paired = {"A", "B"}
+        self.slews = SLEWS
         self.circuit = type("circuit", (), {"name": "fake"})
 
 

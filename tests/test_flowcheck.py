@@ -53,7 +53,6 @@ def test_finished_run_passes(tmp_path):
 @pytest.mark.parametrize("stage, case", [
     ("grt", "counts_zero.log"),
     ("grt", "no_violations.log"),
-    ("cts", "hook_skipped.log"),
     ("place_resized", None),
 ])
 def test_repair_logs_pass(tmp_path, stage, case):
@@ -68,6 +67,7 @@ def test_repair_logs_pass(tmp_path, stage, case):
     ("cts", "unbuffer.log", '4_1_cts.log:2: UnbufferMove in "Repair move sequence: UnbufferMove SizeUpMove"'),
     ("floorplan", "clone.log", "2_1_floorplan.log:2: CloneMove in "),
     ("place_resized", "unparsed.log", "3_4_place_resized.log: repair_timing ran but its move sequence was not found"),
+    ("cts", "hook_skipped.log", "4_1_cts.log: repair_timing ran but its move sequence was not found"),
     ("grt", "truncated.log", '5_1_grt.log: the step did not finish (no "Elapsed time:" line)'),
     ("floorplan", None, "2_1_floorplan.log: missing from "),
     ("cts", None, "4_1_cts.log: missing from "),

@@ -99,7 +99,7 @@ def test_slow_only_check_gives_the_block_its_liberty(tmp_path, monkeypatch):
     monkeypatch.setattr(cli, "characterised", lambda *args: {"slow": slow})
     monkeypatch.setattr(cli, "route_block", lambda config, log: False)
     assert cli.check_build(str(tmp_path), "vbn", "slow", "signoff/pending", 1) == 1
-    platform = tmp_path / "vbn" / "block" / "platform" / "lib" / "icdr_vbn_typ.lib"
+    platform = tmp_path / "vbn" / "block" / "platform" / "lib" / "icdr_vbn_cells_slow.lib"
     assert platform.read_text() == slow
     assert not (tmp_path / "vbn" / "lib" / "icdr_vbn_cells_typ.lib").exists()
     assert buildconfig.BLOCK_DESIGN in (tmp_path / "vbn" / "block" / "config.mk").read_text()

@@ -17,6 +17,11 @@ from icdualrail.char.model import Arc, Cell, Corner, Pin, Power, Table
 # slew bends by 5.3 %, more than signoff's arcs check of the reverse-bias Liberty allows between
 # grid points, and a 5 x 5 grid of the kit's points bends by up to 6.6 %.
 SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.885, 2.5074]
+
+# A static cell's output slew at light loads follows its input ramp closely, and bends by more than
+# signoff's arcs check allows between 0.0186 and 0.0966 ns (inv_x1 at slow with VBN = -0.4 V: 5.4 %
+# at 57.6 ps and 6 fF), so a cell without input pairs takes one more slew halfway up that step.
+STATIC_SLEWS = sorted(SLEWS + [0.0576])
 LOADS = [0.001, 0.004, 0.008, 0.016, 0.032, 0.064, 0.1]
 
 # thresholds, as shares of each pin's swing
@@ -104,9 +109,9 @@ def label(corner):
     return f"{corner.name}_{end}" if end else corner.name
 
 
-def timeline(slew_index, load_index):
+def timeline(slew_index, load_index, slews=SLEWS):
     """Return the input ramp, the two edge times and the stop time of one run."""
-    ramp = SLEWS[slew_index] / RAMP_SHARE * 1e-9
+    ramp = slews[slew_index] / RAMP_SHARE * 1e-9
     settle = (SETTLE_NS + SETTLE_NS_PER_PF * LOADS[load_index]) * 1e-9 + SETTLE_RAMPS * ramp
     t1 = settle / 4
     t2 = t1 + ramp + settle
@@ -230,6 +235,7 @@ class Job:
         self.paired = {name for name in self.inputs if f"{name}_N" in names}
         self.outputs = [port.name for port in circuit.ports if port.direction == "OUTPUT"]
         self.cases = list(self.switching_cases())
+        self.slews = SLEWS if self.paired else STATIC_SLEWS
 
     def rails(self, name):
         """Return the rails of one input: the pair of a dual-rail input, or the single rail of a static cell."""
@@ -272,7 +278,7 @@ class Job:
         its runs (case, slew, load) and columns."""
         cases = range(len(self.cases)) if cases is None else cases
         if points is None:
-            points = list(itertools.product(range(len(SLEWS)), range(len(LOADS))))
+            points = list(itertools.product(range(len(self.slews)), range(len(LOADS))))
         vdd = self.corner.vdd
         lines = header(self.corner, self.netlist, f"{self.circuit.name} arcs")
         lines.append(f"xdut {' '.join(port.lower() for port in self.ports)} {self.circuit.name}")
@@ -289,7 +295,7 @@ class Job:
         control = [".control"]
         for number, (index, slew_index, load_index) in enumerate(runs):
             name, side = self.cases[index]
-            ramp, t1, t2, stop = timeline(slew_index, load_index)
+            ramp, t1, t2, stop = timeline(slew_index, load_index, self.slews)
             # alter the loads in place, because alterparam needs a reset, which reloads the models each run
             control += [f"alter cl_{output.lower()} = {LOADS[load_index] * 1e-12:.6g}" for output in self.outputs]
             for rail in self.inputs:
@@ -333,7 +339,7 @@ class Job:
         wave = {name: data[:, 2 * column + 1] for column, name in enumerate(columns)}
         vdd = self.corner.vdd
         name, _ = self.cases[index]
-        ramp, t1, t2, stop = timeline(slew_index, load_index)
+        ramp, t1, t2, stop = timeline(slew_index, load_index, self.slews)
         results = []
         for edge, start, end in (("rise", t1, t2), ("fall", t2, stop)):
             window = (time >= start - 1e-15) & (time <= end + 1e-15)
@@ -346,7 +352,7 @@ class Job:
                 moved = numpy.interp(end, time, values) - numpy.interp(start, time, values)
                 if direction * moved <= 0.5 * vdd:
                     raise CharError(f"{self.circuit.name}: {name} and {name}_N do not switch in opposite directions "
-                                    f"on the {edge} edge at slew {SLEWS[slew_index]} ns, load {LOADS[load_index]} pF")
+                                    f"on the {edge} edge at slew {self.slews[slew_index]} ns, load {LOADS[load_index]} pF")
             for output in self.outputs:
                 values = wave[f"v({output.lower()})"]
                 before = numpy.interp(start, time, values)
@@ -354,7 +360,7 @@ class Job:
                 for level in (before, after):
                     if min(level, vdd - level) > SETTLED * vdd + 1e-9:
                         raise CharError(f"{self.circuit.name}: {output} has not settled ({level:.3f} V) around the "
-                                        f"{edge} edge of {name} at slew {SLEWS[slew_index]} ns, load {LOADS[load_index]} pF")
+                                        f"{edge} edge of {name} at slew {self.slews[slew_index]} ns, load {LOADS[load_index]} pF")
                 if abs(after - before) < 0.5 * vdd:
                     continue
                 rising = after > before
@@ -463,10 +469,10 @@ def when(state, inputs, paired=None):
     return "&".join(terms)
 
 
-def table(grid):
+def table(grid, slews=SLEWS):
     """Return a Table from {(slew index, load index): value}."""
-    return Table(list(SLEWS), list(LOADS),
-                 [[round(grid[(s, c)], 6) for c in range(len(LOADS))] for s in range(len(SLEWS))])
+    return Table(list(slews), list(LOADS),
+                 [[round(grid[(s, c)], 6) for c in range(len(LOADS))] for s in range(len(slews))])
 
 
 def worst(records, job, name, output, cases=None):
@@ -482,7 +488,7 @@ def worst(records, job, name, output, cases=None):
     energy = {"rise": {}, "fall": {}}
     edges = set()
     for index in cases:
-        for slew_index in range(len(SLEWS)):
+        for slew_index in range(len(job.slews)):
             for load_index in range(len(LOADS)):
                 key = (slew_index, load_index)
                 for record in records[(index, slew_index, load_index)]:
@@ -495,7 +501,7 @@ def worst(records, job, name, output, cases=None):
                     energy[direction][key] = max(energy[direction].get(key, float("-inf")), record["energy"])
     if not edges:
         return None
-    full = len(SLEWS) * len(LOADS)
+    full = len(job.slews) * len(LOADS)
     if any(len(grid) != full for grid in grids.values()):
         raise CharError(f"{job.circuit.name}: {name} to {output} does not give both output edges at every point")
     if edges == {("rise", "rise"), ("fall", "fall")}:
@@ -534,10 +540,10 @@ def rail_arcs(records, job, name, output):
     arcs = []
     for condition, indices in groups:
         sense, grids, _ = worst(records, job, name, output, indices)
-        tables = dict(cell_rise=table({key: value[0] for key, value in grids["rise"].items()}),
-                      cell_fall=table({key: value[0] for key, value in grids["fall"].items()}),
-                      rise_transition=table({key: value[1] for key, value in grids["rise"].items()}),
-                      fall_transition=table({key: value[1] for key, value in grids["fall"].items()}))
+        tables = dict(cell_rise=table({key: value[0] for key, value in grids["rise"].items()}, job.slews),
+                      cell_fall=table({key: value[0] for key, value in grids["fall"].items()}, job.slews),
+                      rise_transition=table({key: value[1] for key, value in grids["rise"].items()}, job.slews),
+                      fall_transition=table({key: value[1] for key, value in grids["fall"].items()}, job.slews))
         arcs.append(Arc(name, output, sense, when=condition, **tables))
         if name in job.paired:
             arcs.append(Arc(f"{name}_N", output, OPPOSITE[sense], when=condition, **tables))
@@ -551,7 +557,8 @@ def capacitances(records, job, rail):
     cases = [index for index, (case_input, _) in enumerate(job.cases) if case_input == name]
     rise, fall = 0.0, 0.0
     for index in cases:
-        for record in records[(index, *CAPACITANCE_POINT)]:
+        point = (job.slews.index(SLEWS[CAPACITANCE_POINT[0]]), CAPACITANCE_POINT[1])
+        for record in records[(index, *point)]:
             charge = abs(record["charge"][rail]) / job.corner.vdd * 1e12
             rail_rises = (record["edge"] == "rise") != rail.endswith("_N")
             if rail_rises:
@@ -574,7 +581,8 @@ def assemble(job, records, leak, area):
             arcs += found
             if found and owner is None:
                 owner = output
-                powers.append(Power(name, output, rise_power=table(energy["rise"]), fall_power=table(energy["fall"])))
+                powers.append(Power(name, output, rise_power=table(energy["rise"], job.slews),
+                                    fall_power=table(energy["fall"], job.slews)))
 
     # pins
     pins = []

@@ -2,8 +2,9 @@
 
 from icdualrail.char.liberty import number
 
-# table entry of every specify delay: second-smallest input slew (row), second-smallest load (column)
-SLEW_ROW = 1
+# table entry of every specify delay: the kit's second input slew (ns, a row of every index that the
+# characteriser writes) and the second-smallest load (column)
+SLEW = 0.0966
 LOAD_COLUMN = 1
 
 
@@ -13,9 +14,10 @@ class VerilogError(Exception):
 
 def delay(table, where):
     """Return the entry of a delay table that the specify block takes."""
-    if len(table.index_1) <= SLEW_ROW or len(table.index_2) <= LOAD_COLUMN:
-        raise VerilogError(f"{where}: the table has no second slew or second load to take the delay from")
-    return table.values[SLEW_ROW][LOAD_COLUMN]
+    rows = [row for row, value in enumerate(table.index_1) if abs(value - SLEW) < 1e-9]
+    if not rows or len(table.index_2) <= LOAD_COLUMN:
+        raise VerilogError(f"{where}: the table has no slew of {SLEW:g} ns or no second load to take the delay from")
+    return table.values[rows[0]][LOAD_COLUMN]
 
 
 def specify(circuit, cell, ports):
@@ -60,7 +62,7 @@ def model(circuit, liberty=None):
     if timed:
         lines += [
             "// Written by icdualrail from the cell's circuit and the typical Liberty.",
-            "// Each delay is the Liberty entry at the second-smallest input slew and the second-smallest load.",
+            f"// Each delay is the Liberty entry at an input slew of {SLEW:g} ns and the second-smallest load.",
         ]
     else:
         lines.append("// Written by icdualrail from the cell's circuit.")

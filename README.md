@@ -30,6 +30,8 @@ The library holds these cells so far:
 | `dcvsl_and2_x1` | A, A_N, B, B_N, Y, Y_N, VBN, VDD, VSS | static DCVSL AND, Y = AB |
 | `dcvsl_buf_x2` | A, A_N, Y, Y_N, VBN, VDD, VSS | static DCVSL buffer of twice the width, Y = A |
 | `dcvsl_fa_x1` | A, A_N, B, B_N, CI, CI_N, S, S_N, CO, CO_N, VBN, VDD, VSS | static DCVSL full adder, S = A ^ B ^ CI, CO = AB + A CI + B CI |
+| `inv_x1` | A, Y, VBN, VDD, VSS | static CMOS inverter, Y = !A, a rail splitter and the flow's single-rail helper |
+| `buf_x2` | A, Y, VBN, VDD, VSS | static CMOS buffer of drive 2, Y = A, the buffer that the flow's repair steps insert |
 | `tie` | HI, LO, VBN, VDD, VSS | constant one and zero |
 | `bias_tap` | VBN, VREF, VDD, VSS | VBN and VREF from their Metal3 stripes, VBN ptap, ntap |
 | `endcap` | VDD, VSS | NWell column that closes the ring, substrate tie to VSS (`vbn` only) |
@@ -85,7 +87,8 @@ script `.ci/run` installs the system packages it uses (make, python3, python3-ve
 | `make lib specify` | both corners at both ends of the body-bias range into `build/vbn/lib/`, then the Verilog models |
 | `make library views` | stages the library's views in `build/library/vbn/`, then copies them to the committed folders |
 | `make block` | places and routes the adder block in `build/block/vbn/` with the flow scripts in `$FLOW_HOME` |
-| `make block-timing` | times the routed block at typ in OpenSTA from its SPEF, and fails unless paths pass through complement carry nets |
+| `make block-check` | compares the routed netlist with the generator's (only inserted buffers and resized drives), and checks the flow's repair moves and its final slack at the stated clock |
+| `make block-timing` | times the routed block in OpenSTA from its SPEF at every corner and bias end of the library, and fails when it misses its clock or no path passes through the complement carry nets |
 | `make ring-check` | the isolation-ring, body-stripe and bias-tap gap checks of the routed block |
 | `make each TARGET=...` | runs a target for `vbn` and then for `tied` |
 | `make pictures` | PNG pictures of the routed block and every cell in `build/pictures/` |

@@ -153,6 +153,43 @@ VBN = -0.4 V 5.4 % off ngspice at 57.6 ps and 6 fF, against its 5 %. The two cel
 each, so the ninth slew costs little, where one more slew for every cell would add an eighth to
 the stage.
 
+The static cells against the kit's nearest cells, from the typical Liberty at an input slew of
+96.6 ps and 8 fF (the kit's entries interpolated in load), leakage averaged over the input
+states:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Rise / fall (ps)
+     - Leakage (pW)
+     - Kit cell
+     - Kit area (um2)
+     - Kit rise / fall (ps)
+     - Kit leakage (pW)
+   * - ``inv_x1`` (``vbn``)
+     - 11.29
+     - 70.8 / 65.6
+     - 49.0
+     - ``sg13g2_inv_1``
+     - 5.44
+     - 67.2 / 64.1
+     - 63.0
+   * - ``buf_x2`` (``vbn``)
+     - 19.76
+     - 94.2 / 98.9
+     - 162.2
+     - ``sg13g2_buf_2``
+     - 9.07
+     - 104.4 / 106.9
+     - 181.5
+
+Both cells are as fast as the kit's within 6 %, and twice their area or more, because the rows
+are 14 tracks high against the kit's 9. In ``tied`` they are 10.48 and 15.72 um2 with the same
+delays within 1 ps. The figures are read from the committed Liberty of issue 13 and from the
+kit's ``sg13g2_stdcell_typ_1p20V_25C.lib``.
+
 A straight ramp from 0 to 100 % lasts the slew divided by 0.6. Delays are taken at 50 % and
 slews at 20 and 80 % of the swing, which is the supply for every cell drawn so far. Each half of
 a transient lasts 2 ns, plus 100 ns per pF of load, plus three ramps, and every output must be

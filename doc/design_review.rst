@@ -613,7 +613,7 @@ a reviewer who had no part in the plan read it with the requirements and worked 
 The reviewer ran OpenROAD's repair commands on the ``vbn`` block's placed database at slow, with
 stand-in Liberty for the two new cells taken from the arcs of ``dcvsl_buf_x2``, ran OpenSTA on the
 routed block at every corner, and tried the flow's settings on a small chain of kit cells. Row 1
-is finding 12 of *Design review of the architecture*, and rows 2 to 13 are the reviewer's.
+is finding 12 of *Design review of the architecture*, rows 2 to 13 are the reviewer's, and row 14 is what signing off the two cells showed.
 
 .. list-table::
    :header-rows: 1
@@ -681,7 +681,8 @@ is finding 12 of *Design review of the architecture*, and rows 2 to 13 are the r
      - moderate
      - Left as it is: the clock is met without moves. The checks of rows 1 to 3 still run on
        every routed block.
-     - Not covered by a run with moves; see the closing note of the issue.
+     - None. No run in CI makes a repair move, so the settings are shown to hold only on runs
+       without one.
    * - 6
      - The first plan padded the odd branch of each level of the zero-flag tree with the tie's
        constant one. The odd branch carries the latest sums, so the padding added two AND
@@ -746,3 +747,14 @@ is finding 12 of *Design review of the architecture*, and rows 2 to 13 are the r
      - The flow check reads every ``Repair move sequence`` line of the floorplan, placement,
        clock-tree and global-route logs and fails on a swap, unbuffer or clone move.
      - ``tests/test_flowcheck.py``.
+   * - 14
+     - Signing off the first Liberty of the two cells, signoff's arcs check of the reverse-bias
+       Liberty found the rising output slew of ``inv_x1`` at slow 5.4 % off ngspice between grid
+       points (50.76 against 48.16 ps at 57.6 ps and 6 fF), against its 5 %. A static cell's
+       output slew follows its input ramp closely at light loads.
+     - moderate
+     - A cell without input pairs takes one more slew, 0.0576 ns, halfway up the kit's first
+       step. The Verilog delays are read at the slew of 0.0966 ns by value, so they stay at the
+       same entry for both indexes.
+     - signoff's arcs check of ``signoff/icdualrail_rbb.toml`` (2199 of 2199 items);
+       ``tests/test_verilog.py::test_refusals`` (a table without the slew fails).

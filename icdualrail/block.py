@@ -145,13 +145,16 @@ def cells_netlist(circuits, name):
     ])
 
 
-def liberty_cells(path):
-    """Return the names of the cells in a Liberty file."""
+def liberty_text(path):
     try:
-        text = Path(path).read_text()
+        return Path(path).read_text()
     except OSError as error:
         raise BlockError(f"cannot read {path}: {error.strerror}") from None
-    names = re.findall(r"^\s*cell\s*\(\s*\"?([A-Za-z0-9_]+)\"?\s*\)", text, re.M)
+
+
+def liberty_cells(path):
+    """Return the names of the cells in a Liberty file."""
+    names = re.findall(r"^\s*cell\s*\(\s*\"?([A-Za-z0-9_]+)\"?\s*\)", liberty_text(path), re.M)
     if not names:
         raise BlockError(f"{path} holds no cell")
     return names
@@ -159,10 +162,7 @@ def liberty_cells(path):
 
 def liberty_voltage(path):
     """Return the nominal supply of a Liberty file (V)."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BlockError(f"cannot read {path}: {error.strerror}") from None
+    text = liberty_text(path)
     found = re.findall(r"^\s*nom_voltage\s*:\s*([0-9.eE+-]+)\s*;", text, re.M)
     if len(found) != 1:
         raise BlockError(f"{path} gives no single nom_voltage")

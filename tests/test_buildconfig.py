@@ -68,7 +68,7 @@ def test_tied_build_takes_the_tied_entries(tmp_path):
     print("config: a tied build gets the tied library's name, benches and helpers, and no endcap or VBN")
     assert cli.main(["build", "tie", "dcvsl_buf_x1", "--body", "tied", "--out", str(tmp_path)]) == 0
     cells = buildconfig.found_cells(tmp_path, "tied")
-    assert buildconfig.missing_helpers(cells, "tied") == ["bias_tap", "fill_1", "fill_2"]
+    assert buildconfig.missing_helpers(cells, "tied") == ["bias_tap", "fill_1", "fill_2", "buf_x2"]
     written = tomllib.loads(buildconfig.text(tmp_path, "tied", cells + ["bias_tap"], ["typ"]))
     assert written["name"] == "icdualrail_tied"
     assert written["library"]["tap"] == "bias_tap"

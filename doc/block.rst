@@ -245,7 +245,13 @@ rising complement rail, which comes from the slow rising output of the stage bef
 
 The figures come from ``make block block-check block-timing`` for each body on the tree of the
 commit that added ``inv_x1`` and ``buf_x2`` (issue 13). The resizer made no move in either block:
-no path violates the clock, and ``repair_design`` found no slew or capacitance to mend. The
+no path violates the clock, and ``repair_design`` found no slew or capacitance to mend. A trial
+outside CI on the tree of commit 9b14040, the ``vbn`` block written by ``icdualrail block`` with
+its SDC set to 8 ns, shows the repairs at work: ``repair_timing`` found 11 violating endpoints
+after placement and 8 after global routing, sized one ``dcvsl_buf_x1`` up to ``dcvsl_buf_x2``
+and inserted no buffer, because every rail of a pair is ``dont_touch``. The netlist comparison
+passed with one resized instance, and the flow check failed the run for its worst slack of
+-1.52 ns, as it must. The
 block before the carry-in splitter and the repair steps took 5.73 ns (``vbn``) and 5.96 ns
 (``tied``) at typ (commit 877e134). The 40-bit block of the first three logic cells and their
 first widths took 17.00 ns (``vbn``) and 17.57 ns (``tied``) from ``B_N[0]`` (commit 1e4b658),

@@ -679,10 +679,10 @@ is finding 12 of *Design review of the architecture*, rows 2 to 13 are the revie
        repair move. Below it the resizer can only size ``dcvsl_buf_x1`` up and buffer
        single-rail nets.
      - moderate
-     - Left as it is: the clock is met without moves. The checks of rows 1 to 3 still run on
-       every routed block.
-     - None. No run in CI makes a repair move, so the settings are shown to hold only on runs
-       without one.
+     - Left as it is in CI: the clock is met without moves. The checks of rows 1 to 3 still run
+       on every routed block.
+     - A trial outside CI at 8 ns (see *Routed block*, "Timing"): one resize, no buffer, the
+       comparison passed and the flow check failed the negative slack. No CI run makes a move.
    * - 6
      - The first plan padded the odd branch of each level of the zero-flag tree with the tie's
        constant one. The odd branch carries the latest sums, so the padding added two AND

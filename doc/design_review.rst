@@ -729,8 +729,9 @@ is finding 12 of *Design review of the architecture*, rows 2 to 13 are the revie
    * - 11
      - The two cells and the second STA corners add to a CI run already over its limits.
      - moderate
-     - Measured on 2 cores in the issue's last CI run; the ``miss:ci`` rows of
-       ``signoff/pending`` carry the figures.
+     - Measured on 2 cores in ``.ci/run`` of commit 9b14040: 3303 s in all, against 3219 s
+       before the two cells (commit 78a9c95). The ``miss:ci`` rows of ``signoff/pending``
+       carry the stages that stay over their budgets.
      - CI's stage-time table.
    * - 12
      - The carry-in splitter gives ``carry[0]`` through two stages and ``carry_n[0]`` through

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from icdualrail import block
+from icdualrail import block, netcompare
 from icdualrail.commandline import Parser
 
 DESIGN = "icdr_adder_kit"
@@ -32,28 +32,18 @@ def bus(net):
 
 def parse(text):
     """Return the module name, its ports as (direction, name, nets) and its instances as (cell, name, pins)."""
-    header = re.search(r"^\s*module\s+(\w+)\s*\(([^)]*)\)\s*;", text, re.M)
-    if not header:
-        raise BaselineError("the netlist has no module header")
-    ports, instances = [], []
-    for line in text[header.end():].splitlines():
-        line = line.split("//")[0].strip()
-        if not line or line.startswith(("wire", "endmodule")):
-            continue
-        declared = re.fullmatch(r"(input|output)\s*(?:\[(\d+):(\d+)\])?\s*(.+);", line)
-        if declared:
-            direction, high, low, names = declared.groups()
-            for name in (word.strip() for word in names.split(",")):
-                nets = [name] if high is None else [f"{name}[{index}]" for index in range(int(low), int(high) + 1)]
-                ports.append((direction, name, nets))
-            continue
-        instance = re.fullmatch(r"(\w+)\s+(\w+)\s*\((.*)\)\s*;", line)
-        if not instance:
-            raise BaselineError(f"cannot read the netlist line '{line}'")
-        cell, name, connections = instance.groups()
-        pins = dict(re.findall(r"\.(\w+)\(\s*([^)\s]*)\s*\)", connections))
-        instances.append((cell, name, pins))
-    return header.group(1), ports, instances
+    try:
+        found = netcompare.parse(text)
+    except netcompare.NetcompareError as error:
+        raise BaselineError(str(error)) from None
+
+    # gather the port bits of each bus again
+    ports = {}
+    for bit, direction in found.ports.items():
+        base, _ = bus(bit)
+        ports.setdefault(base, (direction, base, []))[2].append(bit)
+    instances = [(instance.cell, name, dict(instance.connections)) for name, instance in found.instances.items()]
+    return found.name, list(ports.values()), instances
 
 
 # Each dual-rail cell becomes kit gates on its true rails, and an inverter for each complement output.

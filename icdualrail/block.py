@@ -6,6 +6,7 @@ import re
 import shutil
 from pathlib import Path
 
+from icdualrail import netcompare
 from icdualrail import template as templates
 
 # kit platform files that the copy keeps: the technology, its KLayout set-up and the router's rules
@@ -379,12 +380,17 @@ def pair_nets(text):
 
     A pin P of an instance belongs to a pair when the same instance also connects P_N.
     """
+    try:
+        found = netcompare.parse(text, "the block netlist")
+    except netcompare.NetcompareError as error:
+        raise BlockError(str(error)) from None
     nets = set()
-    for line in text.splitlines():
-        connections = dict(re.findall(r"\.(\w+)\(\s*([^()\s]+)\s*\)", line))
+    for instance in found.instances.values():
+        connections = instance.connections
         for pin, net in connections.items():
-            if f"{pin}_N" in connections:
-                nets |= {net, connections[f"{pin}_N"]}
+            partner = connections.get(f"{pin}_N")
+            if isinstance(net, str) and isinstance(partner, str):
+                nets |= {net, partner}
     return sorted(nets)
 
 

@@ -333,8 +333,12 @@ def test_pair_nets():
     nets = block.pair_nets(text)
     assert {"carry[0]", "carry_n[0]", "one", "one_n", "A[0]", "A_N[0]", "Z", "Z_N", "CO", "CO_N"} <= set(nets)
     assert "CI" not in nets
-    single = "  inv_x1 extra (.A(CI), .Y(spare));\n  dcvsl_buf_x1 pair (.A(x), .A_N(x_n), .Y(y), .Y_N(y_n));\n"
+    single = ("module small (CI, x, x_n, y, y_n);\n  input CI, x, x_n;\n  output y, y_n;\n  wire spare;\n"
+              "  inv_x1 extra (.A(CI), .Y(spare));\n  dcvsl_buf_x1 pair (.A(x), .A_N(x_n), .Y(y), .Y_N(y_n));\n"
+              "endmodule\n")
     assert block.pair_nets(single) == ["x", "x_n", "y", "y_n"]
+    with pytest.raises(block.BlockError, match="expected module but found .inv_x1."):
+        block.pair_nets(single.split("\n", 4)[4].replace("endmodule\n", ""))
 
 
 def test_pairs_hook_names_bus_bits():

@@ -555,9 +555,9 @@ def capacitances(records, job, rail):
     """Return (rise, fall) capacitance of one input rail (pF): the largest charge over swing."""
     name = rail[:-2] if rail.endswith("_N") else rail
     cases = [index for index, (case_input, _) in enumerate(job.cases) if case_input == name]
+    point = (job.slews.index(SLEWS[CAPACITANCE_POINT[0]]), CAPACITANCE_POINT[1])
     rise, fall = 0.0, 0.0
     for index in cases:
-        point = (job.slews.index(SLEWS[CAPACITANCE_POINT[0]]), CAPACITANCE_POINT[1])
         for record in records[(index, *point)]:
             charge = abs(record["charge"][rail]) / job.corner.vdd * 1e12
             rail_rises = (record["edge"] == "rise") != rail.endswith("_N")

@@ -304,15 +304,20 @@ def fingers(width, limit):
     return count, round(steps * WIDTH_GRID, 6)
 
 
+def zone_limits(body):
+    """Return the tallest NMOS and PMOS finger that the body's template holds (um)."""
+    template = templates.build(body)
+    return (round(template.y_nmos_high - template.y_nmos_low, 6),
+            round(template.y_pmos_high - template.y_pmos_low, 6))
+
+
 def assemble(name, body, sizing, inputs, gates, about):
     """Return the circuit of one or more DCVSL gates: trees, cross-coupled loads and optional inverters.
 
     gates lists (true output, complement output, Gate). Devices wider than their zone of the
     body's template are split into parallel fingers.
     """
-    template = templates.build(body)
-    nmos_limit = round(template.y_nmos_high - template.y_nmos_low, 6)
-    pmos_limit = round(template.y_pmos_high - template.y_pmos_low, 6)
+    nmos_limit, pmos_limit = zone_limits(body)
     nmos_body_net = nmos_body(body)
     nmos, pmos = [], []
     counter = {"node": 0}

@@ -2,10 +2,9 @@
 
 from dataclasses import dataclass
 
-from icdualrail import template as templates
 from icdualrail.circuit import Circuit, Port
 from icdualrail.circuits.bias import POWER, body_ports, nmos_body
-from icdualrail.circuits.dcvsl import DcvslError, fingers
+from icdualrail.circuits.dcvsl import DcvslError, fingers, zone_limits
 from icdualrail.devices import GATE_LENGTH, Device
 from icdualrail.layout import GenerateError, generate_widening
 
@@ -36,9 +35,7 @@ def circuit(name, body, stages, about=""):
     """Return a chain of inverters from A to Y: inverting for an odd count of stages."""
     if not stages:
         raise StaticError(f"{name}: a helper needs at least one stage")
-    template = templates.build(body)
-    nmos_limit = round(template.y_nmos_high - template.y_nmos_low, 6)
-    pmos_limit = round(template.y_pmos_high - template.y_pmos_low, 6)
+    nmos_limit, pmos_limit = zone_limits(body)
     nmos, pmos = [], []
 
     # inner nodes between the stages

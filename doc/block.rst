@@ -14,7 +14,8 @@ every sum bit is low, from a tree of ``dcvsl_and2_x1`` over the ``S_N`` rails. T
 constant one enters that tree through one more ``dcvsl_and2_x1`` beside ``S_N[0]``, whose sum
 settles first, so that it stays off the worst path, and the latest sums keep the short way to
 the root. The flow adds the ``endcap``, ``bias_tap`` and fill cells, so every row cell of the
-library is placed (103 logic cells in all). Each library has its own block of the same netlist.
+library is placed (103 logic cells in all), except the two CPL full adders, which are wider than
+the run between two bias taps (see *CPL full adder*). Each library has its own block of the same netlist.
 
 The block had 40 bits (200 cells) until the full adder came in. It was halved, one of the cuts
 that the plan allows, because the new cells' characterisation took the whole run on 2 cores past

@@ -89,6 +89,19 @@ leakage run, is one job in a single pool, so more cores make ``make lib`` faster
 uses one thread and its own folder under ``build/char/vbn/CORNER/CELL/caseN/``, and the waveform
 files are deleted once they are read.
 
+A cell whose input feeds a pass-device source (the CPL full adders) is run otherwise. Its inner
+highs, charged through nMOS pass devices, creep up for microseconds, so an edge measured from the
+DC operating point is 10 % or more slower or faster than one after any real rest (see
+*CPL node levels*). Each of its runs therefore starts from the DC point of the opposite state,
+moves the pair there and back with a lead-in edge, and rests 10 ns (``PASS_REST_NS``) before each
+measured edge and after the last one. The signoff configurations give these cells
+``step_ns = 10``, so that signoff's checks rest as long between vectors. Such an input also draws
+the charge that its pass devices carry into the inner nodes, so its pin capacitance is that of
+an ideal ramp source, not gate charge alone. Each Liberty file says in its header that every
+input is an ideal ramp and how the capacitance is taken, and each such pin carries a comment
+that it feeds pass-device sources. ``tests/test_cpl_drive.py`` drives A of ``cpl_fa_x1``
+through an ``inv_x1`` instead and holds the Liberty's prediction of both edges to ngspice.
+
 The time step is short only where the cell switches. Around each input edge a window runs from
 two steps before the ramp to its end plus three output times (10 ns per pF of load) plus
 0.2 ns, and in it the largest step is a tenth of the longer of the ramp and one output time.
@@ -188,7 +201,8 @@ states:
 Both cells are as fast as the kit's within 6 %, and twice their area or more, because the rows
 are 14 tracks high against the kit's 9. In ``tied`` they are 10.48 and 15.72 um2 with the same
 delays within 1 ps. The figures are read from the committed Liberty of issue 13 and from the
-kit's ``sg13g2_stdcell_typ_1p20V_25C.lib``.
+kit's ``sg13g2_stdcell_typ_1p20V_25C.lib``. That Liberty gave the leakage of VDD alone, and the
+library's leakage has since taken the power of every source (see *Power and capacitance*).
 
 A straight ramp from 0 to 100 % lasts the slew divided by 0.6. Delays are taken at 50 % and
 slews at 20 and 80 % of the swing, which is the supply for every cell drawn so far. Each half of
@@ -337,16 +351,19 @@ the leakage at its settled ends and less C V² of the load on the output that ri
 once per input pair, related to the true rail and on the first output that the pair moves
 (Y), as ``rise_power`` and ``fall_power`` in pJ. The complement rail carries none, because one
 event switches both rails and would otherwise be counted twice. Pin capacitance is the charge that the input source delivers over its
-swing, at a slew of 0.0966 ns and the smallest load, for each edge. Leakage is the static power from
-VDD at an operating point in every legal input state, and ``cell_leakage_power`` is their mean.
+swing, at a slew of 0.0966 ns and the smallest load, for each edge. Leakage is the static power of
+every source, the input rails included, at an operating point in every legal input state, solved
+to a tolerance of 1 fA (the transient's tolerances left residues of tens of nA), and
+``cell_leakage_power`` is their mean. The input rails count because a pass-fed input, as in the
+CPL cells, can carry part of a cell's leakage, and for the other cells they add the gate leakage.
 
 Checks of the characteriser
 ---------------------------
 
 ``tests/test_char.py`` holds one point of each figure that signoff does not re-simulate to a
 second, independent ngspice run of the buffer at the typical corner: the capacitance of A against
-ngspice's own integral of the driver current, leakage against the settled supply current of a
-transient, the energy of one edge against a single-edge transient worked out in the test, and a
+ngspice's own integral of the driver current, leakage against the settled power of every source
+in a transient, the energy of one edge against a single-edge transient worked out in the test, and a
 delay between grid points against its own transient. The same file covers the thresholds, the
 choice of the slowest side state in both orders, an XOR edge whose sense follows its side input
 (both side states, in both orders), the buffer's rails with their edges swapped (refused), a

@@ -759,3 +759,164 @@ is finding 12 of *Design review of the architecture*, rows 2 to 13 are the revie
        same entry for both indexes.
      - signoff's arcs check of ``signoff/icdualrail_rbb.toml`` (2199 of 2199 items);
        ``tests/test_verilog.py::test_refusals`` (a table without the slew fails).
+
+The CPL full adder
+------------------
+
+Before ``cpl_fa_x1`` was drawn, a reviewer who had no part in the plan read it with the
+requirements, built the planned circuit as a schematic with the kit's models (0.8 um pass
+devices, 1.0/0.5 um output inverters, 0.3 um keepers, 5 fF on every output and 100 ps ramps), ran
+the generator on it and stopped at five faults (rows 1 to 5). The first plan's carry did not route,
+so the carry was changed to one selected by the sum's first level through two inverters, and a
+second reviewer worked cases through that change (rows 6 to 8). Row 6 sent the carry back to the
+first plan's network, which is gated by the inputs alone, and the cell is now drawn in four parts.
+The benches of both reviews ran outside the project and are not committed, so the figures below
+are theirs and no CI run repeats them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Without keepers, a high passed through an nMOS keeps creeping up by subthreshold
+       conduction, about 75 to 90 mV a decade of time: pco at typ was 0.72 V 3 ns after its edge,
+       0.87 V after 100 ns and 0.99 V at the DC operating point. CI falling to CO_N rising took
+       93.3 ps from the DC point against 84.1 ps after 3 ns of rest at typ (11 %), and 144.3
+       against 115.0 ps at slow with VBN = -0.4 V (25 %). No rest that signoff can afford comes
+       within its 5 % of an arc measured from the DC point.
+     - serious
+     - Every edge of a cell whose input feeds a pass device comes after the same input's
+       opposite edge and a rest of 10 ns (``PASS_REST_NS``), and the signoff configurations
+       give both CPL cells ``step_ns = 10``, so that signoff re-simulates a history of the same
+       length. Creep between 10 and 30 ns of rest moves a delay by about 1 % by the reviewer's
+       slope.
+     - ``tests/test_cpl.py::test_rested_edges_of_a_pass_cell`` and
+       ``test_only_pass_cells_rest``; signoff's arcs check of all three configurations.
+   * - 2
+     - The keeperless cell's static current is 10 to 22 nA at the DC operating point, which
+       signoff's leakage check uses, but 2.1 to 4.9 uA 3 ns after an edge and 0.16 to 0.51 uA
+       after 100 ns, because the output inverters' pMOS sees a degraded high.
+     - moderate
+     - Liberty states the leakage at the DC point, as signoff compares it. The levels bench
+       (*CPL node levels*) reads the inner levels at the DC point and 3 ns and 100 ns after an
+       edge. No figure of the project gives the supply current after an edge yet.
+     - signoff's leakage item; ``tests/test_levels.py``.
+   * - 3
+     - The carry part (12 pass devices with VDD, VSS, A and A_N on their diffusion, the CO
+       inverters and keepers, and six input rails to its right edge) did not route in either
+       library after 250 to 290 s of search. A trial of the generator found no width from 0 to 6
+       spare sites at which the whole carry routes, even with free pins.
+     - serious
+     - The cell is drawn in four parts: the sum's second level with the S inverters and
+       keepers, both first levels, the carry's second level, and the CO inverters and keepers.
+       A net that two parts use crosses each join on one Metal1 track, and a net that passes a
+       part without a device there crosses it on a track that the part leaves free and that
+       the part before it takes as high as it can. The carry's first level passes its high from
+       B and its low from VSS, so no VDD reaches the pass diffusion. The layout search values
+       of each library are pinned, so a build takes 10 to 25 s.
+     - ``tests/test_cpl.py::test_a_net_may_not_pass_a_part_that_uses_it``; signoff's drc, lvs
+       and abutment of both libraries; ``dcvsl_fa_x1`` is drawn byte for byte as before.
+   * - 4
+     - Two more full adders, at six corner and bias sets each, add about 1800 s to a CI run
+       that already took 3524 s on 2 cores.
+     - serious
+     - No cut was found that keeps every check and count. The time is measured on 2 cores and
+       the ``miss:ci`` rows of ``signoff/pending`` carry it.
+     - CI's stage-time table.
+   * - 5
+     - The planned comparison of one arc against a simulation through an ``inv_x1`` driver had
+       no pass mark. The reviewer's bench put the Liberty sum within 0.2 to 1.7 % of the driven
+       edge for A falling and 5 to 16 % pessimistic for A rising, with A drawing 11.9 to
+       14.4 fF of charge a swing, about ten times its gate charge.
+     - minor
+     - Each predicted delay must be within 10 % of ngspice or pessimistic, as in the chain
+       test, and the Liberty says in its header and at each such pin what the capacitance holds.
+       The test found the arc from A alone 18.4 % optimistic on S falling, because the rising
+       A_N arrives 32 to 36 ps later, while the arc from the later rail (-1.0 %) and the whole
+       path (+14.5 %) held (see *CPL full adder*, "Inputs").
+     - ``tests/test_cpl_drive.py``, with the arc from A alone as a listed miss
+       (``miss:cpl_drive:true_rail_fall``).
+   * - 6
+     - With the carry selected by the sum's first level (pco = CI where A and B differ, else A,
+       through two select inverters), A reaches the data leg at once while its select turns off
+       one pass device and one inverter later. With B and CI held and A switching, CO and CO_N
+       both pulsed to the wrong rail for 91 to 99 ps with keepers at typ and for 1.47 ns
+       without at slow with VBN = -0.4 V. Signoff's logic check looks at settled values only.
+     - serious
+     - That carry was dropped. In the input-gated network every mux whose select moves without
+       moving its node carries the same level on both legs, so no node glitches. A schematic
+       bench of the adopted network with A switching and CO held at 1 kept CO above 1.199 V
+       at typ and 1.079 V at slow with VBN = -0.4 V, with and without keepers.
+     - ``tests/test_cpl_glitch.py``: every one of the 24 single-pair transitions of both cells
+       on their extracted netlists, at typ and at slow with VBN = -0.4 V. A held output may not
+       leave its rail by 10 %, and a changing one crosses its midpoint once. The worst held
+       output moved 0.64 % (6.9 mV, keeperless at slow with VBN = -0.4 V).
+   * - 7
+     - In that carry, without keepers, CI and CI_N overlapping short x to xn through the sum's
+       second level, and the collapsed x turned the carry's select on. In a two-cell chain at
+       slow with VBN = -0.4 V, CI to CO2 took 2255 ps against 1488 ps from the Liberty sum,
+       34 % optimistic.
+     - serious
+     - Gone with row 6: x and xn gate nothing in the adopted network. Chains of both cells are
+       timed against OpenSTA like the DCVSL full adder's.
+     - ``tests/test_chain.py::test_cpl_ripple`` and ``test_cpl_late_carry``.
+   * - 8
+     - The charge that a pass-fed input draws depends on the state: A took 6.6 to 23.2 fF of
+       charge a swing with keepers at typ, while Liberty holds one capacitance per pin.
+     - moderate
+     - The Liberty takes the largest charge over the pin's cases at 0.0966 ns and the least
+       load, and signoff's capacitance check (a factor of 1.35) judges it.
+     - signoff's arcs check; ``tests/test_cpl_drive.py`` times an ``inv_x1`` into A at that
+       capacitance.
+   * - 9
+     - Found when the cells were placed: the CPL cells are 20.16 to 24.48 um wide, and the routed
+       blocks hold a bias tap at least every 20 um of each row (the LU.b pitch), so no run between
+       two taps is wide enough. In the ``tied`` block detailed placement failed on both cells
+       (DPL-0036).
+     - serious
+     - Not fixed. The taps keep their pitch, and both cells stay out of the routed blocks until a
+       narrower drawing exists. The four parts of the drawing, each with its own diffusion ends
+       and side insets, are what make the cells this wide. signoff's routed check of the ``vbn``
+       configuration fails on the two unused cells, which ``signoff/pending`` lists. The
+       ``tied`` configuration can hold no such row, so the ``tied`` library leaves both cells out.
+     - ``tests/test_block.py::test_netlist_uses_every_logic_cell`` and
+       ``tests/test_cpl.py::test_both_variants_in_each_library`` keep the cases, as listed misses
+       (``miss:block:*`` and ``miss:tied:*`` of the two cells).
+   * - 10
+     - Found while characterising: the leakage runs solved each operating point with the
+       transient's tolerances (reltol 1e-3, abstol 1.2 nA). In ``cpl_fa_x1`` at typ with A = 0,
+       B = 1 and CI = 1 the residue left pco 0.1 mV above VDD, and the cell's leakage came out at
+       -24.5 nW. VDD alone also leaves out the power that a pass-fed input brings in.
+     - serious
+     - Each leakage point is solved with reltol 1e-6, abstol 1 fA and vntol 1 nV, and the
+       leakage is the power of every source, inputs included. That state then gives 553 pW, as
+       its neighbours do.
+     - ``tests/test_char.py::test_leakage_second_simulation`` (the power of every source in a
+       settled transient); signoff's leakage items, which accept the power of every source or of
+       the supplies alone.
+   * - 11
+     - Found while characterising: at slow with VBN = -0.4 V and 100 fF, an output of
+       ``cpl_fa_nokeeper_x1`` that a degraded high pulls low was still 76 mV above VSS 12 ns
+       after its edge, past the characteriser's 5 % bound for a settled output. It was 2 mV after
+       30 ns.
+     - moderate
+     - The rest before and after each edge of a pass-fed cell grows by 200 ns per pF of load, to
+       30 ns at 100 fF.
+     - ``tests/test_cpl.py::test_rested_edges_of_a_pass_cell``; the characterisation of both
+       libraries, which refuses an output that has not settled.
+   * - 12
+     - Found by the chain test of the new cells: each chain starts from the DC operating point,
+       where a keeperless inner high has crept to about 0.98 V at typ, while the Liberty is made
+       after 10 ns of rest. The first stage's S_N rise of ``cpl_fa_nokeeper_x1`` came out 10.6 to
+       10.7 % slower in ngspice than in OpenSTA, past the test's 10 %, in all three chains. The
+       chains of ``cpl_fa_x1`` were within 5.6 % or pessimistic.
+     - moderate
+     - Not fixed: the chain tool would have to rest a pass-fed cell as the characteriser does.
+       The history of the Liberty is not narrowed to pass.
+     - ``tests/test_chain.py::test_cpl_ripple`` and ``test_cpl_late_carry`` keep the cases, the
+       keeperless ones as a listed miss (``miss:chain:cpl_fa_nokeeper_x1``) that must still fail.

@@ -149,6 +149,13 @@ routed alone:
 The library keeps, for each body, the spare and empty sites at which the second part first
 routes, so that a build takes a few seconds instead of the half minute of the whole search.
 
+The CPL full adder (see *CPL full adder*) is drawn the same way in four parts. Its inner nodes
+cross the joins like the input rails, and they keep no label, so they are no pins. Where a net
+passes a part that has no device on it (CI and CI_N over the first levels), the part before
+takes the highest free track for it, and the part that it passes leaves that track free for its
+whole width. A net that a middle part uses may not also cross both of its sides, and the
+generator refuses such a split with one line.
+
 Placement
 ---------
 

@@ -105,6 +105,8 @@ CELLS = {
     "dcvsl_maj3_x1": (maj3, {"Y_N": "Y"}),
     "dcvsl_and2_x1": (and2, {"Y_N": "Y"}),
     "dcvsl_fa_x1": (full_adder, {"S_N": "S", "CO_N": "CO"}),
+    "cpl_fa_x1": (full_adder, {"S_N": "S", "CO_N": "CO"}),
+    "cpl_fa_nokeeper_x1": (full_adder, {"S_N": "S", "CO_N": "CO"}),
     "tie": (tie, {}),
     "buf_x2": (single_buffer, {}),
     "inv_x1": (inverter, {}),

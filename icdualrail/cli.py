@@ -9,12 +9,13 @@ from pathlib import Path
 from icdualrail import check as own_checks
 from icdualrail import library
 from icdualrail import template as templates
+from icdualrail.circuits import cpl
 from icdualrail.circuits.dcvsl import Dcvsl, DcvslError
 from icdualrail.commandline import Parser
 from icdualrail.logic import LogicError
 from icdualrail.rules import RuleError
 
-STYLES = ("dcvsl",)
+STYLES = ("dcvsl", "cpl-fa")
 
 # name prefix of the kit's standard cells
 KIT_PREFIX = "sg13g2_"
@@ -60,8 +61,18 @@ def taken_names(body):
 
 def build_one(args):
     """Build one cell of the library by name, or a new cell of a style."""
+    dcvsl_options = {"--pdn": args.pdn, "--drive": args.drive, "--trees": args.trees,
+                     "--complement": args.complement, "--name": args.name}
+    if args.style == "cpl-fa":
+        given = [option for option, value in dcvsl_options.items() if value is not None]
+        if given:
+            raise CommandError(f"style cpl-fa builds the library's CPL full adder and takes no {given[0]}")
+        args.cells = [cpl.NAMES[args.keeper or "weak"]]
+        return build_cells(args)
+    if args.keeper is not None:
+        raise CommandError(f"--keeper is an option of style cpl-fa, not of {args.style}")
     if args.style not in STYLES:
-        if any(value is not None for value in (args.pdn, args.drive, args.trees, args.complement, args.name)):
+        if any(value is not None for value in dcvsl_options.values()):
             if args.style in library.CELLS:
                 raise CommandError(f"{args.style} is a cell of the library and takes no style options")
             raise CommandError(f"unknown style '{args.style}' (known: {', '.join(STYLES)})")
@@ -336,6 +347,7 @@ def parser():
     cell.add_argument("--trees", choices=["dual", "shared"])
     cell.add_argument("--complement", help="complement tree expression, instead of the dual")
     cell.add_argument("--name")
+    cell.add_argument("--keeper", choices=cpl.KEEPERS, help="cpl-fa: weak cross-coupled pMOS keepers, or none")
     cell.add_argument("--body", default="vbn")
     cell.add_argument("--out", default="build")
     cell.set_defaults(run=build_one)

@@ -3,7 +3,7 @@
 import itertools
 from collections import defaultdict
 
-from icdualrail.circuit import Circuit
+from icdualrail.circuit import Circuit, Port
 from icdualrail.drawing import Drawing
 from icdualrail.template import SITE_WIDTH
 
@@ -137,7 +137,7 @@ def overlaps_with_gap(box, other, gap):
 
 
 def generate(circuit, template, primitives, spare_sites=0, rounds=None, edges=None, body_tap=True, lead_sites=0,
-             pmos_after=False):
+             pmos_after=False, blocked=()):
     """Place, route and draw a logic cell from its circuit.
 
     A vbn cell carries a VBN ptap at its left edge, unless body_tap is off; a tied cell has its
@@ -201,6 +201,8 @@ def generate(circuit, template, primitives, spare_sites=0, rounds=None, edges=No
         return t.track_y(track)
 
     def node_ok(column, track):
+        if track in blocked:
+            return False
         if vbn_pad is None:
             return True
         x, y = x_of(column), y_of(track)
@@ -316,6 +318,7 @@ def generate(circuit, template, primitives, spare_sites=0, rounds=None, edges=No
         gate_xs = [x_of(strip.column_of_gate(index)) for index in range(len(strip.devices))]
         p.mos(drawing, x_low, x_high, y_low, y_high, gate_xs, y_low, y_high)
     draw_routes(drawing, routes, grid, x_of, y_of, t, p, zone, placement, sd_nodes)
+    drawing.sites = (spare_sites, lead_sites)
     return drawing, routes, placement
 
 
@@ -336,64 +339,111 @@ LEAD_SITES = (0, 1, 2)
 
 
 def generate_parts(circuit, template, primitives, spares, rounds=(None,), leads=LEAD_SITES):
-    """Draw a cell of two device groups as two parts side by side, each placed and routed alone.
+    """Draw a cell of several device groups as parts side by side, each placed and routed alone.
 
-    The first part is routed with the pin of every input rail running to its right edge, on
-    whatever track it finds above the lowest channel track. The second part is routed with the
-    same rails coming in at its left edge on the same tracks, with its pMOS devices to the right of
-    its nMOS strips, so that no load and no VDD tap stands in the rails' way, and without a VBN
-    ptap of its own. The two runs of each rail meet across the join, so each input is one Metal1
-    pin over both parts. spares may be a pair, giving each part its own spare-site counts.
+    Every net that parts on both sides of a join use (the input rails of a full adder, and the
+    inner nodes that one part hands to the next) is routed in the part at its left with a pin run
+    to the right edge, on whatever track it finds above the lowest channel track, and enters the
+    part at its right on the same track. A net that passes a part without a device there crosses
+    it on a Metal1 track that the part leaves free. Later parts have their pMOS devices to the right
+    of their nMOS strips, so that no load and no VDD tap stands in the way of the nets coming in, and
+    no VBN ptap of their own. The runs of each net meet across the joins, so each input is one Metal1
+    pin over the parts, and an inner node keeps no label. spares may be a tuple with one list of
+    spare-site counts for each part, and leads a tuple with one list of lead-site counts for each.
+    The drawing's sites give the (spare, lead) counts at which each part routed.
     """
     groups = list(dict.fromkeys(device.group for device in circuit.devices))
-    if len(groups) != 2:
-        raise GenerateError(f"{circuit.name}: a cell in parts needs two device groups, not {len(groups)}")
+    if len(groups) < 2:
+        raise GenerateError(f"{circuit.name}: a cell in parts needs at least two device groups, not {len(groups)}")
+    members = [[device for device in circuit.devices if device.group == group] for group in groups]
+    used = [{net for device in devices for net in (device.drain, device.gate, device.source)} for devices in members]
+    supplies = {port.name for port in circuit.ports if port.use != "SIGNAL"}
     inputs = [port.name for port in circuit.ports if port.direction == "INPUT"]
+    outputs = {port.name for port in circuit.ports if port.direction != "INPUT" and port.use == "SIGNAL"}
+
+    # nets that cross each join: the inputs in port order, then inner nodes by name
+    count = len(members)
+    crossings = []
+    for join in range(count - 1):
+        left = set().union(*used[:join + 1]) - supplies
+        right = set().union(*used[join + 1:]) - supplies
+        both = left & right
+        if both & outputs:
+            raise GenerateError(f"{circuit.name}: output {sorted(both & outputs)[0]} is used on both sides of a join")
+        crossings.append([name for name in inputs if name in both] + sorted(both - set(inputs)))
+    inner = sorted({name for names in crossings for name in names} - set(inputs))
+    for index, nets in enumerate(used[1:-1], start=1):
+        twice = [name for name in crossings[index - 1] if name in crossings[index] and name in nets]
+        if twice:
+            raise GenerateError(f"{circuit.name}: net {twice[0]} is used in a middle part and crosses both its sides")
+
+    # each part keeps its own pins, and takes the inner nodes it shares as pins of its own
     parts = []
-    for group in groups:
-        devices = [device for device in circuit.devices if device.group == group]
-        nets = {net for device in devices for net in (device.drain, device.gate, device.source)}
-        ports = [port for port in circuit.ports
-                 if port.direction == "INPUT" or port.use != "SIGNAL" or port.name in nets]
+    for devices, nets in zip(members, used):
+        ports = [port for port in circuit.ports if port.use != "SIGNAL" or port.name in nets]
+        ports += [Port(name, "INPUT") for name in inner if name in nets]
         parts.append(Circuit(circuit.name, ports, devices, about=circuit.about))
-    first_spares, second_spares = spares if isinstance(spares, tuple) else (spares, spares)
+    if not isinstance(spares, tuple):
+        spares = (spares,) * count
+    if len(spares) != count:
+        raise GenerateError(f"{circuit.name}: {len(spares)} spare-site lists for {count} parts")
 
-    # route the first part freely, then the second on the rails' tracks
-    first, first_routes, first_place = generate_widening(
-        parts[0], template, primitives, first_spares, rounds, edges={name: ("right", None) for name in inputs})
-    tracks = {name: first_routes.pins[name][0][2] for name in inputs}
-    edges = {name: ("left", tracks[name]) for name in inputs}
-    second, error = None, None
-    for count, lead in itertools.product(rounds, leads):
-        try:
-            second, second_routes, second_place = generate_widening(
-                parts[1], template, primitives, second_spares, (count,), edges=edges, body_tap=False,
-                lead_sites=lead, pmos_after=True)
-            break
-        except GenerateError as failure:
-            error = failure
-    if second is None:
-        raise error
+    # route the parts from left to right, each on the tracks that the parts before it chose
+    drawn, tracks = [], {}
+    for index, (part, nets) in enumerate(zip(parts, used)):
+        entering = crossings[index - 1] if index else []
+        leaving = crossings[index] if index < count - 1 else []
+        edges = {name: ("left", tracks[name]) for name in entering if name in nets}
+        passing = {name for name in leaving if not any(name in later for later in used[index + 1:index + 2])}
+        edges.update({name: ("right", "high" if name in passing else None) for name in leaving if name in nets})
+        blocked = {tracks[name] for name in entering if name not in nets}
+        if index == 0:
+            drawing, routes, place = generate_widening(part, template, primitives, spares[0], rounds, edges=edges)
+        else:
+            drawing, error = None, None
+            part_leads = leads[index] if isinstance(leads[0], (list, tuple, range)) else leads
+            for rounds_count, lead in itertools.product(rounds, part_leads):
+                try:
+                    drawing, routes, place = generate_widening(
+                        part, template, primitives, spares[index], (rounds_count,), edges=edges, body_tap=False,
+                        lead_sites=lead, pmos_after=True, blocked=blocked)
+                    break
+                except GenerateError as failure:
+                    error = failure
+            if drawing is None:
+                raise error
+        tracks.update({name: routes.pins[name][0][2] for name in leaving if name in nets})
+        drawn.append((drawing, routes, place))
 
-    # join the parts: the second moves right by the first's width
-    offset = round(first.width * 1000)
-    drawing = Drawing(circuit.name, round(first.width + second.width, 6), template.height)
-    for layer, shapes in first.shapes.items():
-        drawing.shapes[layer].extend(shapes)
-    for layer, shapes in second.shapes.items():
-        drawing.shapes[layer].extend(((box[0] + offset, box[1], box[2] + offset, box[3]), net) for box, net in shapes)
-    drawing.labels = list(first.labels)
-    drawing.labels += [(layer, x + offset, y, net) for layer, x, y, net in second.labels
-                       if net not in inputs and net not in ("VDD", "VSS")]
+    # join the parts, each moved right by the widths before it
+    width = round(sum(drawing.width for drawing, _, _ in drawn), 6)
+    joined = Drawing(circuit.name, width, template.height)
+    labelled, offsets, offset = set(), [], 0.0
+    for index, (drawing, _, _) in enumerate(drawn):
+        shift = round(offset * 1000)
+        for layer, shapes in drawing.shapes.items():
+            joined.shapes[layer].extend(((box[0] + shift, box[1], box[2] + shift, box[3]), net) for box, net in shapes)
+        for layer, x, y, net in drawing.labels:
+            if net in inner or net in labelled or (index and net in supplies):
+                continue
+            joined.labels.append((layer, x + shift, y, net))
+        labelled |= {label[3] for label in drawing.labels}
+        offsets.append(offset)
+        offset = round(offset + drawing.width, 6)
 
-    # bridge each rail from the last column of the first part to the first column of the second
-    for name in inputs:
-        track = tracks[name]
-        left = first_place.x(first_routes.pins[name][-1][1])
-        right = second_place.x(second_routes.pins[name][0][1]) + first.width
-        y = template.track_y(track)
-        drawing.rect("Metal1", left, y - PIN_HALF, right, y + PIN_HALF, net=name)
-    return drawing, (first_routes, second_routes), (first_place, second_place)
+    # bridge each crossing net from its run in the part at the left of a join to its run at the right
+    for join, names in enumerate(crossings):
+        for name in names:
+            left = next(index for index in range(join, -1, -1) if name in used[index])
+            right = next(index for index in range(join + 1, count) if name in used[index])
+            _, left_routes, left_place = drawn[left]
+            _, right_routes, right_place = drawn[right]
+            x_left = left_place.x(left_routes.pins[name][-1][1]) + offsets[left]
+            x_right = right_place.x(right_routes.pins[name][0][1]) + offsets[right]
+            y = template.track_y(tracks[name])
+            joined.rect("Metal1", x_left, y - PIN_HALF, x_right, y + PIN_HALF, net=name)
+    joined.sites = tuple(drawing.sites for drawing, _, _ in drawn)
+    return joined, tuple(routes for _, routes, _ in drawn), tuple(place for _, _, place in drawn)
 
 
 def access_count(x_low, x_high, rules, template):
@@ -462,6 +512,7 @@ def edge_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree, edge, cache):
     """Return Metal1 runs from a side edge's last column inwards, on one track or on any pin track, nearest first.
 
     A run reaches at least two columns in, so that it meets the net's own wires away from the edge.
+    A wanted track of "high" takes any pin track, the highest first.
     """
     side, wanted = edge
     columns = list(grid.columns)
@@ -472,7 +523,7 @@ def edge_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree, edge, cache):
         fitting = []
         # leave the lowest channel track to the gate contacts
         free = [track for track in t.pin_tracks if track > t.channel_tracks[0]]
-        for track in ([wanted] if wanted is not None else free):
+        for track in (free if wanted in (None, "high") else [wanted]):
             ordered = columns[::-1] if side == "right" else columns
             run = []
             for column in ordered:
@@ -494,6 +545,10 @@ def edge_runs(net, engine, grid, x_of, y_of, t, r, vbn_pad, tree, edge, cache):
         x_low, x_high, y = x_of(nodes[0][1]), x_of(nodes[-1][1]), y_of(track)
         distance = min(max(0.0, x_low - x, x - x_high) + abs(y - py) for x, py in points)
         cost = distance / 0.255 + 0.2 * len(nodes) + engine.run_cost(net.name, nodes)
+
+        # a net that passes the next part takes the highest free track, over that part's nMOS
+        if wanted == "high":
+            cost += 100.0 * (max(t.pin_tracks) - track)
         runs.append((round(cost, 6), track, len(nodes), nodes))
     runs.sort(key=lambda run: run[:3])
     return [run[3] for run in runs]

@@ -5,8 +5,9 @@ import tempfile
 from pathlib import Path
 
 from icdualrail import template as templates
+from icdualrail.circuits import cpl
 from icdualrail.circuits.bias import bias_tap, endcap, tie
-from icdualrail.circuits.dcvsl import Dcvsl, DcvslError, DcvslGates
+from icdualrail.circuits.dcvsl import Dcvsl, DcvslError, DcvslGates, build_views
 from icdualrail.circuits.fill import fill
 from icdualrail.circuits.static import StaticError, helper
 from icdualrail.devices import Primitives
@@ -43,10 +44,13 @@ DCVSL_GATES = {
 
 # layout search values at which a cell first routes, by library, where the generator's own search
 # takes longer than a cell build may: the full adder's second part routes only with empty sites at
-# its left, after 30 s of search in vbn
+# its left, after 30 s of search in vbn, and the CPL adder's search takes up to 5 minutes. Spare and
+# lead sites are given per part.
 HINTS = {
     ("dcvsl_fa_x1", "vbn"): dict(spare_sites=(0, 0), lead_sites=2),
     ("dcvsl_fa_x1", "tied"): dict(spare_sites=(0, 0), lead_sites=1),
+    ("cpl_fa_x1", "vbn"): dict(spare_sites=(2, 1, 0, 0), lead_sites=(0, 0, 2, 0)),
+    ("cpl_fa_nokeeper_x1", "vbn"): dict(spare_sites=(0, 1, 3, 0), lead_sites=(0, 0, 1, 0)),
 }
 
 
@@ -64,6 +68,17 @@ def dcvsl_cell(name):
     return draw
 
 
+def cpl_cell(keeper):
+    """Return the drawing function of the CPL full adder with one keeper option."""
+
+    def draw(template, primitives):
+        circuit = cpl.circuit(template.body, keeper)
+        built = build_views(circuit, template.body, primitives.rules, **HINTS.get((circuit.name, template.body), {}))
+        return built.circuit, built.drawing
+
+    return draw
+
+
 # cells of each library, by name, with the function that draws them
 CELLS = {
     "tie": tie,
@@ -74,11 +89,14 @@ CELLS = {
     **{name: dcvsl_cell(name) for name in [*DCVSL, *DCVSL_GATES]},
     "inv_x1": helper("inv_x1"),
     "buf_x2": helper("buf_x2"),
+    **{name: cpl_cell(keeper) for keeper, name in cpl.NAMES.items()},
 }
 
 # a tied row has no isolation ring to close, and every tied cell ties its own substrate, so the
-# tied library has no endcap
-NOT_IN = {"vbn": (), "tied": ("endcap",)}
+# tied library has no endcap. The CPL adders are wider than the run between two bias taps of a
+# block, and the tied configuration's routed check can hold no pending row, so they wait for a
+# narrower drawing before they join the tied library.
+NOT_IN = {"vbn": (), "tied": ("endcap", *cpl.NAMES.values())}
 
 VIEWS = {"gds": "gds", "cdl": "cdl", "lef": "lef", "verilog": "v"}
 
@@ -100,7 +118,7 @@ def make_cell(name, body="vbn", rules=None):
         raise BuildError(str(error)) from None
     try:
         circuit, drawing = CELLS[name](template, Primitives(rules))
-    except (ValueError, DrawingError, DcvslError, StaticError) as error:
+    except (ValueError, DrawingError, DcvslError, StaticError, cpl.CplError) as error:
         raise BuildError(f"{name}: {error}") from None
     return circuit, drawing, template
 

@@ -20,6 +20,8 @@ COMPARISONS = [
     ("dcvsl_and2_x1", ["sg13g2_and2_1", "sg13g2_nand2_1"]),
     ("dcvsl_buf_x2", ["sg13g2_buf_2", "sg13g2_inv_2"]),
     ("dcvsl_fa_x1", ["sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_xnor2_1", "sg13g2_a22oi_1", "sg13g2_inv_1"]),
+    ("cpl_fa_x1", ["sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_xnor2_1", "sg13g2_a22oi_1", "sg13g2_inv_1"]),
+    ("cpl_fa_nokeeper_x1", ["sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_xnor2_1", "sg13g2_a22oi_1", "sg13g2_inv_1"]),
     ("inv_x1", ["sg13g2_inv_1"]),
     ("buf_x2", ["sg13g2_buf_2"]),
 ]

@@ -78,7 +78,7 @@ def test_two_libraries_give_two_ratio_columns(capsys, tmp_path):
     code, out, err = run(capsys, "--lef", GOOD, "--lef", library(tmp_path / "tied"), "--kit", KIT)
     assert code == 0, err
     assert "good / kit  tied / kit" in out
-    assert row(out, "total")[-2:] == ["1.46", "1.46"]
+    assert row(out, "total")[-2:] == ["1.72", "1.72"]
 
     # the full adder row adds two xor2, an xnor2, an a22oi and an inverter of the kit
     words = row(out, "dcvsl_fa_x1")

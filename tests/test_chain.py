@@ -10,6 +10,9 @@ from icdualrail.char.chain import Chain, ChainError, Edge, Stage
 from support import extracted, true_rail_only
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# pending rows of cells whose chains are optimistic beyond the limit
+MISS = "miss:chain:"
 TYPICAL = ROOT / "lib" / "vbn" / "icdr_vbn_typ.lib"
 
 BUFFERS = [Stage("dcvsl_buf_x1"), Stage("dcvsl_buf_x1")]
@@ -26,7 +29,8 @@ EARLIER = {
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cells")
-    return {name: extracted(folder / name, name)[1] for name in ("dcvsl_buf_x1", "dcvsl_maj3_x1", "dcvsl_fa_x1")}
+    cells = ("dcvsl_buf_x1", "dcvsl_maj3_x1", "dcvsl_fa_x1", "cpl_fa_x1", "cpl_fa_nokeeper_x1")
+    return {name: extracted(folder / name, name)[1] for name in cells}
 
 
 @pytest.fixture(scope="module")
@@ -45,12 +49,24 @@ def show(edges):
               f"{edge.sta * 1e3:6.1f} ps {edge.error * 100:+7.1f} %")
 
 
-def check(edges):
+def listed_misses():
+    """Return the cells whose chains the pending list holds as misses."""
+    rows = (ROOT / "signoff" / "pending").read_text().splitlines()
+    return {row.split()[0][len(MISS):] for row in rows if row.startswith(MISS)}
+
+
+def check(edges, cell=None):
     show(edges)
     worst, failing = chain.judge(edges)
     print(f"chain: worst edge {worst.pin} {worst.edge}, {worst.error * 100:+.1f} %")
-    assert not failing, "OpenSTA is optimistic beyond the limit on " + ", ".join(
-        f"{edge.pin} {edge.edge} ({edge.error * 100:+.1f} %)" for edge in failing)
+    text = ", ".join(f"{edge.pin} {edge.edge} ({edge.error * 100:+.1f} %)" for edge in failing)
+
+    # a listed miss must still fail, so that its row goes once it is mended
+    if cell in listed_misses():
+        print(f"chain: {cell} is a listed miss: {text}")
+        assert failing, f"the chain of {cell} passes now; drop its miss row"
+        return
+    assert not failing, "OpenSTA is optimistic beyond the limit on " + text
 
 
 # the four cases
@@ -93,6 +109,26 @@ def test_full_adder_late_carry(netlists, tmp_path):
     edges = late.time(tmp_path, TYPICAL)
     assert len(edges) == 16
     check(edges)
+
+
+@pytest.mark.parametrize("cell", ["cpl_fa_x1", "cpl_fa_nokeeper_x1"])
+@pytest.mark.parametrize("a, b", [(1, 0), (0, 1)])
+def test_cpl_ripple(netlists, tmp_path, cell, a, b):
+    print(f"chain: {cell} CO into the CI pair of a second one, with A={a} and B={b} held in both")
+    ripple = Chain([Stage(cell, "CI", {"A": a, "B": b}, outputs=ADDER) for _ in range(2)], netlists)
+    edges = ripple.time(tmp_path, TYPICAL)
+    assert len(edges) == 16
+    check(edges, cell)
+
+
+@pytest.mark.parametrize("cell", ["cpl_fa_x1", "cpl_fa_nokeeper_x1"])
+def test_cpl_late_carry(netlists, tmp_path, cell):
+    print(f"chain: two {cell} with the second one's CI_N 120 ps behind the first one's CO_N")
+    late = Chain([Stage(cell, "CI", {"A": 1, "B": 0}, outputs=ADDER),
+                  Stage(cell, "CI", {"A": 1, "B": 0}, late=0.12, outputs=ADDER)], netlists)
+    edges = late.time(tmp_path, TYPICAL)
+    assert len(edges) == 16
+    check(edges, cell)
 
 
 def test_late_complement_rail(netlists, tmp_path):

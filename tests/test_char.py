@@ -100,12 +100,12 @@ def test_capacitance_second_simulation(buffer):
 
 
 def test_leakage_second_simulation(buffer):
-    print("char: leakage of state A=1 against the settled supply current of a transient")
+    print("char: leakage of state A=1 against the settled power of every source in a transient")
     _, netlist, cell, folder = buffer
     extra = ["va a 0 1.2", "van a_n 0 0", "cly y 0 1f", "clyn y_n 0 1f"]
-    control = ["tran 10p 5n", "meas tran idd find i(vvdd) at=5n", "print idd"]
+    control = ["tran 10p 5n", "meas tran idd find i(vvdd) at=5n", "meas tran ia find i(va) at=5n", "print idd ia"]
     figures = spice(folder, "leakage", bench(netlist, extra, control))
-    second = -figures["idd"] * 1.2 * 1e12
+    second = -(figures["idd"] + figures["ia"]) * 1.2 * 1e12
     value = dict(cell.leakage)["A&!A_N"]
     print(f"char: {value:.3f} pW from the operating point, {second:.3f} pW from the transient")
     assert value == pytest.approx(second, rel=0.05)

@@ -59,6 +59,7 @@ class Pin:
     function: str = ""
     max_capacitance: float = 0.0
     max_transition: float = 0.0
+    note: str = ""
 
 
 @dataclass

@@ -39,6 +39,15 @@ SETTLE_NS = 2.0
 SETTLE_NS_PER_PF = 100.0
 SETTLE_RAMPS = 3.0
 
+# An inner node that a pass device charges keeps creeping up for microseconds, so an arc from the DC
+# operating point differs from one after any real rest by 10 % or more. Each edge of a cell whose
+# input feeds a pass device comes after the same input's opposite edge and this rest, which the cell's
+# step_ns in the signoff configurations matches. The part per pF lets a keeperless output that a
+# degraded high pulls low reach its rail: at slow with VBN = -0.4 V and 100 fF it was still 76 mV
+# above VSS after 12 ns and 2 mV after 30 ns.
+PASS_REST_NS = 10.0
+PASS_REST_NS_PER_PF = 200.0
+
 # largest time step as a share of the input ramp
 STEP_SHARE = 0.1
 
@@ -116,6 +125,25 @@ def timeline(slew_index, load_index, slews=SLEWS):
     t1 = settle / 4
     t2 = t1 + ramp + settle
     return ramp, t1, t2, t2 + ramp + settle
+
+
+def rested_timeline(slew_index, load_index, slews=SLEWS):
+    """Return the input ramp, the lead-in edge, the two measured edge times and the stop time of a rested run."""
+    ramp = slews[slew_index] / RAMP_SHARE * 1e-9
+    settle = (SETTLE_NS + SETTLE_NS_PER_PF * LOADS[load_index]) * 1e-9 + SETTLE_RAMPS * ramp
+    rest = max(settle, (PASS_REST_NS + PASS_REST_NS_PER_PF * LOADS[load_index]) * 1e-9)
+    t0 = settle / 4
+    t1 = t0 + ramp + rest
+    t2 = t1 + ramp + rest
+    return ramp, t0, t1, t2, t2 + ramp + rest
+
+
+def rested_ramps(vdd, ramp, t0, t1, t2):
+    """Return the PWL points of a rail that falls at t0, rises at t1 and falls at t2, and those of its complement."""
+    corners = (t0, t0 + ramp, t1, t1 + ramp, t2, t2 + ramp)
+    up = " ".join(f"{time!r} {level}" for time, level in zip((0.0,) + corners, (vdd, vdd, 0, 0, vdd, vdd, 0)))
+    down = " ".join(f"{time!r} {level}" for time, level in zip((0.0,) + corners, (0, 0, vdd, vdd, 0, 0, vdd)))
+    return up, down
 
 
 def ramps(vdd, ramp, t1, t2):
@@ -236,6 +264,23 @@ class Job:
         self.outputs = [port.name for port in circuit.ports if port.direction == "OUTPUT"]
         self.cases = list(self.switching_cases())
         self.slews = SLEWS if self.paired else STATIC_SLEWS
+        diffusion = {net for device in circuit.devices for net in (device.drain, device.source)}
+        self.rested = any(port.direction == "INPUT" and port.name in diffusion for port in circuit.ports)
+
+    def timeline(self, slew_index, load_index):
+        """Return the input ramp, the two measured edge times and the stop time of one run."""
+        if self.rested:
+            ramp, _, t1, t2, stop = rested_timeline(slew_index, load_index, self.slews)
+            return ramp, t1, t2, stop
+        return timeline(slew_index, load_index, self.slews)
+
+    def edges(self, vdd, slew_index, load_index):
+        """Return the PWL points of the switching rail and of its complement."""
+        if self.rested:
+            ramp, t0, t1, t2, _ = rested_timeline(slew_index, load_index, self.slews)
+            return rested_ramps(vdd, ramp, t0, t1, t2)
+        ramp, t1, t2, _ = timeline(slew_index, load_index, self.slews)
+        return ramps(vdd, ramp, t1, t2)
 
     def rails(self, name):
         """Return the rails of one input: the pair of a dual-rail input, or the single rail of a static cell."""
@@ -295,12 +340,12 @@ class Job:
         control = [".control"]
         for number, (index, slew_index, load_index) in enumerate(runs):
             name, side = self.cases[index]
-            ramp, t1, t2, stop = timeline(slew_index, load_index, self.slews)
+            ramp, t1, t2, stop = self.timeline(slew_index, load_index)
             # alter the loads in place, because alterparam needs a reset, which reloads the models each run
             control += [f"alter cl_{output.lower()} = {LOADS[load_index] * 1e-12:.6g}" for output in self.outputs]
             for rail in self.inputs:
                 if rail == name:
-                    up, down = ramps(vdd, ramp, t1, t2)
+                    up, down = self.edges(vdd, slew_index, load_index)
                 else:
                     level = vdd if side[rail] else 0.0
                     up = f"0 {level} 1 {level}"
@@ -339,7 +384,7 @@ class Job:
         wave = {name: data[:, 2 * column + 1] for column, name in enumerate(columns)}
         vdd = self.corner.vdd
         name, _ = self.cases[index]
-        ramp, t1, t2, stop = timeline(slew_index, load_index, self.slews)
+        ramp, t1, t2, stop = self.timeline(slew_index, load_index)
         results = []
         for edge, start, end in (("rise", t1, t2), ("fall", t2, stop)):
             window = (time >= start - 1e-15) & (time <= end + 1e-15)
@@ -387,6 +432,10 @@ class Job:
         """Return the ngspice deck of one operating point for each input state."""
         circuit, corner = self.circuit, self.corner
         lines = header(corner, self.netlist, f"{circuit.name} leakage")
+
+        # solve each point to a tight tolerance, because the transient's reltol leaves residues of
+        # tens of nA, which put a kept node above VDD and gave cpl_fa_x1 a negative leakage
+        lines.append(LEAKAGE_OPTIONS)
         lines.append(f"xdut {' '.join(port.lower() for port in self.ports)} {circuit.name}")
         lines += supplies(corner)
         rails = [port.name for port in circuit.ports if port.direction == "INPUT"]
@@ -397,6 +446,8 @@ class Job:
         loose = [port.name for port in circuit.ports
                  if port.direction == "INOUT" and port.use == "SIGNAL" and port.name.lower() not in ("vdd", "vss", "vbn")]
         lines += [f"r_{name.lower()} {name.lower()} 0 1g" for name in loose]
+        sources = [("vdd", "vvdd"), ("vss", "vvss"), ("vbn", "vvbn")]
+        sources += [(rail.lower(), f"v_{rail.lower()}") for rail in rails]
         lines.append(".control")
         for number, state in enumerate(states):
             for rail in rails:
@@ -404,12 +455,15 @@ class Job:
                 if rail.endswith("_N"):
                     level = not level
                 lines.append(f"alter v_{rail.lower()} dc = {corner.vdd if level else 0}")
-            lines += ["op", f"echo leak{number} = $&i(vvdd) > leak{number}.txt"]
+            # sum the power of every source, because a pass-fed input can carry a cell's leakage
+            # into VDD, so that VDD alone would give a negative figure
+            power = " + ".join(f"v({node})*i({source})" for node, source in sources)
+            lines += ["op", f"let power = -({power})", f"echo leak{number} = $&power > leak{number}.txt"]
         lines += ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     def leakage(self):
-        """Return the static power from VDD (pW) of every input state, from one operating point each."""
+        """Return the static power of every source (pW) in every input state, from one operating point each."""
         circuit, corner, folder = self.circuit, self.corner, self.folder / "leakage"
         states = self.states()
         run_ngspice(folder, self.leakage_deck(states), circuit.name)
@@ -418,10 +472,12 @@ class Job:
             path = folder / f"leak{number}.txt"
             try:
                 words = path.read_text().split()
-                current = float(words[-1])
+                power = float(words[-1])
+                if not math.isfinite(power):
+                    raise ValueError(power)
             except (OSError, ValueError, IndexError):
                 raise CharError(f"{circuit.name}: the leakage output {path.name} is missing or garbled") from None
-            values.append(-current * corner.vdd * 1e12)
+            values.append(power * 1e12)
         return values
 
 
@@ -513,6 +569,13 @@ def worst(records, job, name, output, cases=None):
     return sense, grids, energy
 
 
+# operating-point tolerances of the leakage runs
+LEAKAGE_OPTIONS = ".option reltol=1e-6 abstol=1e-15 vntol=1e-9"
+
+# Liberty note on an input that drives pass-device sources
+PASS_NOTE = ("feeds pass-device sources: the capacitance is the charge drawn from an ideal ramp over "
+             "the swing, gate charge and the charge passed into the cell's inner nodes")
+
 OPPOSITE = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
 
 
@@ -584,15 +647,17 @@ def assemble(job, records, leak, area):
                 powers.append(Power(name, output, rise_power=table(energy["rise"], job.slews),
                                     fall_power=table(energy["fall"], job.slews)))
 
-    # pins
+    # pins; an input on a pass device's source or drain also carries the charge of the nodes it feeds
+    diffusion = {net for device in circuit.devices for net in (device.drain, device.source)}
     pins = []
     for port in circuit.ports:
         if port.use != "SIGNAL":
             continue
         if port.direction == "INPUT":
             rise, fall = capacitances(records, job, port.name) if job.cases else (0.0, 0.0)
+            note = PASS_NOTE if port.name in diffusion else ""
             pins.append(Pin(port.name, "input", round((rise + fall) / 2, 6), round(rise, 6), round(fall, 6),
-                            max_transition=SLEWS[-1]))
+                            max_transition=SLEWS[-1], note=note))
         elif port.direction == "OUTPUT":
             pins.append(Pin(port.name, "output", function=liberty_function(circuit.function[port.name]),
                             max_capacitance=LOADS[-1]))

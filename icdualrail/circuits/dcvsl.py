@@ -378,7 +378,12 @@ def build_views(circuit, body, rules=None, spare_sites=None, lead_sites=None):
     try:
         if several:
             spares = range(SPARE_SITES + 1) if spare_sites is None else tuple([count] for count in spare_sites)
-            leads = LEAD_SITES if lead_sites is None else [lead_sites]
+            if lead_sites is None:
+                leads = LEAD_SITES
+            elif isinstance(lead_sites, tuple):
+                leads = tuple([count] for count in lead_sites)
+            else:
+                leads = [lead_sites]
             drawing, _, _ = generate_parts(circuit, template, primitives, spares, (ROUNDS, MORE_ROUNDS), leads)
         else:
             spares = range(SPARE_SITES + 1) if spare_sites is None else [spare_sites]

@@ -1,0 +1,82 @@
+// cpl_fa_nokeeper_x1: CPL full adder, S = A ^ B ^ CI, CO = AB + A CI + B CI, output inverters, no keeper, drive 1
+// Written by icdualrail from the cell's circuit and the typical Liberty.
+// Each delay is the Liberty entry at an input slew of 0.0966 ns and the second-smallest load.
+`timescale 1ns / 1ps
+module cpl_fa_nokeeper_x1 (A, A_N, B, B_N, CI, CI_N, S, S_N, CO, CO_N);
+  input A;
+  input A_N;
+  input B;
+  input B_N;
+  input CI;
+  input CI_N;
+  output S;
+  output S_N;
+  output CO;
+  output CO_N;
+  assign S = CI & (A & B | ~A & ~B) | ~CI & (A & ~B | ~A & B);
+  assign S_N = ~(CI & (A & B | ~A & ~B) | ~CI & (A & ~B | ~A & B));
+  assign CO = CI & (A | B) | A & B;
+  assign CO_N = ~(CI & (A | B) | A & B);
+  specify
+    if (~B & B_N & ~CI & CI_N) (A => S) = (0.118394, 0.334906);
+    if (~B & B_N & CI & ~CI_N) (A => S) = (0.119137, 0.322088);
+    if (B & ~B_N & ~CI & CI_N) (A => S) = (0.118431, 0.332611);
+    if (B & ~B_N & CI & ~CI_N) (A => S) = (0.119333, 0.322834);
+    if (~B & B_N & ~CI & CI_N) (A_N => S) = (0.118394, 0.334906);
+    if (~B & B_N & CI & ~CI_N) (A_N => S) = (0.119137, 0.322088);
+    if (B & ~B_N & ~CI & CI_N) (A_N => S) = (0.118431, 0.332611);
+    if (B & ~B_N & CI & ~CI_N) (A_N => S) = (0.119333, 0.322834);
+    if (~A & A_N & ~CI & CI_N) (B => S) = (0.105052, 0.3894);
+    if (~A & A_N & CI & ~CI_N) (B => S) = (0.105679, 0.384768);
+    if (A & ~A_N & ~CI & CI_N) (B => S) = (0.103902, 0.387981);
+    if (A & ~A_N & CI & ~CI_N) (B => S) = (0.10652, 0.387372);
+    if (~A & A_N & ~CI & CI_N) (B_N => S) = (0.105052, 0.3894);
+    if (~A & A_N & CI & ~CI_N) (B_N => S) = (0.105679, 0.384768);
+    if (A & ~A_N & ~CI & CI_N) (B_N => S) = (0.103902, 0.387981);
+    if (A & ~A_N & CI & ~CI_N) (B_N => S) = (0.10652, 0.387372);
+    if (~A & A_N & ~B & B_N) (CI => S) = (0.085222, 0.369579);
+    if (~A & A_N & B & ~B_N) (CI => S) = (0.087265, 0.368054);
+    if (A & ~A_N & ~B & B_N) (CI => S) = (0.087272, 0.368062);
+    if (A & ~A_N & B & ~B_N) (CI => S) = (0.08516, 0.369333);
+    if (~A & A_N & ~B & B_N) (CI_N => S) = (0.085222, 0.369579);
+    if (~A & A_N & B & ~B_N) (CI_N => S) = (0.087265, 0.368054);
+    if (A & ~A_N & ~B & B_N) (CI_N => S) = (0.087272, 0.368062);
+    if (A & ~A_N & B & ~B_N) (CI_N => S) = (0.08516, 0.369333);
+    if (~B & B_N & ~CI & CI_N) (A => S_N) = (0.122114, 0.351935);
+    if (~B & B_N & CI & ~CI_N) (A => S_N) = (0.11997, 0.341348);
+    if (B & ~B_N & ~CI & CI_N) (A => S_N) = (0.122397, 0.352942);
+    if (B & ~B_N & CI & ~CI_N) (A => S_N) = (0.120053, 0.338719);
+    if (~B & B_N & ~CI & CI_N) (A_N => S_N) = (0.122114, 0.351935);
+    if (~B & B_N & CI & ~CI_N) (A_N => S_N) = (0.11997, 0.341348);
+    if (B & ~B_N & ~CI & CI_N) (A_N => S_N) = (0.122397, 0.352942);
+    if (B & ~B_N & CI & ~CI_N) (A_N => S_N) = (0.120053, 0.338719);
+    if (~A & A_N & ~CI & CI_N) (B => S_N) = (0.108374, 0.411806);
+    if (~A & A_N & CI & ~CI_N) (B => S_N) = (0.106802, 0.402606);
+    if (A & ~A_N & ~CI & CI_N) (B => S_N) = (0.110168, 0.414584);
+    if (A & ~A_N & CI & ~CI_N) (B => S_N) = (0.104833, 0.400137);
+    if (~A & A_N & ~CI & CI_N) (B_N => S_N) = (0.108374, 0.411806);
+    if (~A & A_N & CI & ~CI_N) (B_N => S_N) = (0.106802, 0.402606);
+    if (A & ~A_N & ~CI & CI_N) (B_N => S_N) = (0.110168, 0.414584);
+    if (A & ~A_N & CI & ~CI_N) (B_N => S_N) = (0.104833, 0.400137);
+    if (~A & A_N & ~B & B_N) (CI => S_N) = (0.089674, 0.376263);
+    if (~A & A_N & B & ~B_N) (CI => S_N) = (0.08943, 0.376139);
+    if (A & ~A_N & ~B & B_N) (CI => S_N) = (0.089426, 0.376133);
+    if (A & ~A_N & B & ~B_N) (CI => S_N) = (0.089718, 0.376715);
+    if (~A & A_N & ~B & B_N) (CI_N => S_N) = (0.089674, 0.376263);
+    if (~A & A_N & B & ~B_N) (CI_N => S_N) = (0.08943, 0.376139);
+    if (A & ~A_N & ~B & B_N) (CI_N => S_N) = (0.089426, 0.376133);
+    if (A & ~A_N & B & ~B_N) (CI_N => S_N) = (0.089718, 0.376715);
+    (A => CO) = (0.130034, 0.420455);
+    (A_N => CO) = (0.130034, 0.420455);
+    (B => CO) = (0.117374, 0.452455);
+    (B_N => CO) = (0.117374, 0.452455);
+    (CI => CO) = (0.098632, 0.420019);
+    (CI_N => CO) = (0.098632, 0.420019);
+    (A => CO_N) = (0.140382, 0.435152);
+    (A_N => CO_N) = (0.140382, 0.435152);
+    (B => CO_N) = (0.127769, 0.473051);
+    (B_N => CO_N) = (0.127769, 0.473051);
+    (CI => CO_N) = (0.107942, 0.440438);
+    (CI_N => CO_N) = (0.107942, 0.440438);
+  endspecify
+endmodule

@@ -1,0 +1,82 @@
+// cpl_fa_x1: CPL full adder, S = A ^ B ^ CI, CO = AB + A CI + B CI, output inverters, weak cross-coupled pMOS keepers, drive 1
+// Written by icdualrail from the cell's circuit and the typical Liberty.
+// Each delay is the Liberty entry at an input slew of 0.0966 ns and the second-smallest load.
+`timescale 1ns / 1ps
+module cpl_fa_x1 (A, A_N, B, B_N, CI, CI_N, S, S_N, CO, CO_N);
+  input A;
+  input A_N;
+  input B;
+  input B_N;
+  input CI;
+  input CI_N;
+  output S;
+  output S_N;
+  output CO;
+  output CO_N;
+  assign S = CI & (A & B | ~A & ~B) | ~CI & (A & ~B | ~A & B);
+  assign S_N = ~(CI & (A & B | ~A & ~B) | ~CI & (A & ~B | ~A & B));
+  assign CO = CI & (A | B) | A & B;
+  assign CO_N = ~(CI & (A | B) | A & B);
+  specify
+    if (~B & B_N & ~CI & CI_N) (A => S) = (0.144063, 0.163484);
+    if (~B & B_N & CI & ~CI_N) (A => S) = (0.14363, 0.159605);
+    if (B & ~B_N & ~CI & CI_N) (A => S) = (0.144696, 0.163853);
+    if (B & ~B_N & CI & ~CI_N) (A => S) = (0.143681, 0.160038);
+    if (~B & B_N & ~CI & CI_N) (A_N => S) = (0.144063, 0.163484);
+    if (~B & B_N & CI & ~CI_N) (A_N => S) = (0.14363, 0.159605);
+    if (B & ~B_N & ~CI & CI_N) (A_N => S) = (0.144696, 0.163853);
+    if (B & ~B_N & CI & ~CI_N) (A_N => S) = (0.143681, 0.160038);
+    if (~A & A_N & ~CI & CI_N) (B => S) = (0.14051, 0.168451);
+    if (~A & A_N & CI & ~CI_N) (B => S) = (0.139014, 0.165726);
+    if (A & ~A_N & ~CI & CI_N) (B => S) = (0.140129, 0.1691);
+    if (A & ~A_N & CI & ~CI_N) (B => S) = (0.139725, 0.165747);
+    if (~A & A_N & ~CI & CI_N) (B_N => S) = (0.14051, 0.168451);
+    if (~A & A_N & CI & ~CI_N) (B_N => S) = (0.139014, 0.165726);
+    if (A & ~A_N & ~CI & CI_N) (B_N => S) = (0.140129, 0.1691);
+    if (A & ~A_N & CI & ~CI_N) (B_N => S) = (0.139725, 0.165747);
+    if (~A & A_N & ~B & B_N) (CI => S) = (0.127789, 0.152921);
+    if (~A & A_N & B & ~B_N) (CI => S) = (0.12855, 0.152006);
+    if (A & ~A_N & ~B & B_N) (CI => S) = (0.128556, 0.152015);
+    if (A & ~A_N & B & ~B_N) (CI => S) = (0.127821, 0.15289);
+    if (~A & A_N & ~B & B_N) (CI_N => S) = (0.127789, 0.152921);
+    if (~A & A_N & B & ~B_N) (CI_N => S) = (0.12855, 0.152006);
+    if (A & ~A_N & ~B & B_N) (CI_N => S) = (0.128556, 0.152015);
+    if (A & ~A_N & B & ~B_N) (CI_N => S) = (0.127821, 0.15289);
+    if (~B & B_N & ~CI & CI_N) (A => S_N) = (0.154048, 0.16512);
+    if (~B & B_N & CI & ~CI_N) (A => S_N) = (0.151607, 0.16248);
+    if (B & ~B_N & ~CI & CI_N) (A => S_N) = (0.154202, 0.165643);
+    if (B & ~B_N & CI & ~CI_N) (A => S_N) = (0.152217, 0.162643);
+    if (~B & B_N & ~CI & CI_N) (A_N => S_N) = (0.154048, 0.16512);
+    if (~B & B_N & CI & ~CI_N) (A_N => S_N) = (0.151607, 0.16248);
+    if (B & ~B_N & ~CI & CI_N) (A_N => S_N) = (0.154202, 0.165643);
+    if (B & ~B_N & CI & ~CI_N) (A_N => S_N) = (0.152217, 0.162643);
+    if (~A & A_N & ~CI & CI_N) (B => S_N) = (0.149018, 0.173629);
+    if (~A & A_N & CI & ~CI_N) (B => S_N) = (0.147406, 0.170782);
+    if (A & ~A_N & ~CI & CI_N) (B => S_N) = (0.150046, 0.173853);
+    if (A & ~A_N & CI & ~CI_N) (B => S_N) = (0.146796, 0.170998);
+    if (~A & A_N & ~CI & CI_N) (B_N => S_N) = (0.149018, 0.173629);
+    if (~A & A_N & CI & ~CI_N) (B_N => S_N) = (0.147406, 0.170782);
+    if (A & ~A_N & ~CI & CI_N) (B_N => S_N) = (0.150046, 0.173853);
+    if (A & ~A_N & CI & ~CI_N) (B_N => S_N) = (0.146796, 0.170998);
+    if (~A & A_N & ~B & B_N) (CI => S_N) = (0.135994, 0.157341);
+    if (~A & A_N & B & ~B_N) (CI => S_N) = (0.136025, 0.159577);
+    if (A & ~A_N & ~B & B_N) (CI => S_N) = (0.13602, 0.15958);
+    if (A & ~A_N & B & ~B_N) (CI => S_N) = (0.135957, 0.157354);
+    if (~A & A_N & ~B & B_N) (CI_N => S_N) = (0.135994, 0.157341);
+    if (~A & A_N & B & ~B_N) (CI_N => S_N) = (0.136025, 0.159577);
+    if (A & ~A_N & ~B & B_N) (CI_N => S_N) = (0.13602, 0.15958);
+    if (A & ~A_N & B & ~B_N) (CI_N => S_N) = (0.135957, 0.157354);
+    (A => CO) = (0.147779, 0.159662);
+    (A_N => CO) = (0.147779, 0.159662);
+    (B => CO) = (0.144473, 0.167914);
+    (B_N => CO) = (0.144473, 0.167914);
+    (CI => CO) = (0.13191, 0.150124);
+    (CI_N => CO) = (0.13191, 0.150124);
+    (A => CO_N) = (0.169157, 0.164358);
+    (A_N => CO_N) = (0.169157, 0.164358);
+    (B => CO_N) = (0.165489, 0.175315);
+    (B_N => CO_N) = (0.165489, 0.175315);
+    (CI => CO_N) = (0.149837, 0.153788);
+    (CI_N => CO_N) = (0.149837, 0.153788);
+  endspecify
+endmodule

@@ -30,6 +30,8 @@ The library holds these cells so far:
 | `dcvsl_and2_x1` | A, A_N, B, B_N, Y, Y_N, VBN, VDD, VSS | static DCVSL AND, Y = AB |
 | `dcvsl_buf_x2` | A, A_N, Y, Y_N, VBN, VDD, VSS | static DCVSL buffer of twice the width, Y = A |
 | `dcvsl_fa_x1` | A, A_N, B, B_N, CI, CI_N, S, S_N, CO, CO_N, VBN, VDD, VSS | static DCVSL full adder, S = A ^ B ^ CI, CO = AB + A CI + B CI |
+| `cpl_fa_x1` | A, A_N, B, B_N, CI, CI_N, S, S_N, CO, CO_N, VBN, VDD, VSS | CPL full adder: nMOS pass networks, output inverters and weak cross-coupled pMOS keepers (`vbn` only for now) |
+| `cpl_fa_nokeeper_x1` | as `cpl_fa_x1` | the same CPL full adder without keepers, whose inner highs stay a threshold below VDD (`vbn` only for now) |
 | `inv_x1` | A, Y, VBN, VDD, VSS | static CMOS inverter, Y = !A, a rail splitter and the flow's single-rail helper |
 | `buf_x2` | A, Y, VBN, VDD, VSS | static CMOS buffer of drive 2, Y = A, the buffer that the flow's repair steps insert |
 | `tie` | HI, LO, VBN, VDD, VSS | constant one and zero |
@@ -77,6 +79,7 @@ script `.ci/run` installs the system packages it uses (make, python3, python3-ve
 | `icdualrail build [CELL ...] [--body vbn\|tied] [--out build]` | builds the library, or the named cells, into `build/BODY/` |
 | `icdualrail cell CELL [--body vbn] [--out build]` | builds one cell of the library |
 | `icdualrail cell dcvsl --pdn EXPR [--drive 1\|2] [--trees dual\|shared] [--complement EXPR] [--name NAME]` | builds a new static DCVSL cell |
+| `icdualrail cell cpl-fa [--keeper weak\|none] [--body vbn\|tied] [--out build]` | builds the CPL full adder with weak keepers (`cpl_fa_x1`, the default) or without (`cpl_fa_nokeeper_x1`), in `vbn` |
 | `icdualrail check [build] [--corner typ,slow]` | characterises, routes and signs off every cell that the build holds (see "Your own cells") |
 | `icdualrail check [build] --config CONFIG` | runs the own checks on the cells of a configuration, then `signoff run` on it as it is written |
 | `make pin-access` | the pin-access report of the built library |
@@ -164,6 +167,8 @@ Reports land in `build/signoff/NAME/`.
 | [doc/template.rst](doc/template.rst) | site, tracks, rails, wells, side conventions and bias stripes |
 | [doc/generator.rst](doc/generator.rst) | expressions, DCVSL trees, placement, routing and pin access |
 | [doc/characterisation.rst](doc/characterisation.rst) | corners, ngspice runs, tables, power and leakage |
+| [doc/cpl.rst](doc/cpl.rst) | the CPL full adders, their keepers, inputs, timing and size |
+| [doc/cpl_levels.rst](doc/cpl_levels.rst) | levels of the CPL inner nodes at each corner, and the command that measures them |
 | [doc/block.rst](doc/block.rst) | the routed adder block, its flow set-up, checks and pictures |
 | [doc/design_review.rst](doc/design_review.rst) | the design review findings and how each is covered |
 | `benches/review/` | schematic benches of the second review; run them with `bash benches/review/run.sh` |

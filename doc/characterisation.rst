@@ -60,6 +60,10 @@ Forward bias is outside the range, and ``icdualrail lib`` refuses any VBN outsid
      - 125 C
      - -0.4 V
 
+The reverse-bias files leave out the CPL full adders (``REVERSE_BIAS_OUT`` in
+``icdualrail/library.py``), whose output slews between the grid's input slews did not meet
+signoff's arcs check there (see *CPL full adder*).
+
 Each file states its VBN in its header comment and in ``voltage_map (VBN, ...)``, and the
 reverse-bias files name their operating conditions ``typ_rbb`` and ``slow_rbb``. The files at
 0 V are judged by ``signoff/icdualrail.toml`` with every other check of the library. The

@@ -161,7 +161,12 @@ between vectors (``step_ns = 10``). An arc whose inner node rises through a pass
 slow one, because the output inverter switches only as that node crawls up to its degraded
 high. The keepers pull the node to VDD once its complement has fallen, which shortens that arc.
 The table gives the ripple arc from CI to CO and the arc from A to S, rise and fall in
-ps at 0.0966 ns and 8 fF, the worse of the side states, from the committed Liberty.
+ps at 0.0966 ns and 8 fF, the worse of the side states. The 0 V rows are from the committed
+Liberty. The rows at VBN = -0.4 V are from the same characterisation run, but the committed files
+at that end leave both cells out: between the grid's input slews, signoff's arcs check found the
+output slews of ``cpl_fa_x1`` up to 46 % off ngspice and two delays of ``cpl_fa_nokeeper_x1``
+5.7 and 5.8 % short, so the reverse-bias end of the CPL cells waits for a finer slew index
+(``miss:rbb:*`` in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1

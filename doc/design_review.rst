@@ -920,3 +920,15 @@ are theirs and no CI run repeats them.
        The history of the Liberty is not narrowed to pass.
      - ``tests/test_chain.py::test_cpl_ripple`` and ``test_cpl_late_carry`` keep the cases, the
        keeperless ones as a listed miss (``miss:chain:cpl_fa_nokeeper_x1``) that must still fail.
+   * - 13
+     - Found by signoff's arcs check of the reverse-bias Liberty, which also samples between grid
+       points: the output slews of ``cpl_fa_x1`` from A came out up to 46 % off ngspice between
+       input slews (S falling at 951.9 ps and 6 fF at typ: 149.6 ps in the table, 102.2 ps in
+       ngspice), and two delays of ``cpl_fa_nokeeper_x1`` 5.7 and 5.8 % short. The 0 V files,
+       whose configuration samples grid points only, passed.
+     - serious
+     - Not fixed: the reverse-bias files leave both cells out (``REVERSE_BIAS_OUT``) until a finer
+       slew index is tried, which would add to a stage already past its share. The reverse-bias
+       configuration cannot hold a pending item of its own.
+     - ``tests/test_cpl.py::test_reverse_bias_liberty_leaves_out_only_listed_cells``, with
+       ``miss:rbb:*`` in ``signoff/pending``.

@@ -94,11 +94,13 @@ def text(build, body, cells, corners, routed=True, library=None):
     library = library if library is not None else library_config(LIBRARY_CONFIG[body])
     folder = Path(build) / body
     settings = library.get("library", {})
+    # name the build's configuration apart from the library's, because the library's open items in
+    # signoff/pending (such as cells that its own block leaves out) are no items of a build
     lines = [
         f"# Sign-off configuration of the cells in {folder}",
         "# Written by icdualrail from the build and signoff/icdualrail.toml; every run rewrites it.",
         f"include = {value(library.get('include', 'signoff/icdualrail.limits.toml'))}",
-        f"name = {value(library.get('name', 'icdualrail'))}",
+        f"name = {value(library.get('name', 'icdualrail') + '_cells')}",
         "",
     ]
 

@@ -98,6 +98,11 @@ CELLS = {
 # narrower drawing before they join the tied library.
 NOT_IN = {"vbn": (), "tied": ("endcap", *cpl.NAMES.values())}
 
+# cells that the Liberty at the reverse-bias end leaves out: between the grid's input slews, signoff's
+# arcs check of that end found the CPL adders' output slews up to 46 % off ngspice, where the
+# 0 V files pass, and more slews would add to a characterisation already past its share of CI
+REVERSE_BIAS_OUT = tuple(cpl.NAMES.values())
+
 VIEWS = {"gds": "gds", "cdl": "cdl", "lef": "lef", "verilog": "v"}
 
 

@@ -7,6 +7,7 @@ from collections import Counter
 import pytest
 
 from icdualrail import baseline, block, library
+from icdualrail.circuits import cpl
 
 KIT_CELLS = {"sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_xor2_1", "sg13g2_and2_1", "sg13g2_a21o_1", "sg13g2_inv_1",
              "sg13g2_tiehi"}
@@ -48,7 +49,7 @@ def simulate(text, values):
 
 def test_every_cell_maps_to_kit_cells():
     print("baseline: every dual-rail cell of the adder becomes kit cells, and every library logic cell has a kit version")
-    assert set(baseline.CELLS) == {"tie", "inv_x1", "buf_x2", *library.DCVSL, *library.DCVSL_GATES}
+    assert set(baseline.CELLS) == {"tie", "inv_x1", "buf_x2", *library.DCVSL, *library.DCVSL_GATES, *cpl.NAMES.values()}
     text = baseline.netlist()
     assert set(cells(text)) == KIT_CELLS
     assert not re.search(r"dcvsl_|\btie\b|\b[AB]_N\b|carry_n|one_n|\b(inv|buf)_x", text)

@@ -21,7 +21,7 @@ def test_library_entries_carry_over(built):
     print("config: a build of the library gets the library's own cell, bench and spec entries")
     written = tomllib.loads(buildconfig.text(built, "vbn", list(library.CELLS), ["typ", "slow"]))
     committed = buildconfig.library_config()
-    assert written["include"] == "signoff/icdualrail.limits.toml" and written["name"] == "icdualrail"
+    assert written["include"] == "signoff/icdualrail.limits.toml" and written["name"] == "icdualrail_cells"
     assert written["cell"] == [entry for name in library.CELLS for entry in committed["cell"] if entry["name"] == name]
     assert written["spec"] == committed["spec"] and written["bench"] == committed["bench"]
     for key in ("tap", "endcap", "bias"):
@@ -70,7 +70,7 @@ def test_tied_build_takes_the_tied_entries(tmp_path):
     cells = buildconfig.found_cells(tmp_path, "tied")
     assert buildconfig.missing_helpers(cells, "tied") == ["bias_tap", "fill_1", "fill_2", "buf_x2"]
     written = tomllib.loads(buildconfig.text(tmp_path, "tied", cells + ["bias_tap"], ["typ"]))
-    assert written["name"] == "icdualrail_tied"
+    assert written["name"] == "icdualrail_tied_cells"
     assert written["library"]["tap"] == "bias_tap"
     assert "endcap" not in written["library"] and "bias" not in written["library"]
     assert written["bench"] == [{"name": "static", "deck": "benches/static_tied.sp"}]

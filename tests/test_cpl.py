@@ -148,3 +148,16 @@ def test_document_follows_the_circuit():
     for keeper, name in cpl.NAMES.items():
         count = len(cpl.circuit("vbn", keeper).devices)
         assert f"   * - ``{name}``\n     - {count}\n" in text, name
+
+
+def test_reverse_bias_liberty_leaves_out_only_listed_cells():
+    print("cpl: the Liberty at VBN = -0.4 V leaves out exactly the cells listed as misses")
+    root = Path(__file__).resolve().parent.parent
+    rows = (root / "signoff" / "pending").read_text().splitlines()
+    listed = {row.split()[0][len("miss:rbb:"):] for row in rows if row.startswith("miss:rbb:")}
+    assert set(library.REVERSE_BIAS_OUT) == listed
+    for label in ("typ", "slow", "typ_rbb", "slow_rbb"):
+        text = (root / "lib" / "vbn" / f"icdr_vbn_{label}.lib").read_text()
+        present = {name for name in cpl.NAMES.values() if f"  cell ({name}) {{" in text}
+        print(f"cpl: icdr_vbn_{label}.lib holds {sorted(present)}")
+        assert present == (set() if label.endswith("rbb") else set(cpl.NAMES.values()))

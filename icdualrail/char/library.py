@@ -7,6 +7,7 @@ from pathlib import Path
 from icdualrail import buildconfig
 from icdualrail.char.run import CharError, characterise_all, label
 from icdualrail.char.views import read_cell
+from icdualrail.library import REVERSE_BIAS_OUT
 
 
 def extract(config, names, folder, log_folder):
@@ -32,7 +33,8 @@ def characterise_library(build, body, corners, cells=None, jobs=None, log=print)
 
     Every corner is a characterisation corner with its body bias (run.corner). Each cell is
     extracted once from the build's own layout, through the configuration that the build writes
-    for its cells, into BUILD/BODY/extracted.
+    for its cells, into BUILD/BODY/extracted. The cells of REVERSE_BIAS_OUT are left out of every
+    corner with a body bias.
     """
     try:
         found = buildconfig.found_cells(build, body)
@@ -48,9 +50,16 @@ def characterise_library(build, body, corners, cells=None, jobs=None, log=print)
     folder = Path(build) / body
     netlists = extract(config, names, folder / "extracted", folder / "extract")
     views = {name: read_cell(build, body, name) for name in names}
+    pairs = [(corner, name) for corner in corners for name in names
+             if corner.vbn == 0 or name not in REVERSE_BIAS_OUT]
     items = [(views[name][0], netlists[name], corner, Path(build) / "char" / body / label(corner) / name, views[name][1])
-             for corner in corners for name in names]
+             for corner, name in pairs]
     jobs = jobs or len(os.sched_getaffinity(0)) or 1
     log(f"lib: {len(items)} cells and corners on {jobs} workers")
     results = characterise_all(items, jobs, log)
-    return {label(corner): results[number * len(names):(number + 1) * len(names)] for number, corner in enumerate(corners)}
+
+    # gather each corner's cells in build order
+    found = {label(corner): [] for corner in corners}
+    for (corner, _), result in zip(pairs, results):
+        found[label(corner)].append(result)
+    return found

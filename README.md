@@ -121,8 +121,10 @@ needs them. It extracts each cell from the folder's own layout into `mybuild/vbn
 characterises the cells at the corners that `--corner` names (both by default) into
 `mybuild/vbn/lib/icdr_vbn_cells_CORNER.lib`, and writes their Verilog models with delays from
 that Liberty. It then routes a small block, `icdr_cells`, with one instance of each cell, in
-`mybuild/vbn/block/`. Then it writes `mybuild/vbn/signoff.toml`, which includes the library's
-locked limits and lists the cells found. The own checks run (rule table, pin access of the
+`mybuild/vbn/block/`. Then it writes `mybuild/vbn/signoff.toml`, named `icdualrail_cells`, which
+includes the library's locked limits and lists the cells found. Its own name keeps the library's
+open items in `signoff/pending`, such as the cells that the library's block leaves out, off a
+build's verdict. The own checks run (rule table, pin access of the
 cells found, isolation rings of the small block), and `signoff run` on that configuration comes
 last, with its reports in `mybuild/vbn/signoff/`. The last line is signoff's verdict. The exit
 code is non-zero when an own check fails or when the flow does not finish, and otherwise it is
@@ -133,7 +135,12 @@ With `--body tied` on both `cell` and `check`, the same steps run in `mybuild/ti
 helpers added are `bias_tap`, `fill_1` and `fill_2`, the configuration takes the entries of
 `signoff/icdualrail_tied.toml`, and the own checks read the small block's VREF stripes and bias-tap
 gaps, as a `tied` block has no isolation ring. A cell of `A&B` took about two minutes this way at
-typ on two cores, ending in `SIGNOFF PASS icdualrail_tied: 12 passed`.
+typ on two cores, ending in `SIGNOFF PASS icdualrail_tied: 12 passed` (before the configuration
+of a build took the name `icdualrail_tied_cells`).
+
+The CPL full adders are wider than the run between two bias taps, so in a build that holds one,
+the small block cannot place it either, and `check` is expected to stop with the flow's failure
+(see doc/cpl.rst). That case has not been run.
 
 You may also build your cells into `build/`, beside the library. `make` and `make check` then
 leave them where they are and ignore them. `make lib` and `make specify` take only the

@@ -107,10 +107,10 @@ and the committed LEF. They are set beside the paper's for comparison and are ne
      - 11150 (a quarter of the four-bit adder)
      -
 
-The cells carry six more transistors a bit than the paper's, four output inverters where
-a cell of the library must drive its own outputs, and the carry's eight first-level devices
-that keep every gate on an input rail. The four parts of the drawing, each with its own contacted
-diffusion ends and pin tracks, make the CPL cells larger than the DCVSL full adder.
+The keeperless cell has six transistors more than a bit of the paper's adder, and ``cpl_fa_x1``
+ten. The copy of the paper that the project holds has lost its figure 2, so the difference is not
+traced device by device. The four parts of the drawing, each with its own contacted diffusion
+ends and pin tracks, make the CPL cells larger than the DCVSL full adder.
 
 Inputs
 ------
@@ -214,7 +214,8 @@ Leakage
 
 The Liberty gives the leakage at the DC operating point of each input state, as signoff measures
 it. There a keeperless inner high has crept up to within about 0.2 V of VDD, so the output
-inverters' pMOS is nearly off (LEAKAGE_SENTENCE). After an edge the inner high starts a threshold
+inverters' pMOS is nearly off, and ``cpl_fa_nokeeper_x1`` leaks 11.9 nW at typ and 22.1 nW at
+slow, averaged over the input states, against 0.5 and 2.0 nW for ``cpl_fa_x1``. After an edge the inner high starts a threshold
 lower (see *CPL node levels*), and the inverter whose input it is draws far more until it
 creeps up. The project has no figure of that current yet. With keepers every output node is at a
 rail in every state.

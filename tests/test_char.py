@@ -178,6 +178,7 @@ class FakeJob:
         self.cases = cases
         self.paired = {"A", "B"}
         self.slews = SLEWS
+        self.loads = LOADS
         self.circuit = type("circuit", (), {"name": "fake"})
 
 

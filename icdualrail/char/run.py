@@ -118,20 +118,20 @@ def label(corner):
     return f"{corner.name}_{end}" if end else corner.name
 
 
-def timeline(slew_index, load_index, slews=SLEWS):
+def timeline(slew_index, load_index, slews=SLEWS, loads=LOADS):
     """Return the input ramp, the two edge times and the stop time of one run."""
     ramp = slews[slew_index] / RAMP_SHARE * 1e-9
-    settle = (SETTLE_NS + SETTLE_NS_PER_PF * LOADS[load_index]) * 1e-9 + SETTLE_RAMPS * ramp
+    settle = (SETTLE_NS + SETTLE_NS_PER_PF * loads[load_index]) * 1e-9 + SETTLE_RAMPS * ramp
     t1 = settle / 4
     t2 = t1 + ramp + settle
     return ramp, t1, t2, t2 + ramp + settle
 
 
-def rested_timeline(slew_index, load_index, slews=SLEWS):
+def rested_timeline(slew_index, load_index, slews=SLEWS, loads=LOADS):
     """Return the input ramp, the lead-in edge, the two measured edge times and the stop time of a rested run."""
     ramp = slews[slew_index] / RAMP_SHARE * 1e-9
-    settle = (SETTLE_NS + SETTLE_NS_PER_PF * LOADS[load_index]) * 1e-9 + SETTLE_RAMPS * ramp
-    rest = max(settle, (PASS_REST_NS + PASS_REST_NS_PER_PF * LOADS[load_index]) * 1e-9)
+    settle = (SETTLE_NS + SETTLE_NS_PER_PF * loads[load_index]) * 1e-9 + SETTLE_RAMPS * ramp
+    rest = max(settle, (PASS_REST_NS + PASS_REST_NS_PER_PF * loads[load_index]) * 1e-9)
     t0 = settle / 4
     t1 = t0 + ramp + rest
     t2 = t1 + ramp + rest
@@ -264,22 +264,23 @@ class Job:
         self.outputs = [port.name for port in circuit.ports if port.direction == "OUTPUT"]
         self.cases = list(self.switching_cases())
         self.slews = SLEWS if self.paired else STATIC_SLEWS
+        self.loads = LOADS
         diffusion = {net for device in circuit.devices for net in (device.drain, device.source)}
         self.rested = any(port.direction == "INPUT" and port.name in diffusion for port in circuit.ports)
 
     def timeline(self, slew_index, load_index):
         """Return the input ramp, the two measured edge times and the stop time of one run."""
         if self.rested:
-            ramp, _, t1, t2, stop = rested_timeline(slew_index, load_index, self.slews)
+            ramp, _, t1, t2, stop = rested_timeline(slew_index, load_index, self.slews, self.loads)
             return ramp, t1, t2, stop
-        return timeline(slew_index, load_index, self.slews)
+        return timeline(slew_index, load_index, self.slews, self.loads)
 
     def edges(self, vdd, slew_index, load_index):
         """Return the PWL points of the switching rail and of its complement."""
         if self.rested:
-            ramp, t0, t1, t2, _ = rested_timeline(slew_index, load_index, self.slews)
+            ramp, t0, t1, t2, _ = rested_timeline(slew_index, load_index, self.slews, self.loads)
             return rested_ramps(vdd, ramp, t0, t1, t2)
-        ramp, t1, t2, _ = timeline(slew_index, load_index, self.slews)
+        ramp, t1, t2, _ = timeline(slew_index, load_index, self.slews, self.loads)
         return ramps(vdd, ramp, t1, t2)
 
     def rails(self, name):
@@ -323,7 +324,7 @@ class Job:
         its runs (case, slew, load) and columns."""
         cases = range(len(self.cases)) if cases is None else cases
         if points is None:
-            points = list(itertools.product(range(len(self.slews)), range(len(LOADS))))
+            points = list(itertools.product(range(len(self.slews)), range(len(self.loads))))
         vdd = self.corner.vdd
         lines = header(self.corner, self.netlist, f"{self.circuit.name} arcs")
         lines.append(f"xdut {' '.join(port.lower() for port in self.ports)} {self.circuit.name}")
@@ -342,7 +343,7 @@ class Job:
             name, side = self.cases[index]
             ramp, t1, t2, stop = self.timeline(slew_index, load_index)
             # alter the loads in place, because alterparam needs a reset, which reloads the models each run
-            control += [f"alter cl_{output.lower()} = {LOADS[load_index] * 1e-12:.6g}" for output in self.outputs]
+            control += [f"alter cl_{output.lower()} = {self.loads[load_index] * 1e-12:.6g}" for output in self.outputs]
             for rail in self.inputs:
                 if rail == name:
                     up, down = self.edges(vdd, slew_index, load_index)
@@ -353,7 +354,7 @@ class Job:
                 control.append(f"alter @v_{rail.lower()}[pwl] = [ {up} ]")
                 if rail in self.paired:
                     control.append(f"alter @v_{rail.lower()}_n[pwl] = [ {down} ]")
-            control += self.steps.control(saved, ramp, t1, t2, stop, LOADS[load_index])
+            control += self.steps.control(saved, ramp, t1, t2, stop, self.loads[load_index])
             control += [f"wrdata run{number}.txt " + " ".join(saved), "destroy all"]
         control += ["quit", ".endc", ".end"]
         return "\n".join(lines + control) + "\n", runs, saved
@@ -397,7 +398,7 @@ class Job:
                 moved = numpy.interp(end, time, values) - numpy.interp(start, time, values)
                 if direction * moved <= 0.5 * vdd:
                     raise CharError(f"{self.circuit.name}: {name} and {name}_N do not switch in opposite directions "
-                                    f"on the {edge} edge at slew {self.slews[slew_index]} ns, load {LOADS[load_index]} pF")
+                                    f"on the {edge} edge at slew {self.slews[slew_index]} ns, load {self.loads[load_index]} pF")
             for output in self.outputs:
                 values = wave[f"v({output.lower()})"]
                 before = numpy.interp(start, time, values)
@@ -405,7 +406,7 @@ class Job:
                 for level in (before, after):
                     if min(level, vdd - level) > SETTLED * vdd + 1e-9:
                         raise CharError(f"{self.circuit.name}: {output} has not settled ({level:.3f} V) around the "
-                                        f"{edge} edge of {name} at slew {self.slews[slew_index]} ns, load {LOADS[load_index]} pF")
+                                        f"{edge} edge of {name} at slew {self.slews[slew_index]} ns, load {self.loads[load_index]} pF")
                 if abs(after - before) < 0.5 * vdd:
                     continue
                 rising = after > before
@@ -418,7 +419,7 @@ class Job:
             supply = -numpy.trapezoid(current[window], time[window]) * vdd
             leak = -vdd * 0.5 * (numpy.interp(start, time, current) + numpy.interp(end, time, current)) * (end - start)
             rising = sum(direction == "rise" for direction, _, _ in record["outputs"].values())
-            record["energy"] = (supply - leak - rising * LOADS[load_index] * 1e-12 * vdd ** 2) * 1e12
+            record["energy"] = (supply - leak - rising * self.loads[load_index] * 1e-12 * vdd ** 2) * 1e12
             record["charge"] = {rail: -numpy.trapezoid(wave[f"i(v_{rail.lower()})"][window], time[window])
                                 for rail in self.rails(name)}
             results.append(record)
@@ -525,10 +526,10 @@ def when(state, inputs, paired=None):
     return "&".join(terms)
 
 
-def table(grid, slews=SLEWS):
+def table(grid, slews=SLEWS, loads=LOADS):
     """Return a Table from {(slew index, load index): value}."""
-    return Table(list(slews), list(LOADS),
-                 [[round(grid[(s, c)], 6) for c in range(len(LOADS))] for s in range(len(slews))])
+    return Table(list(slews), list(loads),
+                 [[round(grid[(s, c)], 6) for c in range(len(loads))] for s in range(len(slews))])
 
 
 def worst(records, job, name, output, cases=None):
@@ -545,7 +546,7 @@ def worst(records, job, name, output, cases=None):
     edges = set()
     for index in cases:
         for slew_index in range(len(job.slews)):
-            for load_index in range(len(LOADS)):
+            for load_index in range(len(job.loads)):
                 key = (slew_index, load_index)
                 for record in records[(index, slew_index, load_index)]:
                     if output not in record["outputs"]:
@@ -557,7 +558,7 @@ def worst(records, job, name, output, cases=None):
                     energy[direction][key] = max(energy[direction].get(key, float("-inf")), record["energy"])
     if not edges:
         return None
-    full = len(job.slews) * len(LOADS)
+    full = len(job.slews) * len(job.loads)
     if any(len(grid) != full for grid in grids.values()):
         raise CharError(f"{job.circuit.name}: {name} to {output} does not give both output edges at every point")
     if edges == {("rise", "rise"), ("fall", "fall")}:
@@ -603,10 +604,10 @@ def rail_arcs(records, job, name, output):
     arcs = []
     for condition, indices in groups:
         sense, grids, _ = worst(records, job, name, output, indices)
-        tables = dict(cell_rise=table({key: value[0] for key, value in grids["rise"].items()}, job.slews),
-                      cell_fall=table({key: value[0] for key, value in grids["fall"].items()}, job.slews),
-                      rise_transition=table({key: value[1] for key, value in grids["rise"].items()}, job.slews),
-                      fall_transition=table({key: value[1] for key, value in grids["fall"].items()}, job.slews))
+        tables = dict(cell_rise=table({key: value[0] for key, value in grids["rise"].items()}, job.slews, job.loads),
+                      cell_fall=table({key: value[0] for key, value in grids["fall"].items()}, job.slews, job.loads),
+                      rise_transition=table({key: value[1] for key, value in grids["rise"].items()}, job.slews, job.loads),
+                      fall_transition=table({key: value[1] for key, value in grids["fall"].items()}, job.slews, job.loads))
         arcs.append(Arc(name, output, sense, when=condition, **tables))
         if name in job.paired:
             arcs.append(Arc(f"{name}_N", output, OPPOSITE[sense], when=condition, **tables))
@@ -644,8 +645,8 @@ def assemble(job, records, leak, area):
             arcs += found
             if found and owner is None:
                 owner = output
-                powers.append(Power(name, output, rise_power=table(energy["rise"], job.slews),
-                                    fall_power=table(energy["fall"], job.slews)))
+                powers.append(Power(name, output, rise_power=table(energy["rise"], job.slews, job.loads),
+                                    fall_power=table(energy["fall"], job.slews, job.loads)))
 
     # pins; an input on a pass device's source or drain also carries the charge of the nodes it feeds
     diffusion = {net for device in circuit.devices for net in (device.drain, device.source)}

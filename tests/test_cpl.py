@@ -137,6 +137,11 @@ def test_only_pass_cells_rest(tmp_path):
     assert job(cpl.circuit("vbn", "none")).rested
     assert not job(Dcvsl("A&B").circuit()).rested
 
+    # a pass cell takes one more slew, halfway between 0.6408 and 1.263 ns
+    assert job(cpl.circuit("vbn", "weak")).slews == run.PASS_SLEWS
+    assert job(Dcvsl("A&B").circuit()).slews == run.SLEWS
+    assert set(run.PASS_SLEWS) - set(run.SLEWS) == {0.9519}
+
 
 def test_document_follows_the_circuit():
     print("cpl: the widths and transistor counts in doc/cpl.rst equal the circuit's")

@@ -163,10 +163,10 @@ high. The keepers pull the node to VDD once its complement has fallen, which sho
 The table gives the ripple arc from CI to CO and the arc from A to S, rise and fall in
 ps at 0.0966 ns and 8 fF, the worse of the side states. The 0 V rows are from the committed
 Liberty. The rows at VBN = -0.4 V are from the same characterisation run, but the committed files
-at that end leave both cells out: between the grid's input slews, signoff's arcs check found the
-output slews of ``cpl_fa_x1`` up to 46 % off ngspice and two delays of ``cpl_fa_nokeeper_x1``
-5.7 and 5.8 % short, so the reverse-bias end of the CPL cells waits for a finer slew index
-(``miss:rbb:*`` in ``signoff/pending``).
+at that end leave both cells out: between the input slews of the 8 x 7 grid then in use,
+signoff's arcs check found the output slews of ``cpl_fa_x1`` up to 46 % off ngspice and two
+delays of ``cpl_fa_nokeeper_x1`` 5.7 and 5.8 % short (``miss:rbb:*`` in ``signoff/pending``).
+The 10 x 7 grid that these cells now take at 0 V has not been tried at that end.
 
 .. list-table::
    :header-rows: 1

@@ -251,6 +251,12 @@ the routed block of ``make check``.
      - ``tests/test_chain.py::test_late_complement_rail``: the second buffer's A_N 120 ps
        behind the first buffer's Y_N, every edge within 10 % or pessimistic (worst -1.5 %,
        largest pessimism +30.1 % on Y_N falling).
+   * - 5
+     - Between the kit's first two slews, DCVSL falling slews bent 11 % off the table. CPL slews
+       bent 10 % at 0.95 ns.
+     - moderate
+     - Slews of 0.0576 ns for every cell and 0.9519 ns for pass-fed cells.
+     - ``tests/test_between.py``; the between run of commit e11b278.
 
 Commands as a user types them
 -----------------------------

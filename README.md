@@ -82,6 +82,7 @@ script `.ci/run` installs the system packages it uses (make, python3, python3-ve
 | `icdualrail cell cpl-fa [--keeper weak\|none] [--body vbn\|tied] [--out build]` | builds the CPL full adder with weak keepers (`cpl_fa_x1`, the default) or without (`cpl_fa_nokeeper_x1`), in `vbn` |
 | `icdualrail check [build] [--corner typ,slow]` | characterises, routes and signs off every cell that the build holds (see "Your own cells") |
 | `icdualrail check [build] --config CONFIG` | runs the own checks on the cells of a configuration, then `signoff run` on it as it is written |
+| `python -m icdualrail.char.between LIB ... [--cells ...] [--points SLEW:LOAD,...]` | compares Liberty files with ngspice at the midpoints of their tables, or at the points given, by signoff's bound of 5 % or 2 ps (see doc/characterisation.rst, "Between grid points") |
 | `make pin-access` | the pin-access report of the built library |
 | `make baseline [LIBRARY_BLOCK=build/block/vbn]` | the same adder in kit cells, routed on the kit's own platform, with its worst path, core area and wire length beside the library's block (outside CI) |
 | `make sizing` | the sweep of DCVSL device widths that sets the widths of each drive (outside CI, about an hour on 4 cores) |

@@ -73,9 +73,26 @@ def macro_area(path, name, macros):
     return Decimal(width) * Decimal(height)
 
 
-def cell_area(folder, cell):
-    """Return the area of one cell from its own LEF file in a library folder."""
+def left_out(folder):
+    """Return the cells that the folder's library leaves out, named by its site LEF (icdr_tied_site.lef)."""
+    sites = sorted(folder.glob("icdr_*_site.lef"))
+    if not sites:
+        return ()
+    from icdualrail.library import NOT_IN
+
+    body = sites[0].name[len("icdr_"):-len("_site.lef")]
+    if len(sites) > 1 or body not in NOT_IN:
+        raise AreaError(f"{folder}: the site LEF names no single library of icdualrail")
+    return NOT_IN[body]
+
+
+def cell_area(folder, cell, absent=()):
+    """Return the area of one cell from its own LEF file in a library folder, or None for a cell that the library
+    leaves out."""
     path = folder / f"{cell}.lef"
+    if cell in absent and not path.exists():
+        print(f"areas: {folder} leaves out {cell}")
+        return None
     if not path.is_file():
         raise AreaError(f"{path}: cell LEF is missing")
     print(f"areas: reading {path}")
@@ -121,22 +138,26 @@ def compare(folders, kit):
     kit_macros = size_lines(kit)
     labels = [folder.name for folder in folders]
 
-    # collect one row per cell, then the total
-    rows, totals, kit_total = [], [Decimal(0)] * len(folders), Decimal(0)
+    # collect one row per cell, then the total of the cells that every library holds
+    absent = [left_out(folder) for folder in folders]
+    rows, totals, kit_total, partial = [], [Decimal(0)] * len(folders), Decimal(0), False
     for cell, kit_cells in COMPARISONS:
-        ours = [cell_area(folder, cell) for folder in folders]
+        ours = [cell_area(folder, cell, left) for folder, left in zip(folders, absent)]
         theirs = sum(macro_area(kit, name, kit_macros) for name in kit_cells)
+        rows.append((cell, ours, " + ".join(kit_cells), theirs))
+        if None in ours:
+            partial = True
+            continue
         totals = [total + area for total, area in zip(totals, ours)]
         kit_total += theirs
-        rows.append((cell, ours, " + ".join(kit_cells), theirs))
-    rows.append(("total", totals, "all of the above", kit_total))
+    rows.append(("total", totals, "cells in every library" if partial else "all of the above", kit_total))
 
     header = ["cell", *(f"{label} (um2)" for label in labels), "kit cells", "kit (um2)",
               *(f"{label} / kit" for label in labels)]
     printed = []
     for cell, ours, kit_cells, theirs in rows:
-        printed.append([cell, *(rounded(area, 3) for area in ours), kit_cells, rounded(theirs, 3),
-                        *(rounded(area / theirs, 2) for area in ours)])
+        printed.append([cell, *("-" if area is None else rounded(area, 3) for area in ours), kit_cells,
+                        rounded(theirs, 3), *("-" if area is None else rounded(area / theirs, 2) for area in ours)])
     return table(header, printed)
 
 

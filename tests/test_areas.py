@@ -124,3 +124,40 @@ def test_missing_library_folder_stops(tmp_path):
     assert result.returncode == 2
     assert result.stderr == f"areas: {tmp_path / 'tied'}: library folder is missing\n"
     assert result.stdout == ""
+
+
+def test_cell_that_a_library_leaves_out(capsys):
+    code, out, err = run(capsys, "--lef", ROOT / "lef" / "vbn", "--lef", ROOT / "lef" / "tied", "--kit", KIT)
+    print(out)
+    assert code == 0, err
+    assert "lef/tied leaves out cpl_fa_x1" in out
+
+    # the CPL adder has no tied figures, and the total keeps to the cells of both libraries
+    words = row(out, "cpl_fa_x1")
+    assert words[2] == "-" and words[-1] == "-" and words[-2] != "-"
+    cells = [line.split() for line in out.splitlines()
+             if line.split()[:1] and line.split()[0] in dict(areas.COMPARISONS) and "-" not in line.split()]
+    total = row(out, "total")
+    assert "cells in every library" in " ".join(total)
+    for column in (1, 2):
+        rounding = Decimal("0.0005") * len(cells)
+        assert abs(Decimal(total[column]) - sum(Decimal(words[column]) for words in cells)) <= rounding
+
+
+def test_cell_that_a_library_holds_still_stops(capsys, tmp_path):
+    folder = tmp_path / "tied"
+    shutil.copytree(ROOT / "lef" / "tied", folder)
+    (folder / "dcvsl_xor2_x1.lef").unlink()
+    code, out, err = run(capsys, "--lef", folder, "--kit", KIT)
+    print(err, end="")
+    assert code == 2
+    assert "dcvsl_xor2_x1.lef: cell LEF is missing" in err and len(err.splitlines()) == 1
+
+
+def test_site_that_names_no_library_stops(capsys, tmp_path):
+    folder = library(tmp_path / "other")
+    (folder / "icdr_other_site.lef").write_text("SITE icdr_other_site\nEND icdr_other_site\n")
+    code, out, err = run(capsys, "--lef", folder, "--kit", KIT)
+    print(err, end="")
+    assert code == 2
+    assert "names no single library" in err and len(err.splitlines()) == 1

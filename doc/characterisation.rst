@@ -26,6 +26,11 @@ block whose delays are read from the typical Liberty at 0 V by ``icdualrail spec
 Corners and body bias
 ---------------------
 
+The library is characterised at two corners only, tt at 1.20 V and 25 C and ss at 1.08 V and
+125 C, and claims no other temperature or supply. Runs at ss, 1.08 V and -40 C showed that
+the slow Liberty does not bound the delays there, and that ``cpl_fa_nokeeper_x1`` fails to
+switch at -40 C with VBN = -0.4 V.
+
 The ``vbn`` library supports a body bias from VBN = -0.4 V to 0 V. Reverse bias slows the NMOS
 trees, so Liberty is made at both ends of the range at both corners, and a design is timed with
 the files of the end it runs at. A value between the ends lies between the two files' timing.
@@ -87,8 +92,9 @@ Runs
 For every input pair and every side state in which the pair moves an output, one transient
 drives the pair with two complementary ramps that start together, first up and then down, and
 measures every output on both edges. Each such case runs the whole grid of input slew and
-output load below in one ngspice process, with the loads changed by ``alter`` between the points, so
-that the models are loaded once. Every case of every cell, corner and bias end, and every
+output load below in one ngspice process, with the loads changed by ``alter`` between the
+points, so that the models are loaded once. At each point every output of the cell carries the
+same load. Every case of every cell, corner and bias end, and every
 leakage run, is one job in a single pool, so more cores make ``make lib`` faster. Each process
 uses one thread and its own folder under ``build/char/vbn/CORNER/CELL/caseN/``, and the waveform
 files are deleted once they are read.
@@ -333,8 +339,17 @@ A DCVSL output edge is started by the rail of a pair that rises and held back by
 until it has fallen, because its tree still fights the load. Every output therefore has an arc
 from both pins of each pair. Both arcs carry the same tables, measured from the midpoint that
 the complementary ramps share, and the complement pin's arc has the opposite sense. Static
-timing takes the later of the two rails, which is exact when they arrive together and
-pessimistic when one is late.
+timing takes the later of the two rails. With ideal ramps at the inputs, as the tables are made,
+that is exact when the rails arrive together and pessimistic when one is late. A real DCVSL or
+CPL driver gives a falling rail that leads and a rising rail that is no ramp, and behind it
+static timing from these tables is optimistic. ``tests/test_chain.py`` drives its first stage
+with ideal ramps and measures from the chain input, which dilutes the error of the stages behind
+it, so the project has no figure of that margin for one stage.
+
+Each table holds with the same load on both rails of an output pair, as the characteriser loads
+them. A DCVSL output rises only once its complement has fallen, so the complement's load lies on
+the rising edge's path, and a complement loaded more heavily than the timed pin makes the rising
+edge later than the table says.
 
 Each table entry is the slowest side state for that output edge, and its slew is taken from the
 same run. Where the side state decides the sense, as in the XOR, each side state gets arcs of

@@ -54,7 +54,9 @@ A high passed through an nMOS ends about a threshold below VDD. In ``cpl_fa_x1``
 keepers cross-couple each pair of output nodes (ps with psn, pco with pcon) and pull the high to
 VDD once its complement has fallen, as *Low-Power Digital CMOS Design* describes under "Logic
 design". Without them the output inverters see the degraded high, so their nMOS is twice their
-pMOS, which keeps every output within a tenth of its rail at slow with VBN = -0.4 V.
+pMOS. At slow with VBN = -0.4 V that keeps every output within a tenth of its rail at the DC
+operating point and 100 ns after an edge, but 3 ns after an edge an output can still be 129 mV
+from its rail (CO_N of ``cpl_fa_nokeeper_x1``, see *CPL node levels*).
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +152,9 @@ inverter's midpoint. Rise and fall capacitances of 15 to 26 fF therefore make th
 pessimistic, and the rising rail arrives 32 to 36 ps after the falling one. S follows the later
 rail, so the arc from A alone is 18.4 % optimistic when A falls first. That case is a listed
 miss (``miss:cpl_drive:true_rail_fall``), while the later rail and the whole path, which static
-timing uses, hold.
+timing uses, hold behind these single-rail inverters. Behind a DCVSL or CPL cell, whose falling
+rail leads and whose rising rail is no ramp, static timing from these tables is optimistic (see
+*Characterisation*, "Arcs from both rails").
 
 Timing
 ------
@@ -204,7 +208,8 @@ The 10 x 7 grid that these cells now take at 0 V has not been tried at that end.
 
 Without keepers the falling output is four to ten times slower than the rising one, because the
 output inverter's nMOS turns on only as its input crawls up through a pass device. The keepers
-bring that edge to within 10 % of the rising one at every corner, and cost 35 to 55 ps on the
+bring that edge to within 10 % of the rising one for every arc and corner of the table but one: A to S at
+slow with VBN = -0.4 V, where it is 12 % slower (263 / 295 ps). They cost 35 to 55 ps on the
 rising edge, where the new low must first overcome a keeper. CI to CO_N behaves as CI to CO with
 the edges exchanged. The worse ripple edge of ``cpl_fa_x1`` is faster than that of
 ``dcvsl_fa_x1`` at every corner, and that of ``cpl_fa_nokeeper_x1`` is slower.

@@ -356,7 +356,9 @@ Cell areas against the kit
 A dual-rail cell gives both polarities of its output from both polarities of its inputs, so each
 row sets it beside the kit cells that give both polarities of the same function. The carry row
 takes ``sg13g2_a22oi_1`` with B2 on an ``sg13g2_or2_1`` for CO_N and ``sg13g2_inv_1`` for CO.
-The areas are LEF sizes, printed by ``make areas`` (``scripts/areas.py --lef lef/vbn --lef
+Each full adder row takes h = A ^ B from one ``sg13g2_xor2_1``, S and S_N from h and CI through an
+``sg13g2_xor2_1`` and an ``sg13g2_xnor2_1``, CO_N from an ``sg13g2_a22oi_1`` and CO from an
+``sg13g2_inv_1``. The areas are LEF sizes, printed by ``make areas`` (``scripts/areas.py --lef lef/vbn --lef
 lef/tied``) from the committed LEF and the kit's ``sg13g2_stdcell.lef``:
 
 .. list-table::
@@ -370,19 +372,19 @@ lef/tied``) from the committed LEF and the kit's ``sg13g2_stdcell.lef``:
      - ``vbn`` / kit
      - ``tied`` / kit
    * - ``dcvsl_buf_x1``
-     - 16.934
+     - 14.112
      - 13.104
      - ``sg13g2_buf_1`` + ``sg13g2_inv_1``
      - 12.701
-     - 1.33
+     - 1.11
      - 1.03
    * - ``dcvsl_xor2_x1``
-     - 28.224
-     - 23.587
+     - 25.402
+     - 20.966
      - ``sg13g2_xor2_1`` + ``sg13g2_xnor2_1``
      - 29.030
-     - 0.97
-     - 0.81
+     - 0.88
+     - 0.72
    * - ``dcvsl_maj3_x1``
      - 36.691
      - 31.450
@@ -390,15 +392,66 @@ lef/tied``) from the committed LEF and the kit's ``sg13g2_stdcell.lef``:
      - 25.402
      - 1.44
      - 1.24
-   * - All three
-     - 81.850
-     - 68.141
-     - all of the above
-     - 67.133
-     - 1.22
-     - 1.02
+   * - ``dcvsl_and2_x1``
+     - 19.757
+     - 18.346
+     - ``sg13g2_and2_1`` + ``sg13g2_nand2_1``
+     - 16.330
+     - 1.21
+     - 1.12
+   * - ``dcvsl_buf_x2``
+     - 19.757
+     - 15.725
+     - ``sg13g2_buf_2`` + ``sg13g2_inv_2``
+     - 16.330
+     - 1.21
+     - 0.96
+   * - ``dcvsl_fa_x1``
+     - 87.494
+     - 76.003
+     - ``sg13g2_xor2_1`` + ``sg13g2_xor2_1`` + ``sg13g2_xnor2_1`` + ``sg13g2_a22oi_1`` + ``sg13g2_inv_1``
+     - 59.875
+     - 1.46
+     - 1.27
+   * - ``cpl_fa_x1``
+     - 129.830
+     - not in ``tied``
+     - ``sg13g2_xor2_1`` + ``sg13g2_xor2_1`` + ``sg13g2_xnor2_1`` + ``sg13g2_a22oi_1`` + ``sg13g2_inv_1``
+     - 59.875
+     - 2.17
+     - -
+   * - ``cpl_fa_nokeeper_x1``
+     - 121.363
+     - not in ``tied``
+     - ``sg13g2_xor2_1`` + ``sg13g2_xor2_1`` + ``sg13g2_xnor2_1`` + ``sg13g2_a22oi_1`` + ``sg13g2_inv_1``
+     - 59.875
+     - 2.03
+     - -
+   * - ``inv_x1``
+     - 11.290
+     - 10.483
+     - ``sg13g2_inv_1``
+     - 5.443
+     - 2.07
+     - 1.93
+   * - ``buf_x2``
+     - 19.757
+     - 15.725
+     - ``sg13g2_buf_2``
+     - 9.072
+     - 2.18
+     - 1.73
+   * - Total of the cells in both libraries
+     - 234.259
+     - 201.802
+     - the kit cells of those rows
+     - 174.182
+     - 1.34
+     - 1.16
 
-The ``tied`` cells are 14 to 23 % smaller than the ``vbn`` ones. The height accounts for 7 %,
-and the rest comes from the left edge, where a ``tied`` cell needs no VBN ptap, so each of the
-three logic cells is one site narrower (``dcvsl_buf_x1`` is five sites wide instead of six). The kit's cells are 3.78 um high, so a kit
-cell of the same width is 0.69 times the area of a ``tied`` one.
+The ``tied`` cells are 7 to 20 % smaller than the ``vbn`` ones. The height accounts for 7 %
+(13 tracks against 14). ``dcvsl_buf_x1``, ``dcvsl_and2_x1`` and ``inv_x1`` are as wide in both
+libraries (``dcvsl_buf_x1`` is five sites wide in each), while ``dcvsl_xor2_x1``,
+``dcvsl_maj3_x1``, ``dcvsl_buf_x2`` and ``buf_x2`` are one site narrower in ``tied`` and
+``dcvsl_fa_x1`` two. The kit's cells are 3.78 um high, so a kit cell of the same width is 0.69
+times the area of a ``tied`` one.

@@ -44,7 +44,9 @@ VREF, VDD and VSS, and the fills hold only the rails and the NWell band.
 
 Liberty is made at the typical (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C) corners from
 ngspice runs on the extracted layouts, with arcs from both rails of every input pair, so that
-static timing takes the later rail. The supported body bias is VBN from -0.4 V to 0 V, and each
+static timing takes the later rail. The library is characterised at these two corners only: at
+-40 C the slow Liberty does not bound the delays, and `cpl_fa_nokeeper_x1` fails to switch at
+ss, 1.08 V, -40 C with VBN = -0.4 V. The supported body bias is VBN from -0.4 V to 0 V, and each
 corner has a Liberty file at each end: `lib/vbn/icdr_vbn_typ.lib` and `icdr_vbn_slow.lib` at
 0 V, `icdr_vbn_typ_rbb.lib` and `icdr_vbn_slow_rbb.lib` at -0.4 V. The Verilog models carry
 `specify` delays from the typical Liberty at 0 V. The `tied` library has no body bias, so it has

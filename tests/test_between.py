@@ -220,3 +220,11 @@ def test_command_errors(tmp_path, capsys):
     print("\n".join(lines))
     assert len(lines) == 3 and all(line.startswith("between: ") for line in lines)
     assert "cannot read" in lines[0] and "nosuch_cell" in lines[1] and "no extracted netlist" in lines[2]
+
+
+def test_point_outside_a_cell_table_stops_before_any_run(tmp_path, capsys):
+    print("between: a point beyond the last load stops the command before it simulates")
+    assert between.main([str(TYPICAL), "--cells", "dcvsl_buf_x1", "--points", "0.05:0.2", "--build", str(tmp_path)]) == 2
+    err = capsys.readouterr().err
+    print(err, end="")
+    assert "outside the table" in err and not (tmp_path / "between").exists()

@@ -175,6 +175,10 @@ def check(path, build, cells=None, points=None, folder=None, jobs=1, log=print):
     for name in names:
         cell = library.cells[name]
         chosen = points or midpoints(cell.arcs[0].cell_rise)
+
+        # refuse a point outside the tables before any run
+        for slew, load in chosen:
+            interpolate(cell.arcs[0].cell_rise, slew, load)
         netlist = Path(build) / body / "extracted" / f"{name}.spice"
         if not netlist.is_file():
             raise BetweenError(f"no extracted netlist {netlist}; run make lib first")
@@ -184,6 +188,7 @@ def check(path, build, cells=None, points=None, folder=None, jobs=1, log=print):
         units += [(name, index, keys) for index in range(len(job.cases))]
     log(f"between: {len(units)} cases of {len(names)} cells in {library.name} on {jobs} workers")
 
+    # simulate every case of every cell in one pool
     def one(unit):
         name, index, keys = unit
         return prepared[name][0].simulate(index, keys)
@@ -194,13 +199,13 @@ def check(path, build, cells=None, points=None, folder=None, jobs=1, log=print):
     for (name, _, _), result in zip(units, results):
         records[name].update(result)
 
+    # compare each cell's tables
     rows = []
     for name in names:
         job, chosen = prepared[name]
         found = compare(library.cells[name], job, records[name], chosen)
         rows += found
-        failing = [row for row in found if not row.passes]
-        top = max(found, key=lambda row: row.share)
+        top, failing = worst(found)
         log(f"between: {library.name} {name}: {len(failing)} of {len(found)} rows miss, worst {top.share:.2f} "
             f"of the bound at {top.slew:g} ns, {top.load * 1e3:g} fF ({top.related} -> {top.output} {top.kind})")
     return rows
@@ -242,6 +247,7 @@ def main(argv=None):
         jobs = args.jobs or len(os.sched_getaffinity(0)) or 1
         for path in args.lib:
             rows += [(Path(path).name, row) for row in check(path, args.build, cells, points, jobs=jobs)]
+        # write every row
         if args.out:
             lines = ["file\tcell\trelated\toutput\twhen\tkind\tslew_ns\tload_pf\tngspice_ns\ttable_ns\tshare"]
             lines += [f"{name}\t{row.cell}\t{row.related}\t{row.output}\t{row.when or '-'}\t{row.kind}\t{row.slew:g}\t"
@@ -254,6 +260,7 @@ def main(argv=None):
     except OSError as error:
         print(f"between: {error.filename}: {error.strerror}", file=sys.stderr)
         return 2
+    # report the misses, then the worst row
     for name, row in rows:
         if not row.passes:
             print(f"between: miss in {name}: {row.text()}")

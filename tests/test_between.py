@@ -79,10 +79,16 @@ def test_point_outside_the_table(slew, load):
         between.interpolate(made_up_table(), slew, load)
 
 
-def test_table_that_does_not_fill_its_indices():
-    print("between: a table with a row missing is refused")
-    with pytest.raises(BetweenError, match="does not fill"):
-        between.interpolate(Table([0.1, 0.3], [0.001, 0.003], [[1.0, 2.0]]), 0.2, 0.002)
+@pytest.mark.parametrize("table, message", [
+    (Table([0.1, 0.3], [0.001, 0.003], [[1.0, 2.0]]), "1 rows for 2 entries"),
+    (Table([0.3, 0.1], [0.001, 0.003], [[1.0, 2.0], [3.0, 5.0]]), "index_1 does not increase"),
+    (Table([0.1, 0.3], [0.001, 0.003], [[1.0, 2.0], [3.0, float("nan")]]), "not a finite number"),
+    (Table([0.1], [0.001, 0.003], [[1.0, 2.0]]), "no interval"),
+])
+def test_garbled_table(table, message):
+    print(f"between: a garbled table is refused ({message})")
+    with pytest.raises(BetweenError, match=message):
+        between.interpolate(table, 0.1, 0.002)
 
 
 def row(spice, table):

@@ -57,10 +57,14 @@ class Row:
 
 def interpolate(table, slew, load):
     """Return a table's value at one point, bilinear between the four grid points around it, as static timing reads it."""
+    try:
+        liberty.check_table(table, "table")
+    except liberty.LibertyError as error:
+        raise BetweenError(str(error)) from None
     slews, loads = table.index_1, table.index_2
+    if len(slews) < 2 or len(loads) < 2:
+        raise BetweenError(f"a table of {len(slews)} x {len(loads)} points has no interval to interpolate in")
     values = numpy.array(table.values, dtype=float)
-    if values.shape != (len(slews), len(loads)) or len(slews) < 2 or len(loads) < 2:
-        raise BetweenError(f"a table of {values.shape} values does not fill its indices of {len(slews)} and {len(loads)}")
     if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
         raise BetweenError(f"{slew:g} ns and {load:g} pF lie outside the table, {slews[0]:g} to {slews[-1]:g} ns "
                            f"and {loads[0]:g} to {loads[-1]:g} pF")

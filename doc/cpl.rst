@@ -134,23 +134,23 @@ instead, at typ with 8 fF on every output, and sets the result beside the Libert
      - S rises
      - S falls
    * - arc from the later rail, at its real slew
-     - -2.7 %
-     - -1.5 %
+     - -2.3 %
+     - -1.0 %
    * - ``inv_x1`` into the pin's capacitance, rising and falling pin
      - +20.1 %, +75.0 %
      - +87.3 %, +24.0 %
    * - the whole path through both rails, as STA takes it
      - +13.2 %
-     - +14.4 %
+     - +14.5 %
    * - arc from A alone
-     - -2.7 %
-     - -18.9 %
+     - -2.3 %
+     - -18.4 %
 
 A positive figure is pessimistic. The rising rail loads its inverter like about 13 fF and the
 falling one like 3 to 4 fF, because most of the charge of a falling pin comes after the
 inverter's midpoint. Rise and fall capacitances of 15 to 26 fF therefore make the driver's delay
 pessimistic, and the rising rail arrives 32 to 36 ps after the falling one. S follows the later
-rail, so the arc from A alone is 18.9 % optimistic when A falls first. That case is a listed
+rail, so the arc from A alone is 18.4 % optimistic when A falls first. That case is a listed
 miss (``miss:cpl_drive:true_rail_fall``), while the later rail and the whole path, which static
 timing uses, hold behind these single-rail inverters. Behind a DCVSL or CPL cell, whose falling
 rail leads and whose rising rail is no ramp, static timing from these tables is optimistic (see

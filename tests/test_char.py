@@ -86,7 +86,8 @@ def test_buffer_arcs(buffer):
 def test_capacitance_second_simulation(buffer):
     print("char: pin capacitance of A against ngspice's own integral of the driver current")
     _, netlist, cell, folder = buffer
-    slew, load = run.CAPACITANCE_POINT
+    slew = SLEWS[run.CAPACITANCE_POINT[0]]
+    load = LOADS[run.CAPACITANCE_POINT[1]]
     ramp = slew / run.RAMP_SHARE * 1e-9
     extra = [f"va a 0 pwl(0 0 1n 0 {1e-9 + ramp:.6g} 1.2)", f"van a_n 0 pwl(0 1.2 1n 1.2 {1e-9 + ramp:.6g} 0)",
              f"cly y 0 {load}p", f"clyn y_n 0 {load}p"]

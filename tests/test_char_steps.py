@@ -16,18 +16,12 @@ SHARE = 0.01
 SMALL_NS = 0.05
 SMALL_MOVE_NS = 0.0005
 
-
-def point(slew, load):
-    """Return the grid indices of a slew (ns) and a load (pF)."""
-    return SLEWS.index(slew), LOADS.index(load)
-
-
-# grid points: the four corners of the grid, its middle, the capacitance point, the slowest ramp that is
-# stepped in windows, and two points whose edge times do not fit in six digits
-CAPACITANCE = point(*run.CAPACITANCE_POINT)
-POINTS = [point(slew, load) for slew, load in (
-    (SLEWS[0], LOADS[0]), (SLEWS[0], LOADS[-1]), (SLEWS[-1], LOADS[0]), (SLEWS[-1], LOADS[-1]), (0.3294, 0.016),
-    run.CAPACITANCE_POINT, (1.263, 0.1), (0.0186, 0.064), (1.263, 0.001))]
+# grid points (slew index, load index): the four corners of the grid, its middle, the capacitance
+# point, the slowest ramp that is stepped in windows, and two points whose edge times do not fit in
+# six digits
+LAST_SLEW, LAST_LOAD = len(SLEWS) - 1, len(LOADS) - 1
+POINTS = [(0, 0), (0, LAST_LOAD), (LAST_SLEW, 0), (LAST_SLEW, LAST_LOAD), (3, 3), run.CAPACITANCE_POINT, (5, 6),
+          (0, 5), (5, 0)]
 
 # (cell, corner, VBN, case): each cell at both corners, and the carry's B pair with A low and C high
 # at slow with reverse bias, whose stacked tree is the slowest to flip its outputs
@@ -64,7 +58,7 @@ def figures(records, vdd):
                 found[f"{where}, {output} {sense} delay"] = (delay, "time")
                 found[f"{where}, {output} {sense} slew"] = (slew, "time")
             found[f"{where}, energy"] = (record["energy"], "other")
-            if (slew_index, load_index) == CAPACITANCE:
+            if (slew_index, load_index) == run.CAPACITANCE_POINT:
                 for rail, charge in record["charge"].items():
                     found[f"{where}, {rail} capacitance"] = (abs(charge) / vdd * 1e12, "other")
     return found
@@ -155,7 +149,7 @@ def test_window_steps_keep_every_figure(netlists, tmp_path):
 def made_up(delay=0.2, slew=0.03, energy=0.05, charge=1.2e-15, sense="rise", outputs=True):
     record = {"input": "A", "edge": "rise", "outputs": {"Y": (sense, delay, slew)} if outputs else {},
               "energy": energy, "charge": {"A": charge, "A_N": -charge}}
-    return {(0, *CAPACITANCE): [record]}
+    return {(0, *run.CAPACITANCE_POINT): [record]}
 
 
 @pytest.mark.parametrize("change, passes", [

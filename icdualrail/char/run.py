@@ -12,15 +12,21 @@ import numpy
 
 from icdualrail.char.model import Arc, Cell, Corner, Pin, Power, Table
 
-# grid of input slew (20 to 80 %, ns) and output load (pF): the kit's slews and loads for x1 outputs, and
-# one more slew halfway up each of the kit's first and last steps. The first step is a factor of five,
-# over which a DCVSL falling output slew bends by up to 11 % (dcvsl_fa_x1 A -> CO_N at 0.05 ns and 2.5 fF)
-# and a static cell's by 5.4 %. Over the last, the full adder's output slew bends by 5.3 %.
-SLEWS = [0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.885, 2.5074]
+# grid of input slew (20 to 80 %, ns) and output load (pF): the kit's slews and loads for x1 outputs,
+# and one more slew halfway up the last step. Between 1.263 and 2.5074 ns the full adder's output
+# slew bends by 5.3 %, more than signoff's arcs check of the reverse-bias Liberty allows between
+# grid points, and a 5 x 5 grid of the kit's points bends by up to 6.6 %.
+SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.885, 2.5074]
 
-# The output inverters of a cell whose inputs feed pass-device sources follow a slow inner node, so their
-# output slew also bends between 0.6408 and 1.263 ns (cpl_fa_x1 S falling at 0.95 ns and 45 fF: 10 %
-# off the straight line), and such a cell takes one more slew halfway up that step.
+# A static cell's output slew at light loads follows its input ramp closely, and bends by more than
+# signoff's arcs check allows between 0.0186 and 0.0966 ns (inv_x1 at slow with VBN = -0.4 V: 5.4 %
+# at 57.6 ps and 6 fF), so a cell without input pairs takes one more slew halfway up that step.
+STATIC_SLEWS = sorted(SLEWS + [0.0576])
+
+# The output inverters of a cell whose inputs feed pass-device sources follow a slow inner node, and
+# their output slew bends between 0.6408 and 1.263 ns by more than the arcs check allows (cpl_fa_x1 S
+# falling at 0.95 ns and 45 fF: 10 % off the straight line), so such a cell takes one more slew
+# halfway up that step.
 PASS_SLEWS = sorted(SLEWS + [0.9519])
 LOADS = [0.001, 0.004, 0.008, 0.016, 0.032, 0.064, 0.1]
 
@@ -66,8 +72,8 @@ WINDOW_STEPS = 200
 # an output has settled within this share of the swing from its rail
 SETTLED = 0.05
 
-# grid point at which pin capacitance is taken (input slew ns, load pF)
-CAPACITANCE_POINT = (0.0966, 0.001)
+# point of the grid at which pin capacitance is taken (slew index, load index)
+CAPACITANCE_POINT = (1, 0)
 
 CORNERS = {
     "typ": Corner("typ", "tt", 1.2, 25.0),
@@ -265,7 +271,7 @@ class Job:
         self.cases = list(self.switching_cases())
         diffusion = {net for device in circuit.devices for net in (device.drain, device.source)}
         self.rested = any(port.direction == "INPUT" and port.name in diffusion for port in circuit.ports)
-        self.slews = PASS_SLEWS if self.rested else SLEWS
+        self.slews = PASS_SLEWS if self.rested else SLEWS if self.paired else STATIC_SLEWS
         self.loads = LOADS
 
     def timeline(self, slew_index, load_index):
@@ -619,7 +625,7 @@ def capacitances(records, job, rail):
     """Return (rise, fall) capacitance of one input rail (pF): the largest charge over swing."""
     name = rail[:-2] if rail.endswith("_N") else rail
     cases = [index for index, (case_input, _) in enumerate(job.cases) if case_input == name]
-    point = (job.slews.index(CAPACITANCE_POINT[0]), job.loads.index(CAPACITANCE_POINT[1]))
+    point = (job.slews.index(SLEWS[CAPACITANCE_POINT[0]]), CAPACITANCE_POINT[1])
     rise, fall = 0.0, 0.0
     for index in cases:
         for record in records[(index, *point)]:

@@ -2,10 +2,10 @@
 
 from icdualrail.char.liberty import number
 
-# table entry of every specify delay: the kit's second input slew (ns) and its second-smallest load (pF),
-# a row and a column of every grid that the characteriser writes
+# table entry of every specify delay: the kit's second input slew (ns, a row of every index that the
+# characteriser writes) and the second-smallest load (column)
 SLEW = 0.0966
-LOAD = 0.004
+LOAD_COLUMN = 1
 
 
 class VerilogError(Exception):
@@ -15,10 +15,9 @@ class VerilogError(Exception):
 def delay(table, where):
     """Return the entry of a delay table that the specify block takes."""
     rows = [row for row, value in enumerate(table.index_1) if abs(value - SLEW) < 1e-9]
-    columns = [column for column, value in enumerate(table.index_2) if abs(value - LOAD) < 1e-9]
-    if not rows or not columns:
-        raise VerilogError(f"{where}: the table has no slew of {SLEW:g} ns or no load of {LOAD:g} pF to take the delay from")
-    return table.values[rows[0]][columns[0]]
+    if not rows or len(table.index_2) <= LOAD_COLUMN:
+        raise VerilogError(f"{where}: the table has no slew of {SLEW:g} ns or no second load to take the delay from")
+    return table.values[rows[0]][LOAD_COLUMN]
 
 
 def specify(circuit, cell, ports):
@@ -63,7 +62,7 @@ def model(circuit, liberty=None):
     if timed:
         lines += [
             "// Written by icdualrail from the cell's circuit and the typical Liberty.",
-            f"// Each delay is the Liberty entry at an input slew of {SLEW:g} ns and a load of {LOAD:g} pF.",
+            f"// Each delay is the Liberty entry at an input slew of {SLEW:g} ns and the second-smallest load.",
         ]
     else:
         lines.append("// Written by icdualrail from the cell's circuit.")

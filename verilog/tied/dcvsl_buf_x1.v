@@ -1,6 +1,6 @@
 // dcvsl_buf_x1: static DCVSL, Y = A, drive 1
 // Written by icdualrail from the cell's circuit and the typical Liberty.
-// Each delay is the Liberty entry at an input slew of 0.0966 ns and a load of 0.004 pF.
+// Each delay is the Liberty entry at an input slew of 0.0966 ns and the second-smallest load.
 `timescale 1ns / 1ps
 module dcvsl_buf_x1 (A, A_N, Y, Y_N);
   input A;

@@ -1,6 +1,6 @@
 // cpl_fa_nokeeper_x1: CPL full adder, S = A ^ B ^ CI, CO = AB + A CI + B CI, output inverters, no keeper, drive 1
 // Written by icdualrail from the cell's circuit and the typical Liberty.
-// Each delay is the Liberty entry at an input slew of 0.0966 ns and a load of 0.004 pF.
+// Each delay is the Liberty entry at an input slew of 0.0966 ns and the second-smallest load.
 `timescale 1ns / 1ps
 module cpl_fa_nokeeper_x1 (A, A_N, B, B_N, CI, CI_N, S, S_N, CO, CO_N);
   input A;

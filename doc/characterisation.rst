@@ -91,13 +91,13 @@ Runs
 
 For every input pair and every side state in which the pair moves an output, one transient
 drives the pair with two complementary ramps that start together, first up and then down, and
-measures every output on both edges. Each such case runs the whole grid of input slew and
-output load below in one ngspice process, with the loads changed by ``alter`` between the
+measures every output on both edges. Each such case runs the cell's whole grid of input slew
+and output load (below) in one ngspice process, with the loads changed by ``alter`` between the
 points, so that the models are loaded once. At each point every output of the cell carries the
-same load. Every case of every cell, corner and bias end, and every
-leakage run, is one job in a single pool, so more cores make ``make lib`` faster. Each process
-uses one thread and its own folder under ``build/char/vbn/CORNER/CELL/caseN/``, and the waveform
-files are deleted once they are read.
+same load. Every case of every cell, corner and bias end, and every leakage run, is one job in a
+single pool, so more cores make ``make lib`` faster. Each process uses one thread and its own
+folder under ``build/char/vbn/CORNER/CELL/caseN/``, and the waveform files are deleted once they
+are read.
 
 A cell whose input feeds a pass-device source (the CPL full adders) is run otherwise. Its inner
 highs, charged through nMOS pass devices, creep up for microseconds, so an edge measured from the
@@ -124,33 +124,38 @@ grid points, within 1 % (0.5 ps for a time under 50 ps) of the same runs with a 
 ramp as the largest step throughout, and the leakage decks equal. The windows make a case 2.2
 to 2.7 times cheaper on one core (carry and XOR at typ and slow).
 
-The grid is the kit's own for x1 outputs with two more input slews: 0.0576 ns, halfway up the
-kit's first step, and 1.885 ns, halfway up its last. A cell whose inputs feed pass-device sources
-(the CPL full adders) also takes 0.9519 ns, halfway between 0.6408 and 1.263 ns. Static timing
-reads a table along straight lines between its grid points, and each added slew sits where an
-output slew bends away from them:
+The grid is the kit's own for x1 outputs with one more input slew, 1.885 ns, halfway up the
+kit's last step. signoff's arcs check of the reverse-bias Liberty also simulates one point
+between grid points, and on the kit's 7 x 7 grid it found the output slew of ``dcvsl_fa_x1``
+from CI to ``S_N`` 5.3 % off ngspice at 1.885 ns and 12 fF, against its 5 %. The plan allows a
+5 x 5 grid to keep the stage within its share of CI, and one was tried (slews 0.0186, 0.0966,
+0.3294, 1.263 and 2.5074 ns, loads 1, 4, 8, 32 and 100 fF). It halved the stage, but the same
+check found seven output slews 5.1 to 6.6 % off between grid points, in ``dcvsl_xor2_x1``,
+``dcvsl_buf_x2`` and ``dcvsl_fa_x1``, so it was dropped.
 
 .. list-table::
    :header-rows: 1
 
-   * - Added slew
-     - Cells
-     - Bend that it mends
-   * - 0.0576 ns
-     - every cell
-     - A DCVSL falling output slew over the kit's first step, a factor of five: ``dcvsl_fa_x1``
-       A to CO_N at 0.05 ns and 2.5 fF at typ is 55.1 ps in ngspice and was 61.2 ps on the
-       kit's slews (``tests/test_between.py`` on the Liberty of commit a1d7e21). A static cell's
-       output slew, which follows the input ramp at light loads: ``inv_x1`` rising at 57.6 ps
-       and 6 fF at slow with VBN = -0.4 V was 5.4 % off in signoff's arcs check.
-   * - 0.9519 ns
-     - cells with pass-fed inputs
-     - The output inverters, which follow a slow inner node: ``cpl_fa_x1`` S falling at 0.95 ns
-       and 45 fF at typ is 146.5 ps in ngspice and was 161.8 ps (the same test and Liberty).
-   * - 1.885 ns
-     - every cell
-     - ``dcvsl_fa_x1`` CI to S_N at 1.885 ns and 12 fF was 5.3 % off in signoff's arcs check of
-       the reverse-bias Liberty.
+   * - Grid
+     - Six Liberty files on 2 cores
+     - Run
+   * - 8 x 7 (this grid)
+     - 1315 s
+     - the characterisation stage of ``.ci/run`` under ``taskset -c 0,1`` on a clean clone of
+       commit 877e134, with another job on four of the other cores
+   * - 7 x 7 (the kit's)
+     - 1120 s
+     - ``taskset -c 0,1 make each TARGET="lib specify library"`` on the cells of commit 877e134
+       with the kit's grid, with another job on the other cores
+   * - 5 x 5
+     - 559 s
+     - the same command with the grid above
+
+The stage is over its share of CI, and ``signoff/pending`` lists it. The full adder's 12 cases
+at each of the six corners and bias ends take about 70 % of it. Characterising the two libraries
+side by side, each with its own pool of two workers on the same two cores, took 1379 s in
+``.ci/run`` of commit 611cdae, against 1315 s for one after the other in that of commit 877e134,
+so ``make check`` characterises them in turn.
 
 .. list-table::
    :header-rows: 1
@@ -158,20 +163,26 @@ output slew bends away from them:
    * - Index
      - Values
    * - Input slew, 20 to 80 % (ns)
-     - 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.885, 2.5074
+     - 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.885, 2.5074
+   * - Input slew of a static cell (ns)
+     - the same with 0.0576
    * - Input slew of a cell with pass-fed inputs (ns)
      - the same with 0.9519
    * - Output load (pF)
      - 0.001, 0.004, 0.008, 0.016, 0.032, 0.064, 0.1
 
-The added slews cost a ninth of the runs of every cell and a fifth of those of the CPL adders.
-A grid of 5 x 5 of the kit's points halves the stage, but signoff's arcs check of the
-reverse-bias Liberty found seven output slews 5.1 to 6.6 % off between its grid points, in
-``dcvsl_xor2_x1``, ``dcvsl_buf_x2`` and ``dcvsl_fa_x1``. The stage is over its share of CI, and
-``signoff/pending`` lists it. The full adders' 12 cases at each corner and bias end take most of
-it. Characterising the two libraries side by side, each with its own pool of two workers on the
-same two cores, took 1379 s in ``.ci/run`` of commit 611cdae, against 1315 s for one after the
-other in that of commit 877e134, so ``make check`` characterises them in turn.
+A static cell, which has no input pair (``inv_x1``, ``buf_x2``), takes one more slew, 0.0576 ns,
+halfway up the kit's first step. Its output slew at light loads follows the input ramp closely,
+and on the 8 x 7 grid signoff's arcs check found the rising output slew of ``inv_x1`` at slow with
+VBN = -0.4 V 5.4 % off ngspice at 57.6 ps and 6 fF, against its 5 %. The two cells have one case
+each, so the ninth slew costs little, where one more slew for every cell would add an eighth to
+the stage.
+
+A cell whose inputs feed pass-device sources (the CPL full adders) takes one more slew too,
+0.9519 ns, halfway between 0.6408 and 1.263 ns. Its output inverters follow a slow inner node,
+and on the 8 x 7 grid the falling slew of S of ``cpl_fa_x1`` at 0.95 ns and 45 fF at typ was
+161.8 ps in the table against 146.5 ps in ngspice (``tests/test_between.py`` on the Liberty of
+commit a1d7e21), 10 % off. The ninth slew adds a ninth to the runs of the two cells.
 
 The static cells against the kit's nearest cells, from the typical Liberty at an input slew of
 96.6 ps and 8 fF (the kit's entries interpolated in load), leakage averaged over the input
@@ -374,12 +385,14 @@ the slowest side state that the arc's ``when`` allows, the table is interpolated
 OpenSTA reads it, and a row misses past 5 % or 2 ps, the bound of signoff's arcs check.
 ``--points 0.05:0.0025`` gives points of your own (ns and pF), ``--cells`` names cells, and
 ``--out FILE`` writes every row. The command exits with 1 on a miss and with 2, after one line,
-on a missing or garbled file, cell or netlist. ``tests/test_between.py`` runs it in CI at one
-point of each full adder at typ, 0.05 ns and 2.5 fF for ``dcvsl_fa_x1`` and 0.95 ns and 45 fF
+on a missing or garbled file, cell or netlist. ``tests/test_between.py`` makes the same
+comparison in CI at one point of each full adder at typ, 0.05 ns and 2.5 fF for ``dcvsl_fa_x1`` and 0.95 ns and 45 fF
 for ``cpl_fa_x1``, and holds its interpolation and bound to figures worked out in the test.
 
-Run on the six Liberty files of commit e11b278 (1288 s on 8 workers), the command gave these
-counts of rows that miss, with the worst row's difference as a share of its bound:
+The command was run on the six Liberty files of commit a1d7e21, in 944 s on 8 workers, and on
+the CPL adders of ``icdr_vbn_typ.lib`` and ``icdr_vbn_slow.lib`` of commit a040fa4, in 400 s.
+Commit a040fa4 changed no other table. The counts of rows that miss, with the worst row's
+difference as a share of its bound, are:
 
 .. list-table::
    :header-rows: 1
@@ -391,35 +404,56 @@ counts of rows that miss, with the worst row's difference as a share of its boun
      - ``vbn`` slow, -0.4 V
      - ``tied`` typ
      - ``tied`` slow
-   * - ``dcvsl_xor2_x1`` (5056 rows)
-     - 29 (2.73)
-     - 38 (2.70)
-     - 32 (2.22)
-     - 45 (2.22)
-     - 26 (2.77)
+   * - ``dcvsl_buf_x1`` (1112 rows)
+     - 8 (1.51)
+     - 10 (1.53)
+     - 10 (1.38)
+     - 8 (1.67)
+     - 8 (1.49)
+     - 10 (1.49)
+   * - ``dcvsl_buf_x2`` (1112 rows)
+     - 8 (1.56)
+     - 12 (1.61)
+     - 8 (1.34)
+     - 12 (1.56)
+     - 8 (1.50)
+     - 12 (1.61)
+   * - ``dcvsl_and2_x1`` (2224 rows)
+     - 16 (1.53)
+     - 14 (1.57)
+     - 15 (1.43)
+     - 11 (1.63)
+     - 17 (1.51)
+     - 14 (1.64)
+   * - ``dcvsl_xor2_x1`` (4448 rows)
+     - 41 (2.73)
+     - 38 (2.40)
+     - 43 (2.22)
+     - 46 (2.22)
+     - 40 (2.77)
      - 38 (3.02)
-   * - ``dcvsl_maj3_x1`` (3792 rows)
-     - 3 (1.78)
-     - 11 (1.68)
-     - 4 (1.59)
-     - 7 (1.37)
-     - 10 (1.54)
-     - 12 (1.42)
-   * - ``dcvsl_fa_x1`` (18960 rows)
-     - 176 (3.77)
-     - 167 (3.97)
-     - 176 (5.80)
-     - 181 (4.40)
-     - 184 (3.87)
-     - 177 (3.62)
-   * - ``cpl_fa_x1`` (21240 rows)
+   * - ``dcvsl_maj3_x1`` (3336 rows)
+     - 21 (2.49)
+     - 20 (1.59)
+     - 18 (2.33)
+     - 12 (1.37)
+     - 29 (2.80)
+     - 18 (1.77)
+   * - ``dcvsl_fa_x1`` (16680 rows)
+     - 186 (3.77)
+     - 153 (3.97)
+     - 175 (5.80)
+     - 167 (4.40)
+     - 208 (3.87)
+     - 161 (3.62)
+   * - ``cpl_fa_x1`` (18960 rows)
      - 231 (9.31)
      - 196 (8.59)
      - not in the file
      - not in the file
      - not in the file
      - not in the file
-   * - ``cpl_fa_nokeeper_x1`` (21240 rows)
+   * - ``cpl_fa_nokeeper_x1`` (18960 rows)
      - 83 (2.45)
      - 7 (1.82)
      - not in the file
@@ -427,22 +461,30 @@ counts of rows that miss, with the worst row's difference as a share of its boun
      - not in the file
      - not in the file
 
-Every row of ``dcvsl_buf_x1``, ``dcvsl_buf_x2``, ``dcvsl_and2_x1``, ``inv_x1`` and ``buf_x2``
-holds in every file, the worst at 0.91 of its bound. Of the 1833 rows that miss, 1730 are output
-slews that bend where the bend moves with the load, or that step, so that a fixed grid point
-cannot catch them:
+Every row of ``inv_x1`` and ``buf_x2`` holds in every file, the worst at 0.91 of its bound. The
+DCVSL cells miss only in output slews, of three kinds:
 
-* The rising outputs of the DCVSL XOR and sum trees first step up to a shoulder near the 20 %
-  threshold, where the measured slew jumps as the shoulder passes below it. ``dcvsl_fa_x1``
-  S_N, rising after A falls with B = CI = 1 at typ and 0.05 ns, has a slew of 135.3 ps at 2.6 fF
-  and 127.6 ps at 2.8 fF (the command with ``--points 0.05:0.0026,0.05:0.0028``). The falling
-  carry outputs have a shoulder of their own, which makes their slew step at slow.
-* The output inverters of the CPL adders keep a short slew while the input is fast and then
-  follow the input ramp, and the bend between the two moves with the load: ``cpl_fa_x1`` S
-  falling at 1 fF and typ is 65.9 ps in the table at 0.2517 ns, against 45.0 ps in ngspice.
+* Falling slews over the kit's first slew step, a factor of five: 454 of their misses lie at
+  0.0576 ns, in every DCVSL cell and file. A slew there, as the static cells have, would mend
+  them, but with it signoff's arcs check of the reverse-bias files samples the rising slews of
+  ``dcvsl_fa_x1`` below, which miss on either grid, so the grid keeps the kit's step
+  (``miss:between:dcvsl_fa_x1``).
+* Rising slews of the XOR and sum outputs, and a few of the carry. Such an output first steps up
+  to a shoulder near the 20 % threshold, and the measured slew jumps where the shoulder passes
+  below it. ``dcvsl_fa_x1`` S_N, rising after A falls with B = CI = 1 at typ and 0.05 ns, has a
+  slew of 135.3 ps at 2.6 fF and 127.6 ps at 2.8 fF (the command with
+  ``--points 0.05:0.0026,0.05:0.0028``), and CI to S_N with A = 1 and B = 0 at typ and -0.4 V is
+  380.9 ps in the table against 329.8 ps in ngspice at 0.4851 ns and 24 fF. A fixed grid point
+  cannot catch such a jump.
+* 26 other falling slews, most of them of the carry at slow between 0.0966 and 0.174 ns, which
+  step in the same way.
 
-The 103 delays that miss are those of the CPL adders, the worst 29.6 ps in ngspice
-against 24.7 ps in the table (``cpl_fa_nokeeper_x1`` CI to S rising, 2.1962 ns and 12 fF at typ).
+The CPL adders miss in 414 falling slews and 103 delays. Their output inverters keep a short
+slew while the input is fast and then follow the input ramp, and the bend between the two moves
+with the load: ``cpl_fa_x1`` S falling at 1 fF and typ is 65.9 ps in the table at 0.2517 ns
+against 45.0 ps in ngspice. The worst delay is ``cpl_fa_nokeeper_x1`` CI to S rising at 2.1962 ns
+and 12 fF at typ, 24.7 ps in the table against 29.6 ps.
+
 ``signoff/pending`` lists each cell that misses (``miss:midpoints:*``). signoff's arcs check
 samples grid points and sharp bends of each table, and one point between grid points in the
 reverse-bias configuration, and the committed files pass it.

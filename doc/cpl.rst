@@ -167,10 +167,11 @@ high. The keepers pull the node to VDD once its complement has fallen, which sho
 The table gives the ripple arc from CI to CO and the arc from A to S, rise and fall in
 ps at 0.0966 ns and 8 fF, the worse of the side states. The 0 V rows are from the committed
 Liberty. The rows at VBN = -0.4 V are from the same characterisation run, but the committed files
-at that end leave both cells out: between the input slews of the 8 x 7 grid then in use,
-signoff's arcs check found the output slews of ``cpl_fa_x1`` up to 46 % off ngspice and two
-delays of ``cpl_fa_nokeeper_x1`` 5.7 and 5.8 % short (``miss:rbb:*`` in ``signoff/pending``).
-The 10 x 7 grid that these cells now take at 0 V has not been tried at that end.
+at that end leave both cells out: between the input slews of the 8 x 7 grid, signoff's arcs
+check found the output slews of ``cpl_fa_x1`` up to 46 % off ngspice and two delays of
+``cpl_fa_nokeeper_x1`` 5.7 and 5.8 % short (``miss:rbb:*`` in ``signoff/pending``). The CPL cells
+now take a slew at 0.9519 ns as well (see *Characterisation*, "Runs"), which has not been tried
+at that end.
 
 .. list-table::
    :header-rows: 1
@@ -208,10 +209,10 @@ The 10 x 7 grid that these cells now take at 0 V has not been tried at that end.
 
 Without keepers the falling output is four to ten times slower than the rising one, because the
 output inverter's nMOS turns on only as its input crawls up through a pass device. The keepers
-bring that edge to within 10 % of the rising one for every arc and corner of the table but one: A to S at
-slow with VBN = -0.4 V, where it is 12 % slower (263 / 295 ps). They cost 35 to 55 ps on the
-rising edge, where the new low must first overcome a keeper. CI to CO_N behaves as CI to CO with
-the edges exchanged. The worse ripple edge of ``cpl_fa_x1`` is faster than that of
+bring that edge to within 10 % of the rising one for every arc and corner of the table but one,
+A to S at slow with VBN = -0.4 V, where it is 12 % slower (263 / 295 ps). They cost 35 to 55 ps
+on the rising edge, where the new low must first overcome a keeper. CI to CO_N behaves as CI to
+CO with the edges exchanged. The worse ripple edge of ``cpl_fa_x1`` is faster than that of
 ``dcvsl_fa_x1`` at every corner, and that of ``cpl_fa_nokeeper_x1`` is slower.
 
 Leakage

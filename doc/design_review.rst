@@ -252,11 +252,11 @@ the routed block of ``make check``.
        behind the first buffer's Y_N, every edge within 10 % or pessimistic (worst -1.5 %,
        largest pessimism +30.1 % on Y_N falling).
    * - 5
-     - Between the kit's first two slews, DCVSL falling slews bent 11 % off the table. CPL slews
-       bent 10 % at 0.95 ns.
+     - DCVSL falling slews bend 11 % off the table in the kit's first step. A slew at 0.0576 ns
+       mends them but moves signoff's reverse-bias sample onto sum slews 15.5 % off.
      - moderate
-     - Slews of 0.0576 ns for every cell and 0.9519 ns for pass-fed cells.
-     - ``tests/test_between.py``; the between run of commit e11b278.
+     - Not landed; listed.
+     - ``tests/test_between.py``
 
 Commands as a user types them
 -----------------------------

@@ -38,7 +38,7 @@ def test_full_adder_between_grid_points(name, tmp_path):
     job, keys = between.job_at(circuit, netlist, corner, tmp_path / "runs", [(slew, load)])
 
     # every case of every input at the one point
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0)) or 1) as pool:
         results = list(pool.map(lambda index: job.simulate(index, keys), range(len(job.cases))))
     records = {key: value for result in results for key, value in result.items()}
     rows = between.compare(library.cells[name], job, records, [(slew, load)])

@@ -151,8 +151,9 @@ check found seven output slews 5.1 to 6.6 % off between grid points, in ``dcvsl_
      - 559 s
      - the same command with the grid above
 
-The stage is over its share of CI, and ``signoff/pending`` lists it. The full adder's 12 cases
-at each of the six corners and bias ends take about 70 % of it. Characterising the two libraries
+On the cells of commit 1bb5c96 the stage took 414 s in ``.ci/run`` on 8 cores and 1420 s under
+``taskset -c 0,1``, each on a clean clone, the second while another CI run used six other cores
+for its first 18 minutes. Both are inside the stage's share of CI. Characterising the two libraries
 side by side, each with its own pool of two workers on the same two cores, took 1379 s in
 ``.ci/run`` of commit 611cdae, against 1315 s for one after the other in that of commit 877e134,
 so ``make check`` characterises them in turn.

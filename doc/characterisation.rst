@@ -124,9 +124,9 @@ grid points, within 1 % (0.5 ps for a time under 50 ps) of the same runs with a 
 ramp as the largest step throughout, and the leakage decks equal. The windows make a case 2.2
 to 2.7 times cheaper on one core (carry and XOR at typ and slow).
 
-The grid is the kit's own for x1 outputs with one more input slew, 1.885 ns, halfway up the
-kit's last step. signoff's arcs check of the reverse-bias Liberty also simulates one point
-between grid points, and on the kit's 7 x 7 grid it found the output slew of ``dcvsl_fa_x1``
+The grid is the kit's own for x1 outputs with two more input slews, 0.0576 ns halfway up the
+kit's first step and 1.885 ns halfway up its last. signoff's arcs check of the reverse-bias
+Liberty also simulates one point between grid points, and on the kit's 7 x 7 grid it found the output slew of ``dcvsl_fa_x1``
 from CI to ``S_N`` 5.3 % off ngspice at 1.885 ns and 12 fF, against its 5 %. The plan allows a
 5 x 5 grid to keep the stage within its share of CI, and one was tried (slews 0.0186, 0.0966,
 0.3294, 1.263 and 2.5074 ns, loads 1, 4, 8, 32 and 100 fF). It halved the stage, but the same
@@ -139,7 +139,7 @@ check found seven output slews 5.1 to 6.6 % off between grid points, in ``dcvsl_
    * - Grid
      - Six Liberty files on 2 cores
      - Run
-   * - 8 x 7 (this grid)
+   * - 8 x 7 (this grid without 0.0576 ns)
      - 1315 s
      - the characterisation stage of ``.ci/run`` under ``taskset -c 0,1`` on a clean clone of
        commit 877e134, with another job on four of the other cores
@@ -164,26 +164,30 @@ so ``make check`` characterises them in turn.
    * - Index
      - Values
    * - Input slew, 20 to 80 % (ns)
-     - 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.885, 2.5074
-   * - Input slew of a static cell (ns)
-     - the same with 0.0576
+     - 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.885, 2.5074
+   * - Input slew of ``dcvsl_fa_x1`` (ns)
+     - the same without 0.0576
    * - Input slew of a cell with pass-fed inputs (ns)
-     - the same with 0.9519
+     - the same as the first row with 0.9519
    * - Output load (pF)
      - 0.001, 0.004, 0.008, 0.016, 0.032, 0.064, 0.1
 
-A static cell, which has no input pair (``inv_x1``, ``buf_x2``), takes one more slew, 0.0576 ns,
-halfway up the kit's first step. Its output slew at light loads follows the input ramp closely,
-and on the 8 x 7 grid signoff's arcs check found the rising output slew of ``inv_x1`` at slow with
-VBN = -0.4 V 5.4 % off ngspice at 57.6 ps and 6 fF, against its 5 %. The two cells have one case
-each, so the ninth slew costs little, where one more slew for every cell would add an eighth to
-the stage.
+On the kit's first step an output slew follows the input ramp closely at light loads. With the
+kit's step, signoff's arcs check of the reverse-bias Liberty found the rising output slew of
+``inv_x1`` at slow with VBN = -0.4 V 5.4 % off ngspice at 57.6 ps and 6 fF, against its 5 %, and
+the comparison below found falling slews of every DCVSL cell up to 1.7 times the bound there. So
+every cell takes the slew at 0.0576 ns, except ``dcvsl_fa_x1``. With that slew the same check of
+the reverse-bias files samples rising ``S_N`` slews of the full adder after CI between grid points
+(0.4851 ns and 24 fF at typ, 1.574 ns and 24 fF at slow), which miss on either grid (see *Between
+grid points*), and fails: in ``signoff run signoff/icdualrail_rbb.toml --only arcs`` on Liberty
+characterised with the slew for every cell, 381 ps in the table against 329.5 ps in ngspice at
+typ. The full adder's falling slews between 0.0186 and 0.0966 ns therefore stay a listed miss.
 
-A cell whose inputs feed pass-device sources (the CPL full adders) takes one more slew too,
+A cell whose inputs feed pass-device sources (the CPL full adders) takes one more slew,
 0.9519 ns, halfway between 0.6408 and 1.263 ns. Its output inverters follow a slow inner node,
-and on the 8 x 7 grid the falling slew of S of ``cpl_fa_x1`` at 0.95 ns and 45 fF at typ was
-161.8 ps in the table against 146.5 ps in ngspice (``tests/test_between.py`` on the Liberty of
-commit a1d7e21), 10 % off. The ninth slew adds a ninth to the runs of the two cells.
+and without it the falling slew of S of ``cpl_fa_x1`` at 0.95 ns and 45 fF at typ was 161.8 ps
+in the table against 146.5 ps in ngspice (``tests/test_between.py`` on the Liberty of commit
+a1d7e21), 10 % off.
 
 The static cells against the kit's nearest cells, from the typical Liberty at an input slew of
 96.6 ps and 8 fF (the kit's entries interpolated in load), leakage averaged over the input

@@ -253,9 +253,10 @@ the routed block of ``make check``.
        largest pessimism +30.1 % on Y_N falling).
    * - 5
      - DCVSL falling slews bend 11 % off the table in the kit's first step. A slew at 0.0576 ns
-       mends them but moves signoff's reverse-bias sample onto sum slews 15.5 % off.
+       mends them, but in ``dcvsl_fa_x1`` moves signoff's reverse-bias sample onto sum slews
+       15.7 % off.
      - moderate
-     - Not landed; listed.
+     - Every cell but ``dcvsl_fa_x1`` takes the slew; the full adder's misses are listed.
      - ``tests/test_between.py``
 
 Commands as a user types them

@@ -44,7 +44,6 @@ MAX_JOBS = 4
 # case of it settles at this corner and body bias, the weakest trees against their loads, at the
 # smallest and largest slew and load of the Liberty grid
 WORST_CORNER = ("slow", -0.4)
-SETTLE_POINTS = ((0, 0), (len(run.SLEWS) - 1, len(run.LOADS) - 1))
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "lib" / "vbn" / "icdr_vbn_typ.lib"
@@ -397,7 +396,7 @@ def build_and_settle(name, body, sizing, folder):
         netlist = extract(folder, built)
         job = run.Job(built.circuit, netlist, run.corner(*WORST_CORNER), folder / "settle")
         for index in range(len(job.cases)):
-            job.simulate(index, points=list(SETTLE_POINTS))
+            job.simulate(index, points=[(0, 0), (len(job.slews) - 1, len(job.loads) - 1)])
     except (CharError, SizingError) as error:
         return f"{name} at {WORST_CORNER[0]}, VBN = {WORST_CORNER[1]:g} V: {error}"
     return ""

@@ -18,9 +18,9 @@ TYPICAL = ROOT / "lib" / "vbn" / "icdr_vbn_typ.lib"
 # pending rows of cells whose tables miss at their point below
 MISS = "miss:between:"
 
-# one point of each full adder between grid points (input slew ns, load pF): the DCVSL adder in the kit's
-# first slew step, the CPL adder between 0.6408 and 1.263 ns and between 32 and 64 fF
-POINTS = {"dcvsl_fa_x1": (0.05, 0.0025), "cpl_fa_x1": (0.95, 0.045)}
+# one point of each full adder between grid points (input slew ns, load pF): the DCVSL adder in the first
+# slew step, the CPL adder halfway between 0.3294 and 0.6408 ns and between 4 and 8 fF
+POINTS = {"dcvsl_fa_x1": (0.05, 0.0025), "cpl_fa_x1": (0.4851, 0.006)}
 
 
 def listed_misses():
@@ -53,6 +53,49 @@ def test_full_adder_between_grid_points(name, tmp_path):
         assert failing, f"{name} holds at its point now; drop its miss row"
         return
     assert not failing, f"{len(failing)} rows miss, the worst {top.text()}"
+
+
+# single arcs that missed between grid points: Liberty file, cell, input, output, output edge, side state,
+# input slew (ns) and load (pF); the DCVSL sum's charge-sharing step at -0.4 V and the CPL sum's output bend
+CASES = {
+    "dcvsl_fa_x1:ci_s_n_rise_a0b1_rbb": ("icdr_vbn_typ_rbb.lib", "dcvsl_fa_x1", "CI", "S_N", "rise",
+                                         {"A": False, "B": True}, 0.4851, 0.024),
+    "dcvsl_fa_x1:ci_s_n_rise_a1b0_rbb": ("icdr_vbn_typ_rbb.lib", "dcvsl_fa_x1", "CI", "S_N", "rise",
+                                         {"A": True, "B": False}, 2.5074, 0.012),
+    "cpl_fa_x1:a_s_fall_b1ci1": ("icdr_vbn_typ.lib", "cpl_fa_x1", "A", "S", "fall",
+                                 {"B": True, "CI": True}, 0.2517, 0.001),
+}
+
+
+@pytest.mark.parametrize("case", sorted(CASES))
+def test_arc_between_grid_points(case, tmp_path):
+    file, name, related, output, direction, side, slew, load = CASES[case]
+    print(f"between: {name} {related} -> {output} {direction} with {side} at {slew} ns and {load * 1e3:g} fF in {file}")
+    library = between.read(ROOT / "lib" / "vbn" / file)
+    _, corner = between.corner_of(library)
+    circuit, netlist = extracted(tmp_path / "cell", name)
+    job, keys = between.job_at(circuit, netlist, corner, tmp_path / "runs", [(slew, load)])
+
+    # the one case of the input in the side state, and the arc whose condition names it
+    index = [number for number, (item, state) in enumerate(job.cases) if item == related and state == side]
+    assert len(index) == 1, f"{len(index)} cases of {related} with {side}"
+    records = job.simulate(index[0], keys)
+    condition = between.run.when(side, [item for item in job.inputs if item != related], job.paired)
+    arcs = [arc for arc in library.cells[name].arcs if (arc.related, arc.output, arc.when) == (related, output, condition)]
+    assert len(arcs) == 1, f"{len(arcs)} arcs {related} -> {output} when {condition}"
+    cell = replace(library.cells[name], arcs=arcs)
+    rows = [row for row in between.compare(cell, job, records, [(slew, load)]) if row.kind.startswith(("cell_" + direction, direction))]
+    assert len(rows) == 2
+    for row in rows:
+        print(f"between: {'holds' if row.passes else 'miss'}: {row.text()}")
+    failing = [row for row in rows if not row.passes]
+
+    # a listed miss must still fail, so that its row goes once it is mended
+    if case in listed_misses():
+        print(f"between: {case} is a listed miss")
+        assert failing, f"{case} holds now; drop its miss row"
+        return
+    assert not failing, f"{failing[0].text()}"
 
 
 # the comparison itself, on made-up tables and records

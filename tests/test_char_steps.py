@@ -20,8 +20,9 @@ SMALL_MOVE_NS = 0.0005
 # point, the slowest ramp that is stepped in windows, and two points whose edge times do not fit in
 # six digits
 LAST_SLEW, LAST_LOAD = len(SLEWS) - 1, len(LOADS) - 1
-POINTS = [(0, 0), (0, LAST_LOAD), (LAST_SLEW, 0), (LAST_SLEW, LAST_LOAD), (3, 3), run.CAPACITANCE_POINT, (5, 6),
-          (0, 5), (5, 0)]
+MIDDLE, WINDOWED = SLEWS.index(0.3294), SLEWS.index(1.263)
+POINTS = [(0, 0), (0, LAST_LOAD), (LAST_SLEW, 0), (LAST_SLEW, LAST_LOAD), (MIDDLE, 3), run.CAPACITANCE_POINT,
+          (WINDOWED, 6), (0, 5), (WINDOWED, 0)]
 
 # (cell, corner, VBN, case): each cell at both corners, and the carry's B pair with A low and C high
 # at slow with reverse bias, whose stacked tree is the slowest to flip its outputs

@@ -391,13 +391,18 @@ OpenSTA reads it, and a row misses past 5 % or 2 ps, the bound of signoff's arcs
 ``--points 0.05:0.0025`` gives points of your own (ns and pF), ``--cells`` names cells, and
 ``--out FILE`` writes every row. The command exits with 1 on a miss and with 2, after one line,
 on a missing or garbled file, cell or netlist. ``tests/test_between.py`` makes the same
-comparison in CI at one point of each full adder at typ, 0.05 ns and 2.5 fF for ``dcvsl_fa_x1`` and 0.95 ns and 45 fF
-for ``cpl_fa_x1``, and holds its interpolation and bound to figures worked out in the test.
+comparison in CI at one point of each full adder at typ, 0.05 ns and 2.5 fF for ``dcvsl_fa_x1``
+and 0.4851 ns and 6 fF for ``cpl_fa_x1``, and on three single arcs: ``dcvsl_fa_x1`` CI to
+``S_N`` rising with A = 0 and B = 1 at 0.4851 ns and 24 fF and with A = 1 and B = 0 at
+2.5074 ns and 12 fF, both at typ with VBN = -0.4 V, and ``cpl_fa_x1`` A to S falling with
+B = CI = 1 at 0.2517 ns and 1 fF at typ. It also holds its interpolation and bound to figures
+worked out in the test.
 
-The command was run on the six Liberty files of commit a1d7e21, in 944 s on 8 workers, and on
-the CPL adders of ``icdr_vbn_typ.lib`` and ``icdr_vbn_slow.lib`` of commit a040fa4, in 400 s.
-Commit a040fa4 changed no other table. The counts of rows that miss, with the worst row's
-difference as a share of its bound, are:
+The counts of rows that miss, with the worst row's difference as a share of its bound, come from
+three runs of the command: on the six Liberty files of commit a1d7e21 for ``dcvsl_fa_x1``, whose
+tables have not changed since, in 944 s on 8 workers; on the other DCVSL cells and the static
+cells of the six files of commit 3448823, in 244 s on 6 workers; and on the CPL adders of
+``icdr_vbn_typ.lib`` and ``icdr_vbn_slow.lib`` of commit 3448823, in 734 s on 6 workers.
 
 .. list-table::
    :header-rows: 1
@@ -409,41 +414,34 @@ difference as a share of its bound, are:
      - ``vbn`` slow, -0.4 V
      - ``tied`` typ
      - ``tied`` slow
-   * - ``dcvsl_buf_x1`` (1112 rows)
-     - 8 (1.51)
-     - 10 (1.53)
-     - 10 (1.38)
-     - 8 (1.67)
-     - 8 (1.49)
-     - 10 (1.49)
-   * - ``dcvsl_buf_x2`` (1112 rows)
-     - 8 (1.56)
-     - 12 (1.61)
-     - 8 (1.34)
-     - 12 (1.56)
-     - 8 (1.50)
-     - 12 (1.61)
-   * - ``dcvsl_and2_x1`` (2224 rows)
-     - 16 (1.53)
-     - 14 (1.57)
-     - 15 (1.43)
-     - 11 (1.63)
-     - 17 (1.51)
-     - 14 (1.64)
-   * - ``dcvsl_xor2_x1`` (4448 rows)
-     - 41 (2.73)
-     - 38 (2.40)
-     - 43 (2.22)
-     - 46 (2.22)
-     - 40 (2.77)
+   * - ``dcvsl_buf_x1``, ``dcvsl_buf_x2`` (1264 rows)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``dcvsl_and2_x1`` (2528 rows)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``dcvsl_xor2_x1`` (5056 rows)
+     - 29 (2.73)
+     - 38 (2.70)
+     - 32 (2.22)
+     - 45 (2.22)
+     - 26 (2.77)
      - 38 (3.02)
-   * - ``dcvsl_maj3_x1`` (3336 rows)
-     - 21 (2.49)
-     - 20 (1.59)
-     - 18 (2.33)
-     - 12 (1.37)
-     - 29 (2.80)
-     - 18 (1.77)
+   * - ``dcvsl_maj3_x1`` (3792 rows)
+     - 3 (1.78)
+     - 11 (1.68)
+     - 4 (1.59)
+     - 7 (1.37)
+     - 10 (1.54)
+     - 12 (1.42)
    * - ``dcvsl_fa_x1`` (16680 rows)
      - 186 (3.77)
      - 153 (3.97)
@@ -451,14 +449,14 @@ difference as a share of its bound, are:
      - 167 (4.40)
      - 208 (3.87)
      - 161 (3.62)
-   * - ``cpl_fa_x1`` (18960 rows)
+   * - ``cpl_fa_x1`` (21240 rows)
      - 231 (9.31)
      - 196 (8.59)
      - not in the file
      - not in the file
      - not in the file
      - not in the file
-   * - ``cpl_fa_nokeeper_x1`` (18960 rows)
+   * - ``cpl_fa_nokeeper_x1`` (21240 rows)
      - 83 (2.45)
      - 7 (1.82)
      - not in the file
@@ -469,30 +467,30 @@ difference as a share of its bound, are:
 Every row of ``inv_x1`` and ``buf_x2`` holds in every file, the worst at 0.91 of its bound. The
 DCVSL cells miss only in output slews, of three kinds:
 
-* Falling slews over the kit's first slew step, a factor of five: 454 of their misses lie at
-  0.0576 ns, in every DCVSL cell and file. A slew there, as the static cells have, would mend
-  them, but with it signoff's arcs check of the reverse-bias files samples the rising slews of
-  ``dcvsl_fa_x1`` below, which miss on either grid, so the grid keeps the kit's step
-  (``miss:between:dcvsl_fa_x1``).
-* Rising slews of the XOR and sum outputs, and a few of the carry. Such an output first steps up
-  to a shoulder near the 20 % threshold, and the measured slew jumps where the shoulder passes
-  below it. ``dcvsl_fa_x1`` S_N, rising after A falls with B = CI = 1 at typ and 0.05 ns, has a
-  slew of 135.3 ps at 2.6 fF and 127.6 ps at 2.8 fF (the command with
-  ``--points 0.05:0.0026,0.05:0.0028``), and CI to S_N with A = 1 and B = 0 at typ and -0.4 V is
-  380.9 ps in the table against 329.8 ps in ngspice at 0.4851 ns and 24 fF. A fixed grid point
-  cannot catch such a jump.
-* 26 other falling slews, most of them of the carry at slow between 0.0966 and 0.174 ns, which
-  step in the same way.
+* Falling slews of ``dcvsl_fa_x1`` over the kit's first slew step, up to 2.2 times the bound
+  (A to ``CO_N`` at 0.05 ns and 2.5 fF at typ: 61.2 ps in the table, 55.1 ps in ngspice). The
+  full adder keeps that step, as *Runs* says.
+* Rising slews of the XOR and sum outputs after the input next to the outputs (A of
+  ``dcvsl_xor2_x1``, CI of ``dcvsl_fa_x1``), and a few of the carry. That input moves an inner
+  node, which the high output charged, over to the low output. The output first steps up with
+  that charge and waits at a shoulder until its pMOS turns on, and the measured slew jumps at
+  the load where the shoulder passes the 20 % threshold. ``dcvsl_fa_x1`` CI to ``S_N`` with
+  A = 1 and B = 0 at typ and -0.4 V is 373.9 ps in the table against 289.8 ps in ngspice at
+  2.5074 ns and 12 fF. In ``dcvsl_fa_x1`` A also steps ``S_N`` up at a shoulder, through the
+  inner node n6, which carries the diffusion that the rightmost NMOS strip runs on with to reach
+  the body to the cell's edge: after A falls with B = CI = 1 at typ and 0.05 ns its slew is
+  135.3 ps at 2.6 fF and 127.6 ps at 2.8 fF. A fixed grid point cannot catch such a jump.
+* A few other slews of the carry, which step in the same way.
 
-The CPL adders miss in 414 falling slews and 103 delays. Their output inverters keep a short
-slew while the input is fast and then follow the input ramp, and the bend between the two moves
-with the load: ``cpl_fa_x1`` S falling at 1 fF and typ is 65.9 ps in the table at 0.2517 ns
-against 45.0 ps in ngspice. The worst delay is ``cpl_fa_nokeeper_x1`` CI to S rising at 2.1962 ns
-and 12 fF at typ, 24.7 ps in the table against 29.6 ps.
+The CPL adders miss in falling slews and some delays. Their output inverters keep a short slew
+while the input is fast and then follow the input ramp, and the bend between the two moves with
+the load: ``cpl_fa_x1`` S falling at 1 fF and typ is 65.9 ps in the table at 0.2517 ns against
+45.0 ps in ngspice.
 
-``signoff/pending`` lists each cell that misses (``miss:midpoints:*``). signoff's arcs check
-samples grid points and sharp bends of each table, and one point between grid points in the
-reverse-bias configuration, and the committed files pass it.
+``signoff/pending`` lists each cell that misses (``miss:midpoints:*``) and each case of
+``tests/test_between.py`` (``miss:between:*``). signoff's arcs check samples grid points and sharp
+bends of each table, and one point between grid points in the reverse-bias configuration, and
+the committed files pass it.
 
 Power and capacitance
 ---------------------

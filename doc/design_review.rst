@@ -761,7 +761,7 @@ is finding 12 of *Design review of the architecture*, rows 2 to 13 are the revie
        points (50.76 against 48.16 ps at 57.6 ps and 6 fF), against its 5 %. A static cell's
        output slew follows its input ramp closely at light loads.
      - moderate
-     - A cell without input pairs takes one more slew, 0.0576 ns, halfway up the kit's first
+     - Every cell but ``dcvsl_fa_x1`` takes one more slew, 0.0576 ns, halfway up the kit's first
        step. The Verilog delays are read at the slew of 0.0966 ns by value, so they stay at the
        same entry for both indexes.
      - signoff's arcs check of ``signoff/icdualrail_rbb.toml`` (2199 of 2199 items);

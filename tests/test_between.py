@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from icdualrail.char import between
+from icdualrail.char import between, run
 from icdualrail.char.between import BetweenError, Row
 from icdualrail.char.model import Arc, Cell, Table
 from support import extracted
@@ -80,7 +80,7 @@ def test_arc_between_grid_points(case, tmp_path):
     index = [number for number, (item, state) in enumerate(job.cases) if item == related and state == side]
     assert len(index) == 1, f"{len(index)} cases of {related} with {side}"
     records = job.simulate(index[0], keys)
-    condition = between.run.when(side, [item for item in job.inputs if item != related], job.paired)
+    condition = run.when(side, [item for item in job.inputs if item != related], job.paired)
     arcs = [arc for arc in library.cells[name].arcs if (arc.related, arc.output, arc.when) == (related, output, condition)]
     assert len(arcs) == 1, f"{len(arcs)} arcs {related} -> {output} when {condition}"
     cell = replace(library.cells[name], arcs=arcs)

@@ -15,9 +15,9 @@ from icdualrail.char.model import Arc, Cell, Corner, Pin, Power, Table
 # grid of input slew (20 to 80 %, ns) and output load (pF): the kit's slews and loads for x1 outputs,
 # and one more slew halfway up the first step and the last. Between 1.263 and 2.5074 ns the full
 # adder's output slew bends by 5.3 %, more than signoff's arcs check of the reverse-bias Liberty allows
-# between grid points, and a 5 x 5 grid of the kit's points bends by up to 6.6 %. Falling output slews
-# bend over the kit's first step by up to 1.7 times that bound (inv_x1 at slow with VBN = -0.4 V: 5.4 %
-# at 57.6 ps and 6 fF).
+# between grid points, and a 5 x 5 grid of the kit's points bends by up to 6.6 %. Over the kit's first
+# step output slews bend too: inv_x1's rising slew at slow with VBN = -0.4 V by 5.4 % at 57.6 ps and
+# 6 fF, and DCVSL falling slews by up to 1.7 times that bound.
 SLEWS = [0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.885, 2.5074]
 
 # The output inverters of a cell whose inputs feed pass-device sources follow a slow inner node, and

@@ -175,8 +175,10 @@ so ``make check`` characterises them in turn.
 On the kit's first step an output slew follows the input ramp closely at light loads. With the
 kit's step, signoff's arcs check of the reverse-bias Liberty found the rising output slew of
 ``inv_x1`` at slow with VBN = -0.4 V 5.4 % off ngspice at 57.6 ps and 6 fF, against its 5 %, and
-the comparison below found falling slews of every DCVSL cell up to 1.7 times the bound there. So
-every cell takes the slew at 0.0576 ns, except ``dcvsl_fa_x1``. With that slew the same check of
+the comparison of *Between grid points* on the files of commit a1d7e21 found falling slews of
+every DCVSL cell off by up to 2.2 times that bound there (``tests/test_between.py``: A to ``CO_N``
+of ``dcvsl_fa_x1`` at 0.05 ns and 2.5 fF, 61.2 ps in the table, 55.1 ps in ngspice). So every cell
+takes the slew at 0.0576 ns, except ``dcvsl_fa_x1``. With that slew the same check of
 the reverse-bias files samples rising ``S_N`` slews of the full adder after CI between grid points
 (0.4851 ns and 24 fF at typ, 1.574 ns and 24 fF at slow), which miss on either grid (see *Between
 grid points*), and fails: in ``signoff run signoff/icdualrail_rbb.toml --only arcs`` on Liberty

@@ -17,7 +17,7 @@ from icdualrail.char.model import Arc, Cell, Corner, Pin, Power, Table
 # adder's output slew bends by 5.3 %, more than signoff's arcs check of the reverse-bias Liberty allows
 # between grid points, and a 5 x 5 grid of the kit's points bends by up to 6.6 %. Over the kit's first
 # step output slews bend too: inv_x1's rising slew at slow with VBN = -0.4 V by 5.4 % at 57.6 ps and
-# 6 fF, and DCVSL falling slews by up to 1.7 times that bound.
+# 6 fF, and DCVSL falling slews by up to 2.2 times the check's bound of 5 % or 2 ps.
 SLEWS = [0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.885, 2.5074]
 
 # The output inverters of a cell whose inputs feed pass-device sources follow a slow inner node, and

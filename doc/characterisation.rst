@@ -151,12 +151,13 @@ check found seven output slews 5.1 to 6.6 % off between grid points, in ``dcvsl_
      - 559 s
      - the same command with the grid above
 
-On the cells of commit 1bb5c96 the stage took 414 s in ``.ci/run`` on 8 cores and 1420 s under
-``taskset -c 0,1``, each on a clean clone, the second while another CI run used six other cores
-for its first 18 minutes. Both are inside the stage's share of CI. Characterising the two libraries
-side by side, each with its own pool of two workers on the same two cores, took 1379 s in
-``.ci/run`` of commit 611cdae, against 1315 s for one after the other in that of commit 877e134,
-so ``make check`` characterises them in turn.
+With the slew at 0.0576 ns the stage took 418 s in ``.ci/run`` of commit fabf40a on 8 cores and
+1743 s in that of commit 3f4cd70 under ``taskset -c 0,1``, each on a clean clone, the second while
+other ngspice jobs ran on the six other cores throughout. The first is inside the stage's share of
+CI, and the second is past its 25 minutes (``miss:ci:characterisation_time``). Characterising
+the two libraries side by side, each with its own pool of two workers on the same two cores, took
+1379 s in ``.ci/run`` of commit 611cdae, against 1315 s for one after the other in that of commit
+877e134, so ``make check`` characterises them in turn.
 
 .. list-table::
    :header-rows: 1

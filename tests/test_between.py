@@ -28,13 +28,35 @@ def listed_misses():
     return {row.split()[0][len(MISS):] for row in rows if row.startswith(MISS)}
 
 
+def judge(key, failing, message):
+    """Fail on a miss, unless the pending list holds it; a listed miss must still fail, so that its row goes."""
+    if key in listed_misses():
+        print(f"between: {key} is a listed miss")
+        assert failing, f"{key} holds now; drop its miss row"
+        return
+    assert not failing, message
+
+
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    """Return a function that builds and extracts a cell once for the whole module."""
+    found = {}
+
+    def cell(name):
+        if name not in found:
+            found[name] = extracted(tmp_path_factory.mktemp(name), name)
+        return found[name]
+
+    return cell
+
+
 @pytest.mark.parametrize("name", sorted(POINTS))
-def test_full_adder_between_grid_points(name, tmp_path):
+def test_full_adder_between_grid_points(name, cells, tmp_path):
     slew, load = POINTS[name]
     print(f"between: {name} at {slew} ns and {load * 1e3:g} fF, typ, every arc against the committed Liberty")
     library = between.read(TYPICAL)
     _, corner = between.corner_of(library)
-    circuit, netlist = extracted(tmp_path / "cell", name)
+    circuit, netlist = cells(name)
     job, keys = between.job_at(circuit, netlist, corner, tmp_path / "runs", [(slew, load)])
 
     # every case of every input at the one point
@@ -47,12 +69,7 @@ def test_full_adder_between_grid_points(name, tmp_path):
     for row in failing:
         print(f"between: miss: {row.text()}")
 
-    # a listed miss must still fail, so that its row goes once it is mended
-    if name in listed_misses():
-        print(f"between: {name} is a listed miss")
-        assert failing, f"{name} holds at its point now; drop its miss row"
-        return
-    assert not failing, f"{len(failing)} rows miss, the worst {top.text()}"
+    judge(name, failing, f"{len(failing)} rows miss, the worst {top.text()}")
 
 
 # single arcs that missed between grid points: Liberty file, cell, input, output, output edge, side state,
@@ -68,12 +85,12 @@ CASES = {
 
 
 @pytest.mark.parametrize("case", sorted(CASES))
-def test_arc_between_grid_points(case, tmp_path):
+def test_arc_between_grid_points(case, cells, tmp_path):
     file, name, related, output, direction, side, slew, load = CASES[case]
     print(f"between: {name} {related} -> {output} {direction} with {side} at {slew} ns and {load * 1e3:g} fF in {file}")
     library = between.read(ROOT / "lib" / "vbn" / file)
     _, corner = between.corner_of(library)
-    circuit, netlist = extracted(tmp_path / "cell", name)
+    circuit, netlist = cells(name)
     job, keys = between.job_at(circuit, netlist, corner, tmp_path / "runs", [(slew, load)])
 
     # the one case of the input in the side state, and the arc whose condition names it
@@ -89,13 +106,7 @@ def test_arc_between_grid_points(case, tmp_path):
     for row in rows:
         print(f"between: {'holds' if row.passes else 'miss'}: {row.text()}")
     failing = [row for row in rows if not row.passes]
-
-    # a listed miss must still fail, so that its row goes once it is mended
-    if case in listed_misses():
-        print(f"between: {case} is a listed miss")
-        assert failing, f"{case} holds now; drop its miss row"
-        return
-    assert not failing, f"{failing[0].text()}"
+    judge(case, failing, failing[0].text() if failing else "")
 
 
 # the comparison itself, on made-up tables and records
